@@ -1,0 +1,37 @@
+# fujin-sense build and checks
+
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all deps logic test signoff check channel clean
+
+all: logic
+
+# tools from Debian where the machine lacks them, and the Python packages the measurement code imports
+deps:
+	@for tool in iverilog:iverilog ngspice:ngspice; do \
+	  command -v $${tool%%:*} >/dev/null || { apt-get update -qq && apt-get install -y -qq $${tool##*:}; }; \
+	done
+	@command -v signoff >/dev/null || { echo "signoff is not installed; it is the project's sign-off command" >&2; exit 1; }
+	$(PYTHON) -m pip install -q -e '.[test]'
+
+logic: build/logic/fujin_sar.vvp
+
+build/logic/fujin_sar.vvp: rtl/fujin_sar.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s fujin_sar -o $@ $<
+
+test: deps logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps logic
+	signoff run signoff/fujin.toml
+
+check: test signoff
+
+# whole channel at one corner: calibrate with RF muted, then 94 GHz at -17 dBm
+channel: deps logic
+	signoff sim signoff/fujin.toml channel --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* cal: whole channel with its logic, no RF, calibration after reset release
+.include channel_setup.inc
+
+venv env 0 0
+
+.control
+set num_threads=1
+save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 0.1n 1.6u 0 2n
+
+* done time
+meas tran t_release when v(rst_n)=0.6 rise=1
+meas tran t_done when v(done)=0.6 rise=1
+let done_us = (t_done - t_release)*1e6
+echo "done_us = $&done_us"
+
+* offset before trim, at the reset code, on the follower side before the first strobe
+let sense = v(xdut.sense_p) - v(xdut.sense_n)
+meas tran raw_v avg sense from=580n to=595n
+let raw_offset_mv = abs(raw_v)*1e3
+echo "raw_offset_mv = $&raw_offset_mv"
+meas tran r0 find v(code0) at=590n
+meas tran r1 find v(code1) at=590n
+meas tran r2 find v(code2) at=590n
+meas tran r3 find v(code3) at=590n
+meas tran r4 find v(code4) at=590n
+meas tran r5 find v(code5) at=590n
+let half = 0.5*v(vdd)[0]
+let raw_code = (r0 gt half) + 2*(r1 gt half) + 4*(r2 gt half) + 8*(r3 gt half) + 16*(r4 gt half) + 32*(r5 gt half)
+echo "raw_code = $&raw_code"
+
+* offset after trim, at the ADC's track end
+let vdiff = v(out_p) - v(out_n)
+meas tran offset_v avg vdiff from=1580n to=1595n
+let offset_mv = abs(offset_v)*1e3
+echo "offset_mv = $&offset_mv"
+meas tran c0 find v(code0) at=1590n
+meas tran c1 find v(code1) at=1590n
+meas tran c2 find v(code2) at=1590n
+meas tran c3 find v(code3) at=1590n
+meas tran c4 find v(code4) at=1590n
+meas tran c5 find v(code5) at=1590n
+let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half) + 16*(c4 gt half) + 32*(c5 gt half)
+echo "code = $&code"
+
+* supply power after calibration; iptat comes from the bench
+meas tran idd avg i(vdd) from=1300n to=1590n
+let power_uw = -idd*v(vdd)[0]*1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

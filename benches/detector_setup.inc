@@ -1,0 +1,30 @@
+* fujin_core and fujin_buffer with code 100000 and done high, RF drive from v(env), the ADC switched by v(track)
+
+.include rf_source.inc
+.include adc_load.inc
+
+* supplies and references
+vdd vdd 0 {vdd}
+biptat vdd iptat i=5u*(temper+273.15)/300.15
+
+* code and done from the logic's supply
+vcode5 code5 0 {vdd}
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+vdone done 0 {vdd}
+
+* RF drive and the replica's terminated network
+xdrive env rf_in fujin_rf_drive
+xdummy rf_ref fujin_rf_dummy
+xprobe oc fujin_rf_probe
+
+* blocks, with the comparator's bias diode as the load on ibias_cmp
+xcore vdd 0 rf_in rf_ref iptat code0 code1 code2 code3 code4 code5 done col_rf col_ref vbn ibias_cmp fujin_core
+xbuf vdd 0 col_rf col_ref vbn done sense_p sense_n out_p out_n fujin_buffer
+xadc vdd 0 out_p out_n track fujin_adc_load
+xcmp_bias ibias_cmp ibias_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.options method=trap reltol=1e-4

@@ -1,0 +1,61 @@
+* law: fujin_core and fujin_buffer, code held at 32, output change at five powers 2.5 dB apart from -22 to -12 dBm
+.include detector_setup.inc
+
+* The ADC holds through the levels: its 1 pF only slows the settling, which the channel bench covers.
+vtrack track 0 0
+
+.param a1=0 a2=0 a3=0 a4=0 a5=0
+venv env 0 pwl(0 0 2n 0 2.1n {a1} 16n {a1} 16.1n {a2} 30n {a2} 30.1n {a3} 44n {a3} 44.1n {a4} 60n {a4} 60.1n {a5})
+
+.control
+set num_threads=1
+
+* available power at 94 GHz
+ac lin 1 94g 94g
+let zth = v(oc)/i(v.xprobe.vsc)
+let gain = mag(v(oc))^2/(8*real(zth))
+let a1 = sqrt(10^((-22-30)/10)/gain)
+let a2 = sqrt(10^((-19.5-30)/10)/gain)
+let a3 = sqrt(10^((-17-30)/10)/gain)
+let a4 = sqrt(10^((-14.5-30)/10)/gain)
+let a5 = sqrt(10^((-12-30)/10)/gain)
+let p1 = gain*a1^2
+let p2 = gain*a2^2
+let p3 = gain*a3^2
+let p4 = gain*a4^2
+let p5 = gain*a5^2
+set p1 = "$&p1"
+set p2 = "$&p2"
+set p3 = "$&p3"
+set p4 = "$&p4"
+set p5 = "$&p5"
+
+* 2 ns reference, then five levels of 14 ns, the top two longer because the collector slows
+* as its base-collector junction nears forward bias at slow
+alterparam a1 = $&a1
+alterparam a2 = $&a2
+alterparam a3 = $&a3
+alterparam a4 = $&a4
+alterparam a5 = $&a5
+reset
+save v(out_p) v(out_n) v(col_rf) v(sense_n) v(xcore.xdet.base_rf)
+tran 0.5p 78n 0 0.5p
+let vdiff = v(out_p) - v(out_n)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vdiff
+echo "# start_s end_s power_w" > levels.txt
+echo "0 2e-9 0" >> levels.txt
+echo "2e-9 16e-9 $p1" >> levels.txt
+echo "16e-9 30e-9 $p2" >> levels.txt
+echo "30e-9 44e-9 $p3" >> levels.txt
+echo "44e-9 60e-9 $p4" >> levels.txt
+echo "60e-9 78e-9 $p5" >> levels.txt
+
+* headroom at -12 dBm
+meas tran col_rf_v avg v(col_rf) from=74.4n to=78n
+meas tran sink_vds_v avg v(sense_n) from=74.4n to=78n
+let vbc = v(xcore.xdet.base_rf) - v(col_rf)
+meas tran vbc_v avg vbc from=74.4n to=78n
+.endc
+.end

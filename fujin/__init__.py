@@ -1,0 +1,1 @@
+"""fujin-sense support code."""

@@ -1,0 +1,70 @@
+# Design notes
+
+Each design failure met on the way, with its cause and fix. Figures name the
+run that made them: the bench, the corner, and schematic (nothing is drawn yet).
+
+## Detector core
+
+**Collector too slow for the RF windows.** With the planned 0.15 pF collector
+decoupling the resp bench at tt had not settled within a 12 ns level (9.7 ns to
+reach 1% of the step). The collector node carries about 85 fF besides the
+decoupling (the array's collector-substrate and base-collector junctions, the
+follower's gate and the DAC switches), so the pole was near 2.6 ns. The
+decoupling is now 38 fF (cap_cmim 5 um by 5 um), which still shorts the 94 GHz
+collector current to well under a millivolt, and the RF levels last 14 ns.
+
+**Top of the law range slows down at slow.** The law bench at slow had not
+settled at -12 dBm within 14 ns (11.4 ns to 1%), with a tail near 4.5 ns. At
+that level the RF half's base-collector junction is within 15 mV of forward
+bias (vbc_v from the same run), and its capacitance slows the collector. The
+top two levels now last 16 and 18 ns. The deviation in that run was 0.31 dB.
+
+**Wire inductance of the array (review case R1).** An AC run of the resp
+bench's network with 15 pH between the base node and the array raised the
+junction swing per root watt from 4.49 to 6.37 V (1.42 times) at tt. At slow
+that takes x at -12 dBm from 1.8 to about 2.6, which saturates the RF half.
+The drawn core must keep the array's base feed and emitter return short, put
+R_T at the array's centre, and the RF benches must carry the inductance
+estimated from the drawn lengths. This is open until the core is drawn.
+
+## Benches and measurement
+
+**Integration method moves the rectified current.** On the core alone at tt
+and -22 dBm, the average collector current rise of one unit came out between
+44 and 52 nA depending on the method (trap or gear), reltol (1e-3 or 1e-4) and
+step (1 ps down to 0.0625 ps). The spread did not shrink steadily with the
+step. The RF benches use trap with reltol 1e-4 and a 0.5 ps step, which sits
+in the middle of that spread (47 nA); the uncertainty is about 5% of the
+responsivity, small against the margin to 800 V/W.
+
+**RF ripple at the output.** The 94 GHz ripple that reaches the outputs is
+comparable to the 1% settling band of the smallest level, so the measurement
+code averages the output over one RF period before it judges settling and
+takes the settled value.
+
+**PTAT source.** ngspice does not know `temper` inside a .param expression,
+so the bench's iptat is a B-source current, 5 uA times T / 300.15 K.
+
+**Vectors lost on reset.** The available power computed from the AC run was
+gone after `reset`, which the amplitude change needs. It is kept in a shell
+variable across the reset.
+
+**.noise needs an AC input.** The first noise run named vdd as its input
+source, which has no AC value, and ngspice aborted. The RF envelope source now
+carries `ac 1`.
+
+## Logic and co-simulation
+
+**Double clock edges.** With a band between in_low and in_high, the
+adc_bridge passed x to Icarus, which counted 0 to x and x to 1 as two rising
+edges (four strobes, two code bits that never moved). The bridge now has a
+single threshold at half the supply.
+
+**Path case.** ngspice lowers the case of d_cosim's sim_args, so a path with
+capitals could not be opened, and ngspice ran on with every output at 0 and
+only a warning about mismatched input counts. signoff links the module into
+the run folder, and the direct test run does the same.
+
+**Slow co-simulation.** A 2 us run with a 50 ps print step took 60 s; with a
+1 ns print step it takes 5 s, since the bridge events still place time points
+at every edge.
