@@ -3,6 +3,8 @@
 
 venv env 0 0
 
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -1,26 +1,31 @@
 * channel: whole channel with its logic, calibration with RF muted, then 94 GHz at -17 dBm
 .include channel_setup.inc
 
-.param amp=0
-venv env 0 pwl(0 0 1400n 0 1400.1n {amp})
+venv env 0 pwl(0 0 1400n 0 1400.1n 0)
+
+* The truncation error control takes about 0.5 ps steps while the RF is on and long ones during
+* the calibration. With reltol 1e-4 it took 0.2 ps steps, three times the cost.
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1
 
-* available power at 94 GHz
+* available power at 94 GHz, from a copy of the source network in a circuit of its own:
+* an analysis of this circuit before the transient would spend the logic's one co-simulation run
+source $ROOT/benches/rf_probe.cir
 ac lin 1 94g 94g
 let zth = v(oc)/i(v.xprobe.vsc)
 let gain = mag(v(oc))^2/(8*real(zth))
 let a = sqrt(10^((-17-30)/10)/gain)
 let pav = gain*a^2
 set pav = "$&pav"
+set amp = "$&a"
+setcirc 2
 
-* Calibration needs no 0.5 ps step, so the step is left to the truncation error control,
-* which takes about 1 ps while the RF is on.
-alterparam amp = $&a
-reset
+* reference from 1350 ns, RF from 1400 ns, both inside the ADC's track window that ends at 1597 ns
+alter @venv[pwl] = [ 0 0 1400n 0 1400.1n $amp ]
 save v(out_p) v(out_n) v(done)
-tran 0.1n 1460n 0 50p
+tran 0.1n 1460n 0 1n
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames

@@ -38,4 +38,3 @@ xload_c3 code3_l code3 vbench 0 sg13g2_inv_1
 xload_c4 code4_l code4 vbench 0 sg13g2_inv_1
 xload_c5 code5_l code5 vbench 0 sg13g2_inv_1
 
-.options method=gear reltol=1e-4

@@ -119,15 +119,18 @@ will bring it where it does not exist yet.
        times at slow and -12 dBm, saturating the RF half while both extracted
        rows pass, because extraction gives no inductance.
      - high
-     - Not built yet. The drawn core will take its floorplan and R_T position
-       with this inductance in view, and the schematic and extracted RF
-       benches will carry an inductance estimated from the drawn lengths.
-     - pending (drawn core, step 2)
+     - Not built yet. An AC run of the resp network with 15 pH between the
+       base node and the array raised the junction swing 1.42 times at tt,
+       so the case holds. The drawn core will take its floorplan and R_T
+       position with this inductance in view, and the RF benches will carry
+       an inductance estimated from the drawn lengths.
+     - listed as pending until the core is drawn (step 2)
    * - R2
      - Noise at the comparator's decisions (about 0.29 mV rms each at fast)
        is missing from the offset budget, and ngspice's transient is silent.
      - high
-     - Not built yet. The full-band .noise estimate at the latch input will be
-       budgeted and its 3.2 sigma added to the offset figure; a smaller R_B
-       and repeated last decisions are the candidate fixes.
-     - pending
+     - Still open. The decision_noise bench reads 317 uV rms at the preamp
+       input at fast (1.0 mV at 3.2 sigma) against 0.41 mV left in the
+       budget. A smaller R_B and repeated last decisions are the candidate
+       fixes.
+     - decision_noise bench and its goal; listed as pending

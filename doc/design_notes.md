@@ -27,6 +27,41 @@ The drawn core must keep the array's base feed and emitter return short, put
 R_T at the array's centre, and the RF benches must carry the inductance
 estimated from the drawn lengths. This is open until the core is drawn.
 
+## Comparator
+
+Figures from the comparator bench (benches/comparator.sp) and 16 to 64
+fixed-seed mismatch samples run by hand on the schematic.
+
+**Settling spoiled by the Miller capacitance.** The gate-drain overlap of the
+200 um wide preamp pair (72 fF) merged the follower pole and the preamp output
+pole into one near 8 ns, and an MSB step left 0.15 LSB at the strobe.
+Cross-coupled MIM capacitors of 110 fF, 1.5 times the overlap, neutralise it
+(0.003 LSB at tt). At 1.0 times the error was still 0.05 LSB, and the
+result is sensitive to the capacitor value, so it must be checked again after
+extraction.
+
+**Offset of the first latch.** The first cut showed 1.3 mV sigma, as the
+regenerative pairs and the reset switches' charge fought a strong latch tail. A
+weak 1 um by 2 um tail that turns on two gate delays after the reset ends,
+minimum reset switches and a 16 um by 1 um latch pair brought it to 0.30 mV.
+That is still over the 0.25 mV budget (input pair about 0.18 mV, latch about
+0.14 mV, loads 0.05 mV); a larger pair or more preamp gain is the next step.
+
+**Decision-dependent offset.** With the NOR latch straight on the StrongARM
+outputs, its load changed with the stored state and moved the threshold by
+about 100 uV with the previous decision. Two inverters on each output fixed it.
+
+**Leakage with the preamp off.** The input pair's drains leaked from an n-well
+tied to vdd. The pair now has its own well tied to the common source, and
+the supply current with pre_en low is 8.4 nA at tt.
+
+**Noise at the decisions (review case R2).** The decision_noise bench at fast
+reads 317 uV rms at the preamp input over 1 kHz to 10 GHz (the output noise
+over the DC gain), so 3.2 sigma is 1.0 mV. The offset budget leaves 0.41 mV
+for it, so the case holds. It stands as a goal of the signoff configuration
+and on the pending list until R_B is reduced or the last decisions are
+repeated in the spare cycles.
+
 ## Benches and measurement
 
 **Integration method moves the rectified current.** On the core alone at tt
