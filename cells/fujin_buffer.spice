@@ -3,18 +3,18 @@
 .subckt fujin_buffer vdd vss col_rf col_ref vbn done sense_p sense_n out_p out_n
 
 * followers
-xn_fp vdd col_ref sense_p vss sg13_lv_nmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; L 2u for matching and the low threshold of a long device
-xn_fn vdd col_rf sense_n vss sg13_lv_nmos w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xn_fp vdd col_ref sense_p vss sg13_lv_nmos w=16u l=2u ng=1 m=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u ; L 2u for matching and the low threshold of a long device
+xn_fn vdd col_rf sense_n vss sg13_lv_nmos w=16u l=2u ng=1 m=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
-* sinks, 8 uA from vbn
-xn_sp sense_p vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, saturated from about 0.12 V
-xn_sn sense_n vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sinks, 16 uA from vbn
+xn_sp sense_p vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, saturated from about 0.12 V; 16 uA so the ADC's 2 pF a side settles near 6 ns
+xn_sn sense_n vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * transmission gates to the pins, open while done is low
 xinv done_b done vdd vss sg13g2_inv_1
-xn_tgp out_p done sense_p vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp_tgp out_p done_b sense_p vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xn_tgn out_n done sense_n vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp_tgn out_n done_b sense_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn_tgp out_p done sense_p vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; a few hundred ohm against the ADC's 1 pF
+xp_tgp out_p done_b sense_p vdd sg13_lv_pmos w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xn_tgn out_n done sense_n vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xp_tgn out_n done_b sense_n vdd sg13_lv_pmos w=16u l=0.13u ng=1 m=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 .ends fujin_buffer

@@ -27,6 +27,20 @@ The drawn core must keep the array's base feed and emitter return short, put
 R_T at the array's centre, and the RF benches must carry the inductance
 estimated from the drawn lengths. This is open until the core is drawn.
 
+## Buffer
+
+**Output too slow into the ADC.** The first channel run at tt had not
+settled 60 ns after the RF came on: the output crept towards its final value
+with a time constant near 27 ns. Each output sees 2 pF of the ADC's 1 pF
+differential, behind the follower's 1/gm (about 4 kohm at 8 uA) and two
+minimum transmission gates (the pin's and the ADC's own switch, a few kohm
+each at mid-rail). The followers now run 16 uA each (16 um by 2 um, sinks of
+16 units), and the gates are 8 um NMOS with 16 um PMOS. That adds 19 uW at
+tt, inside the 150 uW row. The next channel run at tt still settled with a
+time constant near 10 ns: the comparator's 200 um preamp pair hangs on the
+sense nodes beside the ADC, about 1 pF a side with the preamp off. The RF level
+of the channel bench now lasts 65 ns, which is 6.5 time constants.
+
 ## Comparator
 
 Figures from the comparator bench (benches/comparator.sp) and 16 to 64
