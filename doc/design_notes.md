@@ -117,3 +117,20 @@ the run folder, and the direct test run does the same.
 **Slow co-simulation.** A 2 us run with a 50 ps print step took 60 s; with a
 1 ns print step it takes 5 s, since the bridge events still place time points
 at every edge.
+
+## Run time
+
+A 94 GHz segment of fujin_core with fujin_buffer (the resp bench at tt, 2 ns
+of reference and 20 ns at -22 dBm) took 206 s of CPU with a 0.5 ps step and
+292 s with 0.25 ps, while other simulations shared the machine. That is about
+4.7 ms a step at 0.5 ps, the top of the range the plan allowed for. The two
+steps gave 1477.5 and 1485.5 V/W, 0.5% (0.02 dB) apart, so the benches keep
+0.5 ps. The 36 HBTs alone cost about 1.2 ms a step; the PSP devices of the
+bias, DAC and buffer make up the rest.
+
+The whole channel with its logic costs about 5 ms a step, and the truncation
+error control takes about 0.5 ps steps while the RF is on, so the channel
+bench is the longest run (about 11 minutes of CPU for 45 ns of RF at tt).
+The law bench at slow took 11.7 minutes for 72 ns of RF.
+
+RUNTIME_TABLE
