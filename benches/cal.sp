@@ -3,7 +3,7 @@
 
 venv env 0 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ venv env 0 pwl(0 0 1400n 0 1400.1n 0)
 
 * The truncation error control takes about 0.5 ps steps while the RF is on and long ones during
 * the calibration. With reltol 1e-4 it took 0.2 ps steps, three times the cost.
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 rshunt=1e12
 
 .control
 set num_threads=1
@@ -25,14 +25,14 @@ setcirc 2
 * reference from 1350 ns, RF from 1400 ns, both inside the ADC's track window that ends at 1597 ns
 alter @venv[pwl] = [ 0 0 1400n 0 1400.1n $amp ]
 save v(out_p) v(out_n) v(done)
-tran 0.1n 1465n 0 1n
+tran 0.1n 1480n 0 1n
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vdiff
 echo "# start_s end_s power_w" > levels.txt
 echo "1350e-9 1400e-9 0" >> levels.txt
-echo "1400e-9 1465e-9 $pav" >> levels.txt
+echo "1400e-9 1480e-9 $pav" >> levels.txt
 meas tran t_done when v(done)=0.6 rise=1
 .endc
 .end

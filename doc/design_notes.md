@@ -39,7 +39,10 @@ each at mid-rail). The followers now run 16 uA each (16 um by 2 um, sinks of
 tt, inside the 150 uW row. The next channel run at tt still settled with a
 time constant near 10 ns: the comparator's 200 um preamp pair hangs on the
 sense nodes beside the ADC, about 1 pF a side with the preamp off. The RF level
-of the channel bench now lasts 65 ns, which is 6.5 time constants.
+of the channel bench lasted 65 ns, which was enough at tt (45.6 ns to settle)
+but not at slow (52.3 ns, over the 80% of the window that the measurement
+allows) even after the pin gates were doubled and their PMOS wells tied to the
+follower side. It now lasts 80 ns.
 
 ## Comparator
 
@@ -77,6 +80,13 @@ and on the pending list until R_B is reduced or the last decisions are
 repeated in the spare cycles.
 
 ## Benches and measurement
+
+**Cold operating point.** After the pin gates' PMOS wells moved to the
+follower side, the law bench's operating point at slow (-40 C) failed with
+"timestep too small" on the array's first HBT, after gmin and source
+stepping. The kit's npn13G2 carries self-heating, which stalls when cold.
+`rshunt=1e12` (1 pA at a volt from every node) lets it converge, and every
+bench now sets it.
 
 **Integration method moves the rectified current.** On the core alone at tt
 and -22 dBm, the average collector current rise of one unit came out between
