@@ -52,9 +52,10 @@ will bring it where it does not exist yet.
    * - 5
      - The run-time table assumed 0.1 ms a 94 GHz time step.
      - high
-     - The step cost was measured on the first core and the benches sized from
-       it (see the run-time section of the design notes).
-     - recorded in the design notes
+     - The step cost was measured on the first core (about 4.7 ms a step at
+       0.5 ps for the core with its buffer, and 0.5 ps within 0.5% of
+       0.25 ps) and the benches sized from it.
+     - the run-time section of the design notes
    * - 6
      - The collector falls by 0.26 V at slow and -12 dBm, so the follower sink
        and the DAC run out of headroom.

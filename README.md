@@ -23,11 +23,39 @@ differential voltage that rises with RF power.
 
 ## Results
 
-Every figure below is from the schematic in transistors (no layout is drawn
-yet), run by `signoff sim` or `signoff run` as named. Limits are the
-specification's.
+All figures come from the `signoff run` of `.ci/run` on this landing, on the
+schematic in transistors (no layout is drawn yet), at the three locked corners:
+tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives and HBT) and fast (ff,
+1.32 V, 85 C, bcs). Offsets are the largest magnitude over 16 fixed-seed
+mismatch samples. Limits are the specification's.
 
-RESULTS_TABLE
+| Row | Bench | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| responsivity, -22 dBm | resp | at least 800 V/W | 1471 | 2050 | 1099 |
+| square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.21 | 0.33 | 0.15 |
+| offset after calibration | cal, 16 samples | at most 2 mV | 0.77 | 0.65 | 0.71 |
+| offset before trim, code 100000 | cal, 16 samples | printed | 23.9 | 19.7 | 26.4 |
+| done after reset release | cal | at most 1.5 us | 0.920 | 0.921 | 0.920 |
+| supply power after calibration | cal | at most 150 uW at tt | 111.7 | | |
+| whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1539 | 2226 | 1123 |
+| model agreement | model | at most 0.5 dB | not built | | |
+| output noise, 1 kHz to 1 MHz (stretch, .noise estimate) | noise | below 100 uV | 67.2 | 64.8 | 66.6 |
+| responsivity over -40 to 85 C (stretch, 10 log10) | tempco | below 3 dB | 2.19 | 2.21 | 2.19 |
+| logic bench, reset test, flow slack and violations | logic, flow | | not built | | |
+
+The project adds rows of its own for the comparator and the review's cases:
+
+| Row | Bench | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| wrong decisions | comparator | 0 | 0 | 0 | 0 |
+| hold margin around the rising clock edge | comparator | at least 5 ns | 32.8 | 31.0 | 32.1 |
+| preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.0025 | 0.0045 | 0.0008 |
+| noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.09 | 1.00 | 1.12 (missed) |
+
+The input impedance of the core at 94 GHz is 9.6 - j4.6 ohm at tt, and its
+real part stays above 7.3 ohm from 1 to 200 GHz at every corner (resp bench).
+At -12 dBm and slow the RF collector sits at 0.74 V with its base-collector
+junction 17 mV forward, and the follower sink keeps 0.38 V (law bench).
 
 Rows that are not met or not built yet are listed, with their best figure and
 the reason, in `signoff/pending`.

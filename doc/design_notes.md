@@ -140,7 +140,20 @@ bias, DAC and buffer make up the rest.
 
 The whole channel with its logic costs about 5 ms a step, and the truncation
 error control takes about 0.5 ps steps while the RF is on, so the channel
-bench is the longest run (about 11 minutes of CPU for 45 ns of RF at tt).
-The law bench at slow took 11.7 minutes for 72 ns of RF.
+bench is the longest run. A calibration alone (the cal bench) takes under a
+minute, because the step grows while no RF is on.
 
-RUNTIME_TABLE
+| Bench | Runs | RF a run | CPU a run, about |
+|---|---|---|---|
+| cal | 3 plain and 48 mismatch | none | 1 min |
+| law | 3 | 86 ns at 0.5 ps | 11 to 14 min |
+| channel | 3 | 80 ns, step from the error control | 19 min |
+| resp | 3 | 14 ns at 0.5 ps | 2 min |
+| tempco | 3 | twice 14 ns at 0.5 ps | 5 min |
+| noise, decision_noise, comparator | 3 each | none | under 1 min |
+
+The whole `.ci/run` of this landing (pytest and the full signoff run) took 30
+minutes 22 seconds of wall time on 8 cores, 154 minutes of CPU, in a fresh
+clone with an empty HOME. The channel and law runs set that time; the
+planted faults, which will rerun their rows at every corner, should point at
+the cal and comparator benches.
