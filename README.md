@@ -23,11 +23,12 @@ differential voltage that rises with RF power.
 
 ## Results
 
-All figures come from one full `.ci/run` (pytest and `signoff run`) in a fresh
-clone of this landing's circuits and benches, on the schematic in transistors (no layout is drawn yet), at the three locked corners:
-tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives and HBT) and fast (ff,
-1.32 V, 85 C, bcs). Offsets are the largest magnitude over 16 fixed-seed
-mismatch samples. Limits are the specification's.
+All figures come from one full `.ci/run` (pytest and `signoff run`) in a
+fresh clone of this landing's circuits and benches, on the schematic in
+transistors (no layout is drawn yet), at the three locked corners: tt (1.2 V,
+27 C), slow (ss, 1.08 V, -40 C, wcs passives and HBT) and fast (ff, 1.32 V,
+85 C, bcs). Offsets are the largest magnitude over 16 fixed-seed mismatch
+samples. Limits are the specification's.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
