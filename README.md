@@ -66,7 +66,7 @@ the reason, in `signoff/pending`.
 Two commands do the whole set-up on a fresh machine, from the repository root:
 
 ```
-make channel        # installs what it needs, builds the logic, runs the whole-channel bench at tt
+make channel        # installs what it needs, builds the logic, runs the whole-channel bench at tt (about 18 min)
 make check          # the tests: pytest, then the whole signoff run (this is what CI runs)
 ```
 
