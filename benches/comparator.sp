@@ -7,12 +7,13 @@ fujin_comparator block bench: decisions, hold window, settling, gain, off curren
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/fujin_comparator.spice
+.include ../cells/fujin_buffer.spice
 .param vdd=1.2
 .options method=gear reltol=1e-4
 
-* Input common mode of the follower outputs: 0.45 V at slow (1.08 V), 0.61-0.62 V at tt,
-* 0.79 V at fast (1.32 V); a straight line in vdd hits all three corners.
-.param vcm={0.62 + 1.417*(vdd - 1.2)}
+* Collector level that the followers see: 0.90 V at slow (1.08 V), 0.99 V at tt, 1.09 V at
+* fast (1.32 V); a straight line in vdd hits all three corners.
+.param vcol={0.99 + 0.79*(vdd - 1.2)}
 * the clock: rising edges at k*100 ns; strobe high from each falling edge (k*100+50 ns)
 * to the next rising edge; the strobe stops after tstop, pre_en falls at toff
 .param tper=100n tstop=2220n toff=2250n
@@ -38,19 +39,21 @@ vdif dsrc 0 pwl(0 0 1n 30m 100n 30m 100.1n -0.3m 200n -0.3m 200.1n 0.3m 300n 0.3
 + 1200.1n 0.3m 1600n 0.3m 1600.1n -36.3m 1800n -36.3m 1800.1n -0.3m 2600n -0.3m)
 * a DC source in series, swept only by the gain measurement
 vtest dsum dsrc dc 0
-* each side: the collector pole (12.5 kohm, 0.3 pF), an ideal follower, and the follower's
-* 4 kohm output resistance
-bcp colp 0 v = {vcm} + v(dsum)/2
-bcn coln 0 v = {vcm} - v(dsum)/2
+* each side: the collector pole (12.5 kohm, 0.3 pF), then the project's own follower buffer
+* with its gates open, as during the search. The input is scaled by the follower's gain of
+* about 0.8, so the comparator sees close to the values listed above.
+bcp colp 0 v = {vcol} + v(dsum)/1.6
+bcn coln 0 v = {vcol} - v(dsum)/1.6
 rcp colp colpf 12.5k
 rcn coln colnf 12.5k
 ccp colpf 0 0.3p
 ccn colnf 0 0.3p
-efp folp 0 colpf 0 1
-efn foln 0 colnf 0 1
-rfp folp in_p 4k
-rfn foln in_n 4k
-
+* the buffer on a supply of its own, so vsup still measures the comparator alone
+vsupf vddf 0 {vdd}
+vdone done 0 0
+bbn vddf vbn i=5u*(temper+273.15)/300.15
+xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbuf vddf 0 colnf colpf vbn done in_p in_n out_p out_n fujin_buffer
 * clock (reference only) and strobe = not clk, 100 ps edges, through 200 ohm
 vclk clk 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
 vstr strp 0 pulse(0 {vdd} {tper/2} 100p 100p {tper/2-100p} {tper})

@@ -7,7 +7,7 @@ xn_fp vdd col_ref sense_p vss sg13_lv_nmos w=16u l=2u ng=1 m=1 as=5.44p ad=5.44p
 xn_fn vdd col_rf sense_n vss sg13_lv_nmos w=16u l=2u ng=1 m=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * sinks, 16 uA from vbn
-xn_sp sense_p vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, saturated from about 0.12 V; 16 uA so the ADC's 2 pF a side settles near 6 ns
+xn_sp sense_p vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, saturated from about 0.12 V; 16 uA puts the follower near 1.6 kohm against the ADC and the preamp
 xn_sn sense_n vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * transmission gates to the pins, open while done is low

@@ -74,7 +74,7 @@ will bring it where it does not exist yet.
      - medium
      - Followers drive only the preamp while the gates are open; preamp tail
        20 uA while pre_en.
-     - comparator bench prints the settled error at the strobe; cal bench
+     - comparator bench prints the settled error at the strobe (missed at tt and slow, pending); cal bench
    * - 9
      - done and the last code bit change on the same edge, and both clear at
        once on reset.

@@ -44,13 +44,16 @@ samples. Limits are the specification's.
 | responsivity over -40 to 85 C (stretch, 10 log10) | tempco | below 3 dB | 2.19 | 2.21 | 2.19 |
 | logic bench, reset test, flow slack and violations | logic, flow | | not built | | |
 
-The project adds rows of its own for the comparator and the review's cases:
+The project adds rows of its own for the comparator and the review's cases.
+The comparator rows come from a later `signoff sim` of the comparator bench at
+each corner, after the bench was changed to drive the comparator through the
+real fujin_buffer:
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | wrong decisions | comparator | 0 | 0 | 0 | 0 |
-| hold margin around the rising clock edge | comparator | at least 5 ns | 32.8 | 31.0 | 32.1 |
-| preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.0025 | 0.0045 | 0.0008 |
+| hold margin around the rising clock edge | comparator | at least 5 ns | 32.8 | 30.8 | 32.2 |
+| preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.023 (missed) | 0.049 (missed) | 0.0026 |
 | noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.09 | 1.00 | 1.12 (missed) |
 
 The input impedance of the core at 94 GHz is 9.6 - j4.6 ohm at tt, and its

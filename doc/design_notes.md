@@ -55,7 +55,12 @@ pole into one near 8 ns, and an MSB step left 0.15 LSB at the strobe.
 Cross-coupled MIM capacitors of 110 fF, 1.5 times the overlap, neutralise it
 (0.003 LSB at tt). At 1.0 times the error was still 0.05 LSB, and the
 result is sensitive to the capacitor value, so it must be checked again after
-extraction.
+extraction. The first comparator bench fed the inputs from an ideal follower
+with 4 kohm behind it. With the project's own fujin_buffer in its place the
+error at the strobe is 0.023 LSB at tt, 0.049 LSB at slow and 0.0026 LSB at
+fast (comparator bench, schematic), against the 0.01 LSB row. The row stands
+on the pending list; the neutralisation and the follower's load need to be
+tuned together.
 
 **Offset of the first latch.** The first cut showed 1.3 mV sigma, as the
 regenerative pairs and the reset switches' charge fought a strong latch tail. A
