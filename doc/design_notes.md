@@ -91,7 +91,11 @@ follower side, the law bench's operating point at slow (-40 C) failed with
 "timestep too small" on the array's first HBT, after gmin and source
 stepping. The kit's npn13G2 carries self-heating, which stalls when cold.
 `rshunt=1e12` (1 pA at a volt from every node) lets it converge, and every
-bench now sets it.
+bench now sets it. It is still fragile: removing an unused, unconnected copy
+of the probe network from the channel setup made the cal bench's operating
+point fail for one mismatch sample at slow (seed 13) in a full signoff run,
+so the copy is back until the operating point is made robust (nodesets from
+a warm start, or a ramped supply).
 
 **Integration method moves the rectified current.** On the core alone at tt
 and -22 dBm, the average collector current rise of one unit came out between
