@@ -1,9 +1,10 @@
 # fujin-sense build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all deps logic test signoff check channel clean
+.PHONY: all deps logic layout test signoff check channel clean
 
 all: logic
 
@@ -21,10 +22,17 @@ build/logic/fujin_sar.vvp: rtl/fujin_sar.sv
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -s fujin_sar -o $@ $<
 
+# drawn detector core; PYTHON_EXE must have the klayout module
+layout: build/layout/fujin_core.gds
+
+build/layout/fujin_core.gds: layout/fujin_core.py
+	$(PYTHON_EXE) layout/fujin_core.py
+
 test: deps logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps logic
+signoff: deps logic layout
+	signoff run signoff/core.toml
 	signoff run signoff/fujin.toml
 
 check: test signoff

@@ -40,6 +40,5 @@ xp_half srch vbp_dac vdd vdd sg13_lv_pmos w=1u l=16u ng=1 m=1 as=0.34p ad=0.34p 
 xp_onh col_rf done srch vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_offh vss done_b srch vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xw_src src5 vss cparasitic c=5f ; MSB source node runs across the unit array
 
 .ends fujin_dac
