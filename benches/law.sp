@@ -5,7 +5,7 @@
 vtrack track 0 0
 
 .param a1=0 a2=0 a3=0 a4=0 a5=0
-venv env 0 pwl(0 0 2n 0 2.1n {a1} 18n {a1} 18.1n {a2} 34n {a2} 34.1n {a3} 50n {a3} 50.1n {a4} 68n {a4} 68.1n {a5})
+venv env 0 pwl(0 0 2n 0 2.1n {a1} 26n {a1} 26.1n {a2} 50n {a2} 50.1n {a3} 74n {a3} 74.1n {a4} 100n {a4} 100.1n {a5})
 
 .control
 set num_threads=1
@@ -30,8 +30,8 @@ set p3 = "$&p3"
 set p4 = "$&p4"
 set p5 = "$&p5"
 
-* 2 ns reference, then five levels of 16 ns, the top two longer because the collector slows
-* as its base-collector junction nears forward bias at slow
+* 2 ns reference, then five levels of 24 to 28 ns: the extracted core's collector settles with a
+* time constant near 4 ns, slower at the top levels as the base-collector junction nears forward bias
 alterparam a1 = $&a1
 alterparam a2 = $&a2
 alterparam a3 = $&a3
@@ -39,23 +39,23 @@ alterparam a4 = $&a4
 alterparam a5 = $&a5
 reset
 save v(out_p) v(out_n) v(col_rf) v(sense_n) v(xcore.xdet.base_rf)
-tran 0.5p 88n 0 0.5p
+tran 0.5p 128n 0 0.5p
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vdiff
 echo "# start_s end_s power_w" > levels.txt
 echo "0 2e-9 0" >> levels.txt
-echo "2e-9 18e-9 $p1" >> levels.txt
-echo "18e-9 34e-9 $p2" >> levels.txt
-echo "34e-9 50e-9 $p3" >> levels.txt
-echo "50e-9 68e-9 $p4" >> levels.txt
-echo "68e-9 88e-9 $p5" >> levels.txt
+echo "2e-9 26e-9 $p1" >> levels.txt
+echo "26e-9 50e-9 $p2" >> levels.txt
+echo "50e-9 74e-9 $p3" >> levels.txt
+echo "74e-9 100e-9 $p4" >> levels.txt
+echo "100e-9 128e-9 $p5" >> levels.txt
 
 * headroom at -12 dBm
-meas tran col_rf_v avg v(col_rf) from=84n to=88n
-meas tran sink_vds_v avg v(sense_n) from=84n to=88n
+meas tran col_rf_v avg v(col_rf) from=124n to=128n
+meas tran sink_vds_v avg v(sense_n) from=124n to=128n
 let vbc = v(xcore.xdet.base_rf) - v(col_rf)
-meas tran vbc_v avg vbc from=84n to=88n
+meas tran vbc_v avg vbc from=124n to=128n
 .endc
 .end

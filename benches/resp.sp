@@ -35,13 +35,13 @@ set pav = "$&pav"
 alterparam amp = $&a
 reset
 save v(out_p) v(out_n)
-tran 0.5p 16n 0 0.5p
+tran 0.5p 26n 0 0.5p
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vdiff
 echo "# start_s end_s power_w" > levels.txt
 echo "0 2e-9 0" >> levels.txt
-echo "2e-9 16e-9 $pav" >> levels.txt
+echo "2e-9 26e-9 $pav" >> levels.txt
 .endc
 .end

@@ -137,13 +137,42 @@ def stub(x, y_from, y_bus, up):
     via(x - 0.15, y_bus, x + 0.15, y_bus + 0.3, "m1", "m2")
 
 
-def channels(ups, downs, y_up, y_down, x_end):
+# Nets of the DAC's current paths stay local: each row's bus runs only to a Metal3 strap, and the straps
+# meet on Metal4 lines, because every femtofarad on them slows the collectors through the on switches.
+LOCAL = ["srcf", "src5", "src4", "src3", "src2", "src1", "src0", "srch", "col_rf", "col_ref"]
+strap_spans = {}
+risers = {}
+
+
+def strap(net, x, y):
+    low, high = strap_spans.get((net, x), (y, y))
+    strap_spans[(net, x)] = (min(low, y), max(high, y))
+
+
+def channels(ups, downs, y_up, y_down, x_end, strap_of, riser=False):
     """Buses for the terminals of one row: ups start at y_up, downs end at y_down."""
     for terminals, upward in ((ups, True), (downs, False)):
-        nets = list(dict.fromkeys(net for _, _, net in terminals))
+        # collector buses go outermost, so their straps pass no other bus's via
+        nets = sorted(dict.fromkeys(net for _, _, net in terminals), key=lambda name: name.startswith("col"))
         for index, net in enumerate(nets):
             y = y_up + 0.6 * index if upward else y_down - 0.3 - 0.6 * index
-            bus(net, y, x_end)
+            xs = [x for x, _, name in terminals if name == net]
+            if net in LOCAL:
+                for x_strap in sorted(set(strap_of(net, x) for x in xs)):
+                    near = [x for x in xs if strap_of(net, x) == x_strap] + [x_strap]
+                    box("m2", min(near) - 0.3, y, max(near) + 0.3, y + 0.3)
+                    if riser and not net.startswith("col"):
+                        # the switches reach the source lines on Metal5, clear of the array's straps
+                        via(x_strap - 0.15, y, x_strap + 0.15, y + 0.3, "m2", "m5")
+                        for metal in ("m3", "m4"):
+                            box(metal, x_strap - 0.2, y - 0.05, x_strap + 0.2, y + 0.35)
+                        risers[(net, x_strap)] = y + 0.3
+                        continue
+                    via(x_strap - 0.15, y, x_strap + 0.15, y + 0.3, "m2", "m3")
+                    strap(net, x_strap, y)
+                    strap(net, x_strap, y + 0.3)
+            else:
+                bus(net, y, x_end)
             for x, y_from, name in terminals:
                 if name == net:
                     stub(x, y_from, y, upward)
@@ -152,11 +181,11 @@ def channels(ups, downs, y_up, y_down, x_end):
     return y_up + 0.6 * count_up, y_down - 0.6 * count_down
 
 
-def mos_row(items, y0, well):
+def mos_row(items, y0, well, x0=0.0, strap_of=None, riser=False):
     """items: (kind, w, l, nets) with nets (d, g, s) for a MOS, (net,) for a tap, or ("gap", width)."""
-    x = 0.0
+    x = x0
     ups, downs = [], []
-    height = max(item[1] for item in items if item[0] in ("pmos", "nmos"))
+    height = max((item[1] for item in items if item[0] in ("pmos", "nmos")), default=1)
     previous = None
     for item in items:
         kind = item[0]
@@ -164,6 +193,9 @@ def mos_row(items, y0, well):
             x += 0.6 if "tap" in (kind + previous) else 0.3
         if kind == "gap":
             x += item[1]
+        elif kind == "dummy":
+            box("poly", x + 0.34, y0 - 0.18, x + 0.34 + item[2], y0 + item[1] + 0.18)
+            x += item[2] + 0.68
         elif kind in ("ntap", "ptap"):
             # a tap as tall as the row keeps its buried layer clear of the well's corners (NBL.a)
             tall = height if kind == "ntap" else 1
@@ -171,7 +203,9 @@ def mos_row(items, y0, well):
             ups.append((x + 0.5, y0 + 0.5, item[1]))
             x += 1.0
         else:
-            _, w, l, (drain, gate, source) = item
+            _, w, l, (drain, gate, source) = item[:4]
+            if len(item) > 4 and item[4]:
+                drain, source = source, drain
             place(device(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}), x, y0)
             length = l + 0.68
             ups.append((x + 0.15, y0, source))
@@ -185,8 +219,8 @@ def mos_row(items, y0, well):
             x += length
         previous = kind
     if well:
-        box("nwell", -0.31, y0 - 0.31, x + 0.31, y0 + height + 0.31)
-    return channels(ups, downs, y0 + height + 0.5, y0 - 0.9, x)
+        box("nwell", x0 - 0.31, y0 - 0.31, x + 0.31, y0 + height + 0.31)
+    return channels(ups, downs, y0 + height + 0.5, y0 - 0.9, x, strap_of, riser)
 
 
 def inverter_row(pairs, y0):
@@ -208,7 +242,7 @@ def inverter_row(pairs, y0):
         box("m1", -1.2, y, 0, y + 0.44)
         via(-1.2, y + 0.07, -0.8, y + 0.37, "m1", "m2")
         bus(net, y + 0.07, -0.8)
-    return channels(ups, downs, y0 + 4.9, y0 - 1.1, 1.44 * len(pairs))
+    return channels(ups, downs, y0 + 4.9, y0 - 1.1, 1.44 * len(pairs), None)
 
 
 # DAC units in common centroid: each place and its point reflection carry the same group
@@ -218,20 +252,24 @@ grid = [[None] * COLUMNS for _ in range(ROWS)]
 grid[3][9], grid[4][9] = "src0", "vbp_dac"
 grid[3][7] = grid[3][8] = "srch"
 grid[4][10] = grid[4][11] = "vbp_dac"
-free = [(r, c) for r in range(ROWS // 2) for c in range(COLUMNS) if grid[r][c] is None]
-placed = {net: sum(row.count(net) for row in grid) for net in UNITS}
-pairs = {net: (count - placed[net]) // 2 for net, count in UNITS.items()}
-keys = sorted(((k + 0.5) / pairs[net], net) for net in UNITS for k in range(pairs[net]))
-free.sort(key=lambda place: (place[0], place[1] if place[0] % 2 == 0 else -place[1]))
-assert len(free) == len(keys)
-for (r, c), (_, net) in zip(free, keys):
+# each group fills whole columns from the centre outwards on the left, and its reflection on the right, so
+# its units sit in two compact blocks next to the switches and its wiring stays short
+half = [(r, COLUMNS // 2) for r in range(ROWS // 2)] + [(r, c) for c in reversed(range(COLUMNS // 2)) for r in range(ROWS)]
+free = [place for place in half if grid[place[0]][place[1]] is None]
+sequence = []
+for net in ("srcf", "src5", "src4", "src3", "src2", "src1", "vbp_dac"):
+    sequence += [net] * ((UNITS[net] - sum(row.count(net) for row in grid)) // 2)
+assert len(free) == len(sequence)
+for (r, c), net in zip(free, sequence):
     grid[r][c] = grid[ROWS - 1 - r][COLUMNS - 1 - c] = net
 for net, count in UNITS.items():
     assert sum(row.count(net) for row in grid) == count, net
 
 UNIT = ("pmos", 1, 8)
-DUMMY = ("pmos", 1, 8, ("vdd", "vdd", "vdd"))
-TAP_AFTER = {3, 7, 11, 15, 19}
+# The ring is gate poly on field: dummy transistors would triple the extracted netlist's run time
+# for no change in what it simulates.
+DUMMY = ("dummy", 1, 8, None)
+TAP_AFTER = {2, 6, 10, 14, 18}
 
 
 def dac_items(row):
@@ -248,7 +286,8 @@ def dac_items(row):
             items.append(("gap", 0.68))
             column += 1
         else:
-            items.append(UNIT + ((net, "vbp_dac", "vdd"),))
+            # even columns face their drains onto the odd column on their left, to share one strap
+            items.append(UNIT + ((net, "vbp_dac", "vdd"), column % 2 == 0))
         if column in TAP_AFTER or column == len(places) - 1:
             items.append(("ntap", "vdd"))
         column += 1
@@ -294,37 +333,79 @@ def gate_nets(items):
     return len(set(item[3][1] for item in items if item[0] in ("pmos", "nmos")))
 
 
-# rows from the bottom: NMOS mirror, cascodes, inverters, PMOS mirror with switches, DAC array
+def positions(items, x0=0.0):
+    """Left edge of each item as mos_row places them."""
+    x, out, previous = x0, [], None
+    for item in items:
+        if previous is not None:
+            x += 0.6 if "tap" in (item[0] + previous) else 0.3
+        out.append(x)
+        x += {"gap": item[1] if item[0] == "gap" else 0, "ntap": 1.0, "ptap": 1.0}.get(item[0], 0) \
+            if item[0] in ("gap", "ntap", "ptap") else item[2] + 0.68
+        previous = item[0]
+    return out, x
+
+
+ring = dac_items([None] * COLUMNS)
+starts, DAC_RIGHT = positions(ring)
+COLUMN_X = [x for x, item in zip(starts, ring) if item[0] == "dummy"]
+DAC_MID = (COLUMN_X[0] + COLUMN_X[-1] + 8.68) / 2
+AX = DAC_MID - 1.5 * 6.7
+
+
+def dac_strap(net, x):
+    column = max(index for index, c in enumerate(COLUMN_X) if c <= x + 0.3)
+    pair = column if column % 2 else column - 1
+    between = (COLUMN_X[pair] + 8.68 + COLUMN_X[pair + 1]) / 2
+    index = LOCAL.index(net)
+    return between + 0.85 * ((index + 1) // 2) * (1 if index % 2 else -1)
+
+
+def col_strap(net, x):
+    if net == "col_rf":
+        return AX + 6.7 / 2
+    if net == "col_ref":
+        return AX + 2.5 * 6.7
+    return x
+
+
+# rows from the bottom: NMOS mirror, cascodes, inverters, PMOS mirror, DAC array, switches
 rows = [("mos", with_taps(mirror, ("ptap", "vss"), 4), False),
         ("mos", with_taps(cascodes, ("ptap", "vss"), 5), False),
         ("inv", [(f"code{bit}", f"code{bit}_b") for bit in range(6)] + [("done", "done_b")], True),
-        ("mos", with_taps(hbt_mirror, ("ntap", "vdd"), 4) + [("gap", 1.0)] + with_taps(switches, ("ntap", "vdd"), 8), True)]
-rows += [("mos", dac_items([None] * COLUMNS), True)]
-rows += [("mos", dac_items(row), True) for row in grid]
-rows += [("mos", dac_items([None] * COLUMNS), True)]
+        ("mos", with_taps(hbt_mirror, ("ntap", "vdd"), 4), True)]
+rows += [("mos", ring, True)] + [("mos", dac_items(row), True) for row in grid] + [("mos", ring, True)]
 
 top_edge = 0.0
 for kind, items, well in rows:
     if kind == "mos":
         y0 = top_edge + 1.1 + 0.6 * gate_nets(items)
-        top_edge, _ = mos_row(items, y0, well)
+        top_edge, _ = mos_row(items, y0, well, 0.0, dac_strap)
     else:
         y0 = top_edge + 1.3 + 0.6 * len(set(out for _, out in items))
         top_edge, _ = inverter_row(items, y0)
-MOS_TOP = top_edge
+
+# Metal4 lines that join each source net's straps, then the switch row centred over them
+# the two long lines (srcf, src5) lie apart, with short ones between them
+JOIN = {net: top_edge + 1.0 + 1.6 * index
+        for index, net in enumerate(["srcf", "src0", "src4", "src5", "src1", "src2", "src3", "srch"])}
+top_edge += 1.0 + 1.6 * 8
+switch_items = with_taps(switches, ("ntap", "vdd"), 8)
+_, switch_end = positions(switch_items)
+y0 = top_edge + 1.1 + 0.6 * gate_nets(switch_items)
+MOS_TOP, _ = mos_row(switch_items, y0, True, DAC_MID - switch_end / 2, col_strap, True)
 
 
 
 # HBT pair: rows of four, RF rows in pairs that face their bases onto one shared Metal1 plane, REF rows
 # alike, in the order REF RF RF REF REF RF RF REF so both halves share one centroid; a dummy row on top,
 # the bias reference row below
-AX = 60.0
 PITCH = 6.7
 NORMAL, FLIPPED = (3.78, 3.33), (3.33, 3.78)
 ARRAY = [("dummy", NORMAL), ("ref", FLIPPED), ("rf", NORMAL), ("rf", FLIPPED), ("ref", NORMAL),
          ("ref", FLIPPED), ("rf", NORMAL), ("rf", FLIPPED), ("ref", NORMAL), ("bias", FLIPPED)]
 
-LINES = ["vdd", "vss", "col_rf", "col_ref", "vb_hbt", "vbp_dac"]
+LINES = ["vdd", "vss", "vb_hbt", "vbp_dac"]
 line_y = {net: MOS_TOP + 1.0 + 0.8 * index for index, net in enumerate(LINES)}
 GROUND = MOS_TOP + 6.0
 
@@ -403,9 +484,10 @@ rf_planes = planes["rf"]
 YMID = (rf_planes[0][0] + rf_planes[1][1]) / 2
 
 # end straps: bases on Metal1, emitters on Metal2
-box("m1", AX - 4.6, min(p[0] for p in rf_planes), AX - 3.6, max(p[1] for p in rf_planes))
+# the base straps are as wide as the gap to the row bars allows, for the least feed inductance
+box("m1", AX - 4.6, min(p[0] for p in rf_planes), AX - 1.6, max(p[1] for p in rf_planes))
 ref_bases = [b for k, _, b in bars if k == "ref"]
-box("m1", mirror_x(AX - 3.6, "ref"), min(b[0] for b in ref_bases), mirror_x(AX - 4.6, "ref"),
+box("m1", mirror_x(AX - 1.6, "ref"), min(b[0] for b in ref_bases), mirror_x(AX - 4.6, "ref"),
     max(b[1] for b in ref_bases))
 ARRAY_TOP = centres[0] + 3.78
 for side in ("rf", "ref"):
@@ -429,7 +511,8 @@ for net, x in straps.items():
         spans_here = [b for k, _, b in bars if k == "ref"]
     for low, high in spans_here:
         via(x - 0.3, low, x + 0.3, high, "m1", "m3")
-    box("m3", x - 0.3, R_B_TOP - 0.3 if net.startswith("base") else GROUND, x + 0.3, max(h for _, h in spans_here))
+    bottom = R_B_TOP - 0.3 if net.startswith("base") else strap_spans[(net, x)][0]
+    box("m3", x - 0.3, bottom, x + 0.3, max(h for _, h in spans_here))
 
 R_B_X = {"base_rf": straps["base_rf"], "base_ref": straps["base_ref"]}
 
@@ -454,7 +537,6 @@ for strap, x in (("col_rf", R_B_X["base_rf"]), ("col_ref", R_B_X["base_ref"])):
     via(x - 0.3, JOG, x + 0.3, JOG + 0.6, "m3", "m4")
     via(straps[strap] - 0.3, JOG, straps[strap] + 0.3, JOG + 0.6, "m3", "m4")
     box("m4", min(x, straps[strap]) - 0.3, JOG, max(x, straps[strap]) + 0.3, JOG + 0.6)
-    line_drop(strap, straps[strap], GROUND)
 RC_BOTTOM = RC_TOP - 24.73 - 0.43
 box("m1", R_B_X["base_rf"] - 0.23, RC_BOTTOM, R_B_X["base_ref"] + 0.23, RC_BOTTOM + 0.3)
 via(AX + 1.5 * PITCH - 0.3, RC_BOTTOM, AX + 1.5 * PITCH + 0.3, RC_BOTTOM + 0.3, "m1", "m3")
@@ -474,8 +556,15 @@ def mim(params, x, y, top_net, bottom_net):
     line_drop(bottom_net, x + width + 1.3, y + 1.4, 1.4)
 
 
-mim(C_DEC, AX - 12.0, GROUND + 3.0, "col_rf", "vss")
-mim(C_DEC, AX + 3 * PITCH + 7.0, GROUND + 3.0, "col_ref", "vss")
+# collector decoupling beside the collector straps, top plates straight onto them
+for side, net in (("rf", "col_rf"), ("ref", "col_ref")):
+    x, y = AX - 4.5, GROUND + 3.0
+    mplace(side, device("cmim", C_DEC), x, y)
+    mbox(side, "tm1", x + 4.0, y + 0.6, straps["col_rf"] + 0.7, y + 2.6)
+    mvia(side, straps["col_rf"] - 0.7, y + 0.6, straps["col_rf"] + 0.7, y + 2.0, "m3", "tm1")
+    mbox(side, "m5", x - 2.0, y, x, y + 1.4)
+    mvia(side, x - 2.0, y, x - 0.6, y + 1.4, "m3", "m5")
+    line_drop("vss", mirror_x(x - 1.3, side), y + 1.4, 1.4)
 mim(C_HBT, AX + 38.0, GROUND + 3.0, "vb_hbt", "vss")
 mim(C_DAC, AX - 35.0, GROUND + 3.0, "vbp_dac", "vdd")
 
@@ -514,6 +603,19 @@ PORTS = ["vdd", "vss", "iptat", "vbn", "ibias_cmp", "col_rf", "col_ref", "done"]
 
 
 def finish():
+    for (net, x), (low, high) in strap_spans.items():
+        if net in JOIN:
+            low, high = min(low, JOIN[net]), max(high, JOIN[net] + 0.4)
+            via(x - 0.15, JOIN[net], x + 0.15, JOIN[net] + 0.4, "m3", "m4")
+        box("m3", x - 0.15, low, x + 0.15, high)
+        if net in ("col_rf", "col_ref"):
+            label("m3", net, x, low + 0.2)
+    for (net, x), high in risers.items():
+        box("m5", x - 0.15, JOIN[net], x + 0.15, high)
+        via(x - 0.15, JOIN[net], x + 0.15, JOIN[net] + 0.4, "m4", "m5")
+    for net, y in JOIN.items():
+        xs = [x for (name, x) in list(strap_spans) + list(risers) if name == net]
+        box("m4", min(xs) - 0.15, y, max(xs) + 0.15, y + 0.4)
     for net, x in trunks.items():
         low, high = spans[net]
         high = max(high, low + 1.0)
