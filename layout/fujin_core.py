@@ -13,7 +13,7 @@ import klayout.db as db  # noqa: E402
 # sizes shared with cells/fujin_detector.spice and cells/fujin_bias.spice
 R_B = {"w": "0.5u", "l": "1.7u"}
 R_C = {"w": "0.5u", "l": "24.3u"}
-R_T = {"w": "20u", "l": "0.6u"}
+R_T = {"w": "25u", "l": "0.6u"}
 C_T = {"w": "11.6u", "l": "11.6u", "wfeed": "2u"}
 C_BLK = {"w": "11.6u", "l": "11.6u", "wfeed": "2u"}
 C_DEC = {"w": "5u", "l": "5u"}
@@ -397,13 +397,13 @@ MOS_TOP, _ = mos_row(switch_items, y0, True, DAC_MID - switch_end / 2, col_strap
 
 
 
-# HBT pair: rows of four, RF rows in pairs that face their bases onto one shared Metal1 plane, REF rows
-# alike, in the order REF RF RF REF REF RF RF REF so both halves share one centroid; a dummy row on top,
-# the bias reference row below
+# HBT pair: rows of four in pairs that face their bases onto one shared Metal1 plane, in the order
+# REF REF RF RF RF RF REF REF so both halves share one centroid and the RF feed stays short; a dummy row on
+# top, the bias reference row below
 PITCH = 6.7
 NORMAL, FLIPPED = (3.78, 3.33), (3.33, 3.78)
-ARRAY = [("dummy", NORMAL), ("ref", FLIPPED), ("rf", NORMAL), ("rf", FLIPPED), ("ref", NORMAL),
-         ("ref", FLIPPED), ("rf", NORMAL), ("rf", FLIPPED), ("ref", NORMAL), ("bias", FLIPPED)]
+ARRAY = [("dummy", NORMAL), ("ref", NORMAL), ("ref", FLIPPED), ("rf", NORMAL), ("rf", FLIPPED),
+         ("rf", NORMAL), ("rf", FLIPPED), ("ref", NORMAL), ("ref", FLIPPED), ("bias", NORMAL)]
 
 LINES = ["vdd", "vss", "vb_hbt", "vbp_dac"]
 line_y = {net: MOS_TOP + 1.0 + 0.8 * index for index, net in enumerate(LINES)}
@@ -475,7 +475,8 @@ planes = {}
 for upper in range(len(ARRAY) - 1):
     kind, _, base_upper = bars[upper]
     below_kind, _, base_lower = bars[upper + 1]
-    if kind == below_kind and kind in ("rf", "ref") and base_upper[0] > base_lower[1]:
+    facing = ARRAY[upper][1] is NORMAL and ARRAY[upper + 1][1] is FLIPPED
+    if kind == below_kind and kind in ("rf", "ref") and facing:
         left = AX - 4.6 if kind == "rf" else AX - 1.2
         right = AX + 3 * PITCH + 1.2 if kind == "rf" else AX + 3 * PITCH + 4.6
         box("m1", left, base_lower[0], right, base_upper[1])
@@ -572,25 +573,27 @@ mim(C_DAC, AX - 35.0, GROUND + 3.0, "vbp_dac", "vdd")
 rt = device("rppd", dict(R_T, b=0))
 rfcmim_blk = device("rfcmim", C_BLK)
 rfcmim_t = device("rfcmim", C_T)
+RT_WIDTH = float(R_T["w"][:-1])
+FEED_BLK, FEED_T = YMID + 7.0, YMID - 16.3
 for side, port in (("rf", "rf_in"), ("ref", "rf_ref")):
-    mplace(side, rt, AX - 4.93, YMID - 10.0, 1)
+    mplace(side, rt, AX - 4.93, YMID - RT_WIDTH / 2, 1)
     # termination node: R_T's outer strip to C_T's top plate feed
-    mbox(side, "m1", AX - 7.8, YMID - 13.3, AX - 5.66, YMID - 9.5)
-    mplace(side, rfcmim_t, AX - 14.1, YMID - 6.5, 2)
-    mbox(side, "tm1", AX - 8.6, YMID - 13.3, AX - 6.3, YMID - 11.3)
-    mvia(side, AX - 7.8, YMID - 13.3, AX - 6.3, YMID - 11.3, "m1", "tm1")
+    mbox(side, "m1", AX - 7.8, FEED_T - 1.0, AX - 5.66, YMID - RT_WIDTH / 2 + 0.5)
+    mplace(side, rfcmim_t, AX - 14.1, FEED_T + 5.8, 2)
+    mbox(side, "tm1", AX - 8.6, FEED_T - 1.0, AX - 6.3, FEED_T + 1.0)
+    mvia(side, AX - 7.8, FEED_T - 1.0, AX - 6.3, FEED_T + 1.0, "m1", "tm1")
     # C_T's bottom plate feed onto its own guard ring
-    mvia(side, AX - 31.1, YMID - 13.3, AX - 29.5, YMID - 11.3, "m1", "m5")
+    mvia(side, AX - 31.1, FEED_T - 1.0, AX - 29.5, FEED_T + 1.0, "m1", "m5")
     # DC block: bottom plate feed onto the base strap
-    mplace(side, rfcmim_blk, AX - 24.1, YMID + 6.2)
-    mbox(side, "m5", AX - 7.0, YMID + 11.0, AX - 3.6, YMID + 13.0)
-    mvia(side, AX - 4.6, YMID + 11.0, AX - 3.6, YMID + 13.0, "m1", "m5")
+    mplace(side, rfcmim_blk, AX - 24.1, FEED_BLK - 5.8)
+    mbox(side, "m5", AX - 7.0, FEED_BLK - 1.0, AX - 3.6, FEED_BLK + 1.0)
+    mvia(side, AX - 4.6, FEED_BLK - 1.0, AX - 3.6, FEED_BLK + 1.0, "m1", "m5")
     # guard rings to the emitter strap
-    for ring_x, y in ((AX - 8.7, YMID + 18.0), (AX - 10.3, YMID - 20.0)):
+    for ring_x, y in ((AX - 8.7, FEED_BLK + 6.0), (AX - 10.3, FEED_T - 7.7)):
         mvia(side, ring_x, y - 0.5, ring_x + 1.6, y + 0.5, "m1", "m2")
         mbox(side, "m2", ring_x, y - 0.5, AX - 2.5, y + 0.5)
     x_port = mirror_x(AX - 24.1 - 4.6, side)
-    label("tm1", port, x_port, YMID + 12.0)
+    label("tm1", port, x_port, FEED_BLK)
 
 # Metal4 lines from the trunks to the drops
 for net, y in line_y.items():
