@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all deps logic layout test signoff check channel clean
+.PHONY: all deps logic layout picture test signoff check channel clean
 
 all: logic
 
@@ -27,6 +27,10 @@ layout: build/layout/fujin_core.gds
 
 build/layout/fujin_core.gds: layout/fujin_core.py
 	$(PYTHON_EXE) layout/fujin_core.py
+
+# doc/fujin_core.png, committed
+picture: layout
+	$(PYTHON_EXE) layout/fujin_core_png.py
 
 test: deps logic
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,7 @@ import klayout.db as db  # noqa: E402
 # sizes shared with cells/fujin_detector.spice and cells/fujin_bias.spice
 R_B = {"w": "0.5u", "l": "1.7u"}
 R_C = {"w": "0.5u", "l": "24.3u"}
-R_T = {"w": "25u", "l": "0.6u"}
+R_T = {"w": "25.5u", "l": "0.6u"}
 C_T = {"w": "11.6u", "l": "11.6u", "wfeed": "2u"}
 C_BLK = {"w": "11.6u", "l": "11.6u", "wfeed": "2u"}
 C_DEC = {"w": "5u", "l": "5u"}
@@ -328,7 +328,6 @@ switches.append(("pmos", 1, 0.5, ("col_rf", "done", "srch")))
 switches.append(("pmos", 1, 0.5, ("vss", "done_b", "srch")))
 
 
-
 def gate_nets(items):
     return len(set(item[3][1] for item in items if item[0] in ("pmos", "nmos")))
 
@@ -394,7 +393,6 @@ switch_items = with_taps(switches, ("ntap", "vdd"), 8)
 _, switch_end = positions(switch_items)
 y0 = top_edge + 1.1 + 0.6 * gate_nets(switch_items)
 MOS_TOP, _ = mos_row(switch_items, y0, True, DAC_MID - switch_end / 2, col_strap, True)
-
 
 
 # HBT pair: rows of four in pairs that face their bases onto one shared Metal1 plane, in the order
@@ -468,7 +466,6 @@ for (kind, orientation), yc in zip(ARRAY, centres):
         box("m1", AX + 3 * PITCH + 1.2, min(collector + base), AX + 3 * PITCH + 2.1, max(collector + base))
         via(AX + 3 * PITCH + 1.5, collector[0], AX + 3 * PITCH + 2.1, collector[1], "m1", "m3")
         line_drop("vb_hbt", AX + 3 * PITCH + 1.8, collector[1])
-        bias_bottom = yc - below
 
 # shared base planes
 planes = {}
@@ -602,7 +599,7 @@ for net, y in line_y.items():
     via(x, y, x + 0.4, y + 0.4, "m3", "m4")
     box("m4", x, y, max(drops[net] + [mirror_x(AX - 2.5, "ref")]) if net == "vss" else max(drops[net]), y + 0.4)
 
-PORTS = ["vdd", "vss", "iptat", "vbn", "ibias_cmp", "col_rf", "col_ref", "done"] + [f"code{bit}" for bit in range(6)]
+PORTS = ["vdd", "vss", "iptat", "vbn", "ibias_cmp", "done"] + [f"code{bit}" for bit in range(6)]
 
 
 def finish():
@@ -627,7 +624,6 @@ def finish():
             label("m3", net, x + 0.2, low + 0.5)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     layout.write(OUT)
-
 
 
 finish()

@@ -89,9 +89,10 @@ listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block: fujin_detector, fujin_bias and fujin_dac in fujin_core, fujin_buffer, fujin_comparator, fujin_logic (the co-simulation bridge) and fujin_channel (wiring only) |
+| layout/ | the script that draws fujin_core (`make layout` writes build/layout/fujin_core.gds) and the one that makes its picture, doc/fujin_core.png |
 | rtl/ | fujin_sar.sv, the calibration logic |
 | benches/ | ngspice decks named as the signoff rows need, with their shared includes |
 | fujin/ | measurement code that the decks call after a run |
 | tests/ | pytest cases for the measurement code and the co-simulation |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| signoff/ | the signoff configurations (fujin.toml for the whole design, core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | the design review table and the design notes |

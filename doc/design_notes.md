@@ -1,7 +1,8 @@
 # Design notes
 
 Each design failure met on the way, with its cause and fix. Figures name the
-run that made them: the bench, the corner, and schematic (nothing is drawn yet).
+run that made them: the bench, the corner, and schematic or extracted (only
+fujin_core is drawn).
 
 ## Detector core
 
@@ -23,9 +24,100 @@ top two levels now last 16 and 18 ns. The deviation in that run was 0.31 dB.
 bench's network with 15 pH between the base node and the array raised the
 junction swing per root watt from 4.49 to 6.37 V (1.42 times) at tt. At slow
 that takes x at -12 dBm from 1.8 to about 2.6, which saturates the RF half.
-The drawn core must keep the array's base feed and emitter return short, put
-R_T at the array's centre, and the RF benches must carry the inductance
-estimated from the drawn lengths. This is open until the core is drawn.
+The drawn core must keep the array's base feed and emitter return short and
+put R_T next to the array. The outcome for the drawn core is under "Feed
+inductance" below.
+
+## Drawn core
+
+The layout is written by `layout/fujin_core.py` (`make layout`), and
+doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 53915.
+
+**Floorplan.** The HBT pair sits at the top. Its 32 units are ten rows of four
+(PITCH 6.7 um): a dummy row, then REF REF RF RF RF RF REF REF, then the four
+units of the bias reference (vb_hbt). Rows come in pairs that turn their base
+strips towards each other onto one Metal1 plane, so both halves share one
+centroid and every RF unit is one row from the middle of the array. Emitters
+run on Metal2 bars to a vss strap at each end of the rows. The RF network sits
+at the left end of the rows and the replica's, mirrored, at the right: R_T
+lies along a 3 um Metal1 base strap that joins the two base planes of its
+half, with the DC block above it and C_T below. Collectors and bases leave on
+Metal3 straps down the gaps between columns. Below the array are the R_B pair
+and the R_C pair, each side by side, the two C_dec beside the collector straps,
+and the vb_hbt and DAC bias capacitors. The transistors are below: the
+switch row centred under the array, the DAC unit array, the PMOS mirror of the
+HBT reference, the local inverters and the two NMOS rows of the bias (mirror
+and cascodes, interleaved). Bias and logic nets run on Metal3 trunks at the
+left edge, with one Metal2 bus a net in each row.
+
+**DAC array.** The 150 units, the half unit and the 55 units of the reference
+diode fill eight rows of 19 places, ringed by gate poly on field. Each group
+fills whole columns from the middle outwards on the left, and the point
+reflection of every place about the array's centre carries the same group, so
+each group is two compact blocks with a common centroid. The half unit takes
+two places in the middle, beside the LSB. Neighbouring columns turn their
+drains towards each other and share one Metal3 strap, and the straps of a
+group meet on a Metal4 line under the switch row.
+
+**DAC source nodes loaded the collectors.** The first extraction ran every
+source net on a Metal2 bus the length of every DAC row, and srcf and src5
+carried 622 fF each. An on switch ties its source node to the collector, so
+the collector settled far too slowly (resp bench at tt, extracted: not
+settled in the 14 ns level). With the column blocks, shared straps and the
+Metal4 lines, srcf carries 45 fF and src5 64 fF, and the collectors themselves
+32 fF (col_rf) and 37 fF (col_ref), from `signoff extract`.
+
+**Collector still slower than on the schematic.** Even so, the resp bench at
+tt on the extracted core had not settled within 14 ns: the output crept with
+a time constant near 3.8 ns, against 10.4 ns to 1% on the schematic (core_resp
+bench, tt, schematic, 1470.6 V/W). The wiring and the switch resistance
+behind srcf add what C_dec was sized to leave out. The RF level of the resp
+bench now lasts 24 ns and the law levels 24 to 28 ns. C_dec stays at 38 fF.
+
+**Dummy transistors cost run time.** Magic extracts a dummy PMOS as a device
+even with every terminal on vdd, and the first extraction held 58 of them. The
+DAC ring is now gate poly on field. The npn13G2 dummy row stays.
+
+**Rules met on the way.** A 1 um ntap1 in a 4 um row broke NBL.a at the
+corners of the row's n-well, so the taps are as tall as their row. The
+20 um cap_cmim insets its top plate by 0.55 um, so a top plate tab that ended
+at the MIM edge left a TopMetal1 notch (TM1.b). Via arrays of more than three
+by three need 0.29 um spacing (V1.b1 to V4.b1), and every shape is snapped to
+the 5 nm grid.
+
+**Collector straps shorted to source nodes.** In the switch row a collector
+strap passed over the Metal3 landing of a source bus, and lvs merged col_ref
+with six source nets. Collector buses are now the outermost in their channel.
+
+## Feed inductance
+
+The base feed and emitter return were estimated from the drawn lengths as
+partial self-inductances of straight bars, L = 0.2 l (ln(2l/(w+t)) + 0.5 +
+0.2235 (w+t)/l) pH with l, w and t in um, and current drawn evenly along the
+planes and bars. Mutual inductance is left out, so the loop is overestimated.
+
+| Path | RF half (pH) | REF half (pH) |
+|---|---|---|
+| base strap, feed to planes | 1.45 | 6.5 |
+| base planes along the rows | 2.48 | 2.48 |
+| emitter bars to the end straps | 0.35 | 0.35 |
+| vss straps to the feed level | 0.90 | 3.8 |
+| base feed / emitter return | 3.93 / 1.25 | 9.0 / 4.1 |
+
+The first floorplan (REF RF RF REF REF RF RF REF, a 1 um strap) had 6.3 pH of
+base feed and 2.75 pH of emitter return. An AC run of the resp bench's network
+at 94 GHz on the extracted core (tt, by hand) put the RF junction swing up by
+1.19 times with those, and by 1.41 times with 15 pH in the base alone, which
+matches the earlier estimate. With the RF rows in the middle and the 3 um
+strap, the swing rises 1.105 times. That ratio barely depends on R_T (1.103
+at 16 um wide, 1.109 at 30 um), so R_T was widened from 20 to 25 um (about
+11 to 9 ohm) to bring the swing with the inductance back to that of the
+design without it (AC, tt, extracted: 157.3 without, RESULT_W25 with, in the
+same units). The extracted runs of signoff carry no inductance, so they now
+read a junction swing about 8% lower than the drawn core will have, and a
+responsivity about 16% lower.
+
+LAW_RESULTS
 
 ## Buffer
 
