@@ -101,8 +101,8 @@ planes and bars. Mutual inductance is left out, so the loop is overestimated.
 | base strap, feed to planes | 1.45 | 6.5 |
 | base planes along the rows | 2.48 | 2.48 |
 | emitter bars to the end straps | 0.35 | 0.35 |
-| vss straps to the feed level | 0.90 | 3.8 |
-| base feed / emitter return | 3.93 / 1.25 | 9.0 / 4.1 |
+| vss straps to the feed level | 0.90 | 3.95 |
+| base feed / emitter return | 3.93 / 1.25 | 9.0 / 4.3 |
 
 The first floorplan (REF RF RF REF REF RF RF REF, a 1 um strap) had 6.3 pH of
 base feed and 2.75 pH of emitter return. An AC run of the resp bench's network
@@ -110,14 +110,28 @@ at 94 GHz on the extracted core (tt, by hand) put the RF junction swing up by
 1.19 times with those, and by 1.41 times with 15 pH in the base alone, which
 matches the earlier estimate. With the RF rows in the middle and the 3 um
 strap, the swing rises 1.105 times. That ratio barely depends on R_T (1.103
-at 16 um wide, 1.109 at 30 um), so R_T was widened from 20 to 25 um (about
-11 to 9 ohm) to bring the swing with the inductance back to that of the
-design without it (AC, tt, extracted: 157.3 without, RESULT_W25 with, in the
-same units). The extracted runs of signoff carry no inductance, so they now
-read a junction swing about 8% lower than the drawn core will have, and a
-responsivity about 16% lower.
+at 16 um wide, 1.109 at 30 um), so R_T was widened to bring the swing with
+the inductance back to that of the design without it (AC, tt, extracted: 24 um
+gives 1.012 times the swing without inductance at 20 um).
 
-LAW_RESULTS
+The law bench at slow then ran by hand on a copy of the schematic netlist
+(with its estimated wire loads) and the inductances of the table in series
+with the bases and emitters of each half (the REF emitter took 4.1 pH). The
+baseline is `signoff sim signoff/fujin.toml law --corner slow --schematic`
+with R_T 20 um wide, on the same 24 to 28 ns levels.
+
+| Run (law, slow, schematic) | R_T width | Inductance | Deviation (dB) | vbc_v at -12 dBm (mV) | col_rf_v (V) | Responsivity (V/W) |
+|---|---|---|---|---|---|---|
+| baseline | 20 um | none | 0.340 | 20.7 | 0.7406 | 2085 |
+| first try | 25 um | as drawn | 0.341 | 21.9 | 0.7394 | 2101 |
+| as drawn | 25.5 um | as drawn | 0.334 | 18.1 | 0.7432 | 2059 |
+
+At 25 um the deviation moved by only 0.001 dB, but the junction sat 1.1 mV
+further into forward bias, so R_T is now 25.5 um wide (about 9 ohm). That
+leaves the junction 2.6 mV further from forward bias than the baseline and
+moves the deviation by -0.006 dB. The extracted runs of signoff carry no
+inductance, so they read a junction swing about 10% lower than the drawn core
+will have, and a responsivity about 20% lower.
 
 ## Buffer
 
