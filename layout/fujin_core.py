@@ -439,7 +439,8 @@ def mplace(side, cell, x, y, rotation=0, mirror=False):
 
 
 # rows upwards from the bias row; bars reach past the cells to the straps at the ends
-R_B_TOP = GROUND + 2 * 0.8 + 30.0
+B_LENGTH, C_LENGTH = float(R_B["l"][:-1]), float(R_C["l"][:-1])
+R_B_TOP = GROUND + B_LENGTH + C_LENGTH + 5.6
 centres = []
 edge = R_B_TOP + 1.0
 for kind, (above, below) in reversed(ARRAY):
@@ -517,25 +518,26 @@ R_B_X = {"base_rf": straps["base_rf"], "base_ref": straps["base_ref"]}
 # base resistors side by side under the array, vb_hbt ends joined
 rb = device("rppd", dict(R_B, b=0))
 for net, x in R_B_X.items():
-    place(rb, x - 0.25, R_B_TOP - 2.13)
+    place(rb, x - 0.25, R_B_TOP - B_LENGTH - 0.43)
     via(x - 0.23, R_B_TOP - 0.3, x + 0.23, R_B_TOP, "m1", "m3")
     box("m2", x - 0.3, R_B_TOP - 0.35, x + 0.3, R_B_TOP + 0.05)
-box("m1", R_B_X["base_rf"] - 0.23, R_B_TOP - 2.56, AX + 3 * PITCH + 2.1, R_B_TOP - 2.26)
-via(AX + 3 * PITCH + 1.5, R_B_TOP - 2.56, AX + 3 * PITCH + 2.1, R_B_TOP - 2.26, "m1", "m3")
+R_B_BOTTOM = R_B_TOP - B_LENGTH - 0.86
+box("m1", R_B_X["base_rf"] - 0.23, R_B_BOTTOM, AX + 3 * PITCH + 2.1, R_B_BOTTOM + 0.3)
+via(AX + 3 * PITCH + 1.5, R_B_BOTTOM, AX + 3 * PITCH + 2.1, R_B_BOTTOM + 0.3, "m1", "m3")
 
 # collector resistors side by side below them, reached by Metal4 jogs from the collector straps
-JOG = R_B_TOP - 4.0
+JOG = R_B_BOTTOM - 1.44
 rc = device("rppd", dict(R_C, b=0))
 RC_TOP = JOG - 1.0
 for strap, x in (("col_rf", R_B_X["base_rf"]), ("col_ref", R_B_X["base_ref"])):
-    place(rc, x - 0.25, RC_TOP - 24.73)
+    place(rc, x - 0.25, RC_TOP - C_LENGTH - 0.43)
     via(x - 0.23, RC_TOP - 0.3, x + 0.23, RC_TOP, "m1", "m3")
     box("m2", x - 0.3, RC_TOP - 0.35, x + 0.3, RC_TOP + 0.05)
     box("m3", x - 0.3, RC_TOP - 0.3, x + 0.3, JOG + 0.6)
     via(x - 0.3, JOG, x + 0.3, JOG + 0.6, "m3", "m4")
     via(straps[strap] - 0.3, JOG, straps[strap] + 0.3, JOG + 0.6, "m3", "m4")
     box("m4", min(x, straps[strap]) - 0.3, JOG, max(x, straps[strap]) + 0.3, JOG + 0.6)
-RC_BOTTOM = RC_TOP - 24.73 - 0.43
+RC_BOTTOM = RC_TOP - C_LENGTH - 0.86
 box("m1", R_B_X["base_rf"] - 0.23, RC_BOTTOM, R_B_X["base_ref"] + 0.23, RC_BOTTOM + 0.3)
 via(AX + 1.5 * PITCH - 0.3, RC_BOTTOM, AX + 1.5 * PITCH + 0.3, RC_BOTTOM + 0.3, "m1", "m3")
 line_drop("vdd", AX + 1.5 * PITCH, RC_BOTTOM + 0.3)
@@ -556,9 +558,10 @@ def mim(params, x, y, top_net, bottom_net):
 
 # collector decoupling beside the collector straps, top plates straight onto them
 for side, net in (("rf", "col_rf"), ("ref", "col_ref")):
-    x, y = AX - 4.5, GROUND + 3.0
+    side_length = float(C_DEC["w"][:-1])
+    x, y = straps["col_rf"] - 2.85 - side_length, GROUND + 3.0
     mplace(side, device("cmim", C_DEC), x, y)
-    mbox(side, "tm1", x + 4.0, y + 0.6, straps["col_rf"] + 0.7, y + 2.6)
+    mbox(side, "tm1", x + side_length - 1.0, y + 0.6, straps["col_rf"] + 0.7, y + 2.6)
     mvia(side, straps["col_rf"] - 0.7, y + 0.6, straps["col_rf"] + 0.7, y + 2.0, "m3", "tm1")
     mbox(side, "m5", x - 2.0, y, x, y + 1.4)
     mvia(side, x - 2.0, y, x - 0.6, y + 1.4, "m3", "m5")
