@@ -64,8 +64,8 @@ source net on a Metal2 bus the length of every DAC row, and srcf and src5
 carried 622 fF each. An on switch ties its source node to the collector, so
 the collector settled far too slowly (resp bench at tt, extracted: not
 settled in the 14 ns level). With the column blocks, shared straps and the
-Metal4 lines, srcf carries 45 fF and src5 64 fF, and the collectors themselves
-32 fF (col_rf) and 37 fF (col_ref), from `signoff extract`.
+Metal4 lines, srcf carries 43 fF and src5 61 fF, and the collectors themselves
+32 fF (col_rf) and 37 fF (col_ref), in the extraction of the final layout.
 
 **Collector still slower than on the schematic.** Even so, the resp bench at
 tt on the extracted core had not settled within 14 ns: the output crept with
@@ -73,6 +73,8 @@ a time constant near 3.8 ns, against 10.4 ns to 1% on the schematic (core_resp
 bench, tt, schematic, 1470.6 V/W). The wiring and the switch resistance
 behind srcf add what C_dec was sized to leave out. The RF level of the resp
 bench now lasts 24 ns and the law levels 24 to 28 ns. C_dec stays at 38 fF.
+On the final layout the core_resp bench (signoff/core.toml, extracted) settles
+in 15.9 ns at tt and 17.3 ns at slow.
 
 **Dummy transistors cost run time.** Magic extracts a dummy PMOS as a device
 even with every terminal on vdd, and the first extraction held 58 of them. The
@@ -266,6 +268,17 @@ minute, because the step grows while no RF is on.
 | resp | 3 | 14 ns at 0.5 ps | 2 min |
 | tempco | 3 | twice 14 ns at 0.5 ps | 5 min |
 | noise, decision_noise, comparator | 3 each | none | under 1 min |
+
+**Extracted core.** Magic extracts every unit of the DAC array as a
+transistor of its own (177 PMOS and 42 NMOS, where the schematic has 47
+MOS instances with m), and the extracted core costs about three times the
+schematic's CPU a step. The resp bench at tt took 7.5 minutes of CPU on the
+first extraction with a 14 ns level, against 2.4 minutes on the schematic, and
+the core_resp bench about 10 minutes a corner with the 24 ns level. The law
+bench at slow on the extraction ran past signoff's 30 minute limit, where the
+schematic takes 18 minutes with the same levels, so law and channel now allow
+90 minutes. With every bench that includes the core on its extraction, the
+whole run will need several times the 154 CPU-minutes below.
 
 The whole `.ci/run` of this landing (pytest and the full signoff run) took 30
 minutes 22 seconds of wall time on 8 cores, 154 minutes of CPU, in a fresh
