@@ -133,7 +133,9 @@ further into forward bias, so R_T is now 25.5 um wide (about 9 ohm). That
 leaves the junction 2.6 mV further from forward bias than the baseline and
 moves the deviation by -0.006 dB. The extracted runs of signoff carry no
 inductance, so they read a junction swing about 10% lower than the drawn core
-will have, and a responsivity about 20% lower.
+will have, and a responsivity about 20% lower. signoff/core.toml (core_resp,
+extracted) reads 1125.6 V/W at tt, 1597.1 at slow and 828.8 at fast, so the
+fast corner keeps only 0.15 dB over the 800 V/W row.
 
 ## Buffer
 
