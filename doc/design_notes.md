@@ -1,7 +1,8 @@
 # Design notes
 
 Each design failure met on the way, with its cause and fix. Figures name the
-run that made them: the bench, the corner, and schematic (nothing is drawn yet).
+run that made them: the bench, the corner, and schematic or extracted (only
+fujin_core is drawn).
 
 ## Detector core
 
@@ -23,9 +24,118 @@ top two levels now last 16 and 18 ns. The deviation in that run was 0.31 dB.
 bench's network with 15 pH between the base node and the array raised the
 junction swing per root watt from 4.49 to 6.37 V (1.42 times) at tt. At slow
 that takes x at -12 dBm from 1.8 to about 2.6, which saturates the RF half.
-The drawn core must keep the array's base feed and emitter return short, put
-R_T at the array's centre, and the RF benches must carry the inductance
-estimated from the drawn lengths. This is open until the core is drawn.
+The drawn core must keep the array's base feed and emitter return short and
+put R_T next to the array. The outcome for the drawn core is under "Feed
+inductance" below.
+
+## Drawn core
+
+The layout is written by `layout/fujin_core.py` (`make layout`), and
+doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 53915.
+
+**Floorplan.** The HBT pair sits at the top. Its 32 units are ten rows of four
+(PITCH 6.7 um): a dummy row, then REF REF RF RF RF RF REF REF, then the four
+units of the bias reference (vb_hbt). Rows come in pairs that turn their base
+strips towards each other onto one Metal1 plane, so both halves share one
+centroid and every RF unit is one row from the middle of the array. Emitters
+run on Metal2 bars to a vss strap at each end of the rows. The RF network sits
+at the left end of the rows and the replica's, mirrored, at the right: R_T
+lies along a 3 um Metal1 base strap that joins the two base planes of its
+half, with the DC block above it and C_T below. Collectors and bases leave on
+Metal3 straps down the gaps between columns. Below the array are the R_B pair
+and the R_C pair, each side by side, the two C_dec beside the collector straps,
+and the vb_hbt and DAC bias capacitors. The transistors are below: the
+switch row centred under the array, the DAC unit array, the PMOS mirror of the
+HBT reference, the local inverters and the two NMOS rows of the bias (mirror
+and cascodes, interleaved). Bias and logic nets run on Metal3 trunks at the
+left edge, with one Metal2 bus a net in each row.
+
+**DAC array.** The 150 units, the half unit and the 55 units of the reference
+diode fill eight rows of 19 places, ringed by gate poly on field. Each group
+fills whole columns from the middle outwards on the left, and the point
+reflection of every place about the array's centre carries the same group, so
+each group is two compact blocks with a common centroid. The half unit takes
+two places in the middle, beside the LSB. Neighbouring columns turn their
+drains towards each other and share one Metal3 strap, and the straps of a
+group meet on a Metal4 line under the switch row.
+
+**DAC source nodes loaded the collectors.** The first extraction ran every
+source net on a Metal2 bus the length of every DAC row, and srcf and src5
+carried 622 fF each. An on switch ties its source node to the collector, so
+the collector settled far too slowly (resp bench at tt, extracted: not
+settled in the 14 ns level). With the column blocks, shared straps and the
+Metal4 lines, srcf carries 43 fF and src5 61 fF, and the collectors themselves
+32 fF (col_rf) and 37 fF (col_ref), in the extraction of the final layout.
+
+**Collector still slower than on the schematic.** Even so, the resp bench at
+tt on the extracted core had not settled within 14 ns: the output crept with
+a time constant near 3.8 ns, against 10.4 ns to 1% on the schematic (core_resp
+bench, tt, schematic, 1470.6 V/W). The wiring and the switch resistance
+behind srcf add what C_dec was sized to leave out. The RF level of the resp
+bench now lasts 24 ns and the law levels 24 to 28 ns. C_dec stays at 38 fF.
+On the final layout the core_resp bench (signoff/core.toml, extracted) settles
+in 15.9 ns at tt and 17.3 ns at slow.
+
+**Dummy transistors cost run time.** Magic extracts a dummy PMOS as a device
+even with every terminal on vdd, and the first extraction held 58 of them. The
+DAC ring is now gate poly on field. The npn13G2 dummy row stays.
+
+**Rules met on the way.** A 1 um ntap1 in a 4 um row broke NBL.a at the
+corners of the row's n-well, so the taps are as tall as their row. The
+20 um cap_cmim insets its top plate by 0.55 um, so a top plate tab that ended
+at the MIM edge left a TopMetal1 notch (TM1.b). Via arrays of more than three
+by three need 0.29 um spacing (V1.b1 to V4.b1), and every shape is snapped to
+the 5 nm grid.
+
+**Collector straps shorted to source nodes.** In the switch row a collector
+strap passed over the Metal3 landing of a source bus, and lvs merged col_ref
+with six source nets. Collector buses are now the outermost in their channel.
+
+## Feed inductance
+
+The base feed and emitter return were estimated from the drawn lengths as
+partial self-inductances of straight bars, L = 0.2 l (ln(2l/(w+t)) + 0.5 +
+0.2235 (w+t)/l) pH with l, w and t in um, and current drawn evenly along the
+planes and bars. Mutual inductance is left out, so the loop is overestimated.
+
+| Path | RF half (pH) | REF half (pH) |
+|---|---|---|
+| base strap, feed to planes | 1.45 | 6.5 |
+| base planes along the rows | 2.48 | 2.48 |
+| emitter bars to the end straps | 0.35 | 0.35 |
+| vss straps to the feed level | 0.90 | 3.95 |
+| base feed / emitter return | 3.93 / 1.25 | 9.0 / 4.3 |
+
+The first floorplan (REF RF RF REF REF RF RF REF, a 1 um strap) had 6.3 pH of
+base feed and 2.75 pH of emitter return. An AC run of the resp bench's network
+at 94 GHz on the extracted core (tt, by hand) put the RF junction swing up by
+1.19 times with those, and by 1.41 times with 15 pH in the base alone, which
+matches the earlier estimate. With the RF rows in the middle and the 3 um
+strap, the swing rises 1.105 times. That ratio barely depends on R_T (1.103
+at 16 um wide, 1.109 at 30 um), so R_T was widened to bring the swing with
+the inductance back to that of the design without it (AC, tt, extracted: 24 um
+gives 1.012 times the swing without inductance at 20 um).
+
+The law bench at slow then ran by hand on a copy of the schematic netlist
+(with its estimated wire loads) and the inductances of the table in series
+with the bases and emitters of each half (the REF emitter took 4.1 pH). The
+baseline is `signoff sim signoff/fujin.toml law --corner slow --schematic`
+with R_T 20 um wide, on the same 24 to 28 ns levels.
+
+| Run (law, slow, schematic) | R_T width | Inductance | Deviation (dB) | vbc_v at -12 dBm (mV) | col_rf_v (V) | Responsivity (V/W) |
+|---|---|---|---|---|---|---|
+| baseline | 20 um | none | 0.340 | 20.7 | 0.7406 | 2085 |
+| first try | 25 um | as drawn | 0.341 | 21.9 | 0.7394 | 2101 |
+| as drawn | 25.5 um | as drawn | 0.334 | 18.1 | 0.7432 | 2059 |
+
+At 25 um the deviation moved by only 0.001 dB, but the junction sat 1.1 mV
+further into forward bias, so R_T is now 25.5 um wide (about 9 ohm). That
+leaves the junction 2.6 mV further from forward bias than the baseline and
+moves the deviation by -0.006 dB. The extracted runs of signoff carry no
+inductance, so they read a junction swing about 10% lower than the drawn core
+will have, and a responsivity about 20% lower. signoff/core.toml (core_resp,
+extracted) reads 1125.6 V/W at tt, 1597.1 at slow and 828.8 at fast, so the
+fast corner keeps only 0.15 dB over the 800 V/W row.
 
 ## Buffer
 
@@ -160,6 +270,17 @@ minute, because the step grows while no RF is on.
 | resp | 3 | 14 ns at 0.5 ps | 2 min |
 | tempco | 3 | twice 14 ns at 0.5 ps | 5 min |
 | noise, decision_noise, comparator | 3 each | none | under 1 min |
+
+**Extracted core.** Magic extracts every unit of the DAC array as a
+transistor of its own (177 PMOS and 42 NMOS, where the schematic has 47
+MOS instances with m), and the extracted core costs about three times the
+schematic's CPU a step. The resp bench at tt took 7.5 minutes of CPU on the
+first extraction with a 14 ns level, against 2.4 minutes on the schematic, and
+the core_resp bench about 10 minutes a corner with the 24 ns level. The law
+bench at slow on the extraction ran past signoff's 30 minute limit, where the
+schematic takes 18 minutes with the same levels, so law and channel now allow
+90 minutes. With every bench that includes the core on its extraction, the
+whole run will need several times the 154 CPU-minutes below.
 
 The whole `.ci/run` of this landing (pytest and the full signoff run) took 30
 minutes 22 seconds of wall time on 8 cores, 154 minutes of CPU, in a fresh
