@@ -3,11 +3,16 @@
 
 venv env 0 0
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+* operating point from an unpowered start
+* A plain operating point at -40 C can fail: gmin stepping overdrives an HBT, its self-heating
+* turns to NaN and every later step starts from there. optran skips Newton, gmin and source
+* stepping, and lets the circuit settle for 4 us after the supplies step on, as at a power-up.
+optran 0 0 0 10n 4u 0
 tran 0.1n 1.6u 0 2n
 
 * done time

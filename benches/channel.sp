@@ -5,7 +5,7 @@ venv env 0 pwl(0 0 1400n 0 1400.1n 0)
 
 * The truncation error control takes about 0.5 ps steps while the RF is on and long ones during
 * the calibration. With reltol 1e-4 it took 0.2 ps steps, three times the cost.
-.options method=trap reltol=1e-3 rshunt=1e12
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1
@@ -25,6 +25,8 @@ setcirc 2
 * reference from 1350 ns, RF from 1400 ns, both inside the ADC's track window that ends at 1597 ns
 alter @venv[pwl] = [ 0 0 1400n 0 1400.1n $amp ]
 save v(out_p) v(out_n) v(done)
+* operating point from an unpowered start, as in the cal bench
+optran 0 0 0 10n 4u 0
 tran 0.1n 1480n 0 1n
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale

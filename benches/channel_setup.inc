@@ -24,12 +24,8 @@ rtrack track_s track 50
 xadc vbench 0 out_p out_n track fujin_adc_load
 
 * RF drive and the replica's terminated network
-* The available power comes from rf_probe.cir. This copy of the probe network is not used, but
-* without it the cold operating point of one mismatch sample (cal, slow, seed 13) failed with
-* "timestep too small"; it stays until that operating point is made robust.
 xdrive env rf_in fujin_rf_drive
 xdummy rf_ref fujin_rf_dummy
-xprobe oc fujin_rf_probe
 
 * the channel, and the controller's gate inputs on done and the code
 xdut vdd 0 rf_in rf_ref iptat clk rst_n cal_en out_p out_n done code0 code1 code2 code3 code4 code5 fujin_channel

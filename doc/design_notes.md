@@ -89,13 +89,39 @@ repeated in the spare cycles.
 **Cold operating point.** After the pin gates' PMOS wells moved to the
 follower side, the law bench's operating point at slow (-40 C) failed with
 "timestep too small" on the array's first HBT, after gmin and source
-stepping. The kit's npn13G2 carries self-heating, which stalls when cold.
-`rshunt=1e12` (1 pA at a volt from every node) lets it converge, and every
-bench now sets it. It is still fragile: removing an unused, unconnected copy
-of the probe network from the channel setup made the cal bench's operating
-point fail for one mismatch sample at slow (seed 13) in a full signoff run,
-so the copy is back until the operating point is made robust (nodesets from
-a warm start, or a ramped supply).
+stepping. `rshunt=1e12` (1 pA at a volt from every node) let it converge, but
+the cal bench stayed fragile: without an unused copy of the probe network in
+the channel setup, seed 13 of the cal bench at slow failed the same way. Its
+log shows the cause. During gmin stepping ngspice reports that the
+temperature limiting function received NaN: at -40 C an overdriven junction
+of the kit's npn13G2 gives a self-heating power that overflows, the thermal
+node turns to NaN, and every node follows. Source stepping and ngspice's own
+fallback to a transient operating point then start from those NaNs. Which
+sample trips over it depends on little more than the order of the equations,
+which is why an unconnected network could hide it.
+
+The cal and channel benches now find their operating point with
+`optran 0 0 0 10n 4u 0`. It skips Newton, gmin and source stepping, starts
+from an unpowered circuit and lets it settle for 4 us after the supplies
+step on, as at a power-up, so no junction is ever overdriven. The probe copy
+and rshunt are gone from both benches. All 16 samples of the cal bench pass
+at every corner (cal, 16 samples, schematic): worst offset 0.77 mV at tt,
+0.65 mV at slow and 0.71 mV at fast. Sample 5 at slow gives the same code
+(46) and offset (0.349 mV) as a plain operating point with rshunt. The
+detector benches (resp, law, tempco, noise) keep rshunt, since their plain
+operating point converges with it.
+
+**DAC reference after a power-up.** We tried a power-up inside the transient
+first (`tran ... uic`, supplies, PTAT current and cal_en ramped over 20 ns,
+reset released at 330 ns). Sample 5 at slow then ended at code 48 instead of
+46 and missed the offset row with 2.13 mV. vbp_dac drives about 20 pF of
+DAC unit gates from a 5 uA diode, so it slews down from the supply and then
+settles with a time constant near 130 ns. It was still 16 mV high at the first
+decision (640 ns), which left the DAC units at half their current, and it
+came within 1 mV of its final value only after 0.97 us and within 0.3 mV after
+1.5 us. Reset must therefore be held for at least 2 us after the supply and
+the PTAT current are up, which the datasheet has to state, unless fujin_bias
+gets a faster start.
 
 **Integration method moves the rectified current.** On the core alone at tt
 and -22 dBm, the average collector current rise of one unit came out between
