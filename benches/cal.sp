@@ -22,9 +22,17 @@ let done_us = (t_done - t_release)*1e6
 echo "done_us = $&done_us"
 
 * offset before trim, at the reset code, on the follower side before the first strobe
+* The half unit is on until done and adds half an LSB here. We take it out again: its own
+* step is the change of the same difference across the rise of done, at the final code.
 let sense = v(xdut.sense_p) - v(xdut.sense_n)
 meas tran raw_v avg sense from=580n to=595n
-let raw_offset_mv = abs(raw_v)*1e3
+let t_before = t_done - 75e-9
+let t_last = t_done - 5e-9
+meas tran search_v avg sense from=$&t_before to=$&t_last
+meas tran trimmed_v avg sense from=1500n to=1595n
+let half_unit_mv = (search_v - trimmed_v)*1e3
+echo "half_unit_mv = $&half_unit_mv"
+let raw_offset_mv = abs(raw_v*1e3 - half_unit_mv)
 echo "raw_offset_mv = $&raw_offset_mv"
 meas tran r0 find v(code0) at=590n
 meas tran r1 find v(code1) at=590n

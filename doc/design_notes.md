@@ -123,6 +123,17 @@ came within 1 mV of its final value only after 0.97 us and within 0.3 mV after
 the PTAT current are up, which the datasheet has to state, unless fujin_bias
 gets a faster start.
 
+**Offset before trim counted the half unit.** The offset before trim is read
+at code 100000 before the first strobe, while done is low and the half unit
+still feeds col_rf. The printed figure therefore carried half an LSB, which
+the cal bench measures at 0.46 to 0.61 mV at tt, 0.40 to 0.51 mV at slow and
+0.50 to 0.66 mV at fast (16 samples each, schematic). The bench now takes
+it out. It reads the same follower difference over the last 70 ns before
+done rises (final code, half unit on) and from 1500 to 1595 ns (half unit
+off), prints the change as half_unit_mv, and subtracts it from the reading
+at code 100000. The worst offsets before trim are then 24.5 mV at tt, 20.2 mV
+at slow and 27.1 mV at fast.
+
 **Integration method moves the rectified current.** On the core alone at tt
 and -22 dBm, the average collector current rise of one unit came out between
 44 and 52 nA depending on the method (trap or gear), reltol (1e-3 or 1e-4) and
