@@ -3,6 +3,13 @@
 
 venv env 0 0
 
+* noise at the collectors and the preamp outputs until done
+.include noise_sources.inc
+xnoise_rf xdut.col_rf done col_density fujin_noise_current
+xnoise_ref xdut.col_ref done col_density fujin_noise_current
+xnoise_pa xdut.xcmp.pa done pre_density fujin_noise_current
+xnoise_pb xdut.xcmp.pb done pre_density fujin_noise_current
+
 .options method=gear reltol=1e-4
 
 .control
