@@ -5,6 +5,10 @@
 vtrack track 0 0
 
 .param a1=0 a2=0 a3=0 a4=0 a5=0
+
+* time step, checked once against 0.25 ps with --at law_step=0.25e-12
+.param law_step=0.5p
+.csparam law_step={law_step}
 venv env 0 pwl(0 0 2n 0 2.1n {a1} 18n {a1} 18.1n {a2} 34n {a2} 34.1n {a3} 50n {a3} 50.1n {a4} 68n {a4} 68.1n {a5})
 
 .control
@@ -32,6 +36,7 @@ set p5 = "$&p5"
 
 * 2 ns reference, then five levels of 16 ns, the top two longer because the collector slows
 * as its base-collector junction nears forward bias at slow
+set step = "$&law_step"
 alterparam a1 = $&a1
 alterparam a2 = $&a2
 alterparam a3 = $&a3
@@ -39,7 +44,7 @@ alterparam a4 = $&a4
 alterparam a5 = $&a5
 reset
 save v(out_p) v(out_n) v(col_rf) v(sense_n) v(xcore.xdet.base_rf)
-tran 0.5p 88n 0 0.5p
+tran $step 88n 0 $step
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames

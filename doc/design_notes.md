@@ -134,6 +134,74 @@ off), prints the change as half_unit_mv, and subtracts it from the reading
 at code 100000. The worst offsets before trim are then 24.5 mV at tt, 20.2 mV
 at slow and 27.1 mV at fast.
 
+**Noise in the offset row.** ngspice's transient is silent, but every
+decision of the search sees 0.31 to 0.35 mV rms at the preamp input
+(decision_noise bench), and a binary search cannot take back a bit that noise
+flipped. The cal bench therefore adds white current noise where it arises:
+a source at each collector stands for everything ahead of the comparator,
+and one at each preamp output for the comparator's own noise. Each source is
+a seeded trrandom of Gaussian steps of 1 ns that drives a B-source current in
+parallel with its node, so the signoff seed of every sample draws its own
+noise. A per-device split of the .noise run shows why two groups are enough.
+At 10 MHz the comparator gives only 3 to 5% of the preamp output noise, and
+R_B alone gives 44 to 50% (both halves).
+
+The densities (benches/noise_sources.inc, one pair per corner) come from
+.noise of the search state at each corner, referred to each node through its
+own AC transfer and rounded up:
+
+| Corner | Collector, a half | Preamp output, a side | Least ratio to .noise |
+|---|---|---|---|
+| tt | 4.8 pA/rtHz | 2.9 pA/rtHz | 1.10 |
+| slow | 4.2 pA/rtHz | 2.5 pA/rtHz | 1.09 |
+| fast | 5.2 pA/rtHz | 3.2 pA/rtHz | 1.08 |
+
+The noise_injection bench holds them to it. It runs .noise of the same
+state as the decision_noise bench, computes what the injected sources give at
+the preamp output from their densities, AC transfers and the sinc^2 of the
+1 ns steps, and prints the least ratio of the two from 100 kHz to 100 MHz
+(row noise_injection, at least 1). Below 100 kHz the noise barely moves
+during the 0.6 us search and is trimmed with the offset. Above 100 MHz the
+.noise density is more than 20 dB down. When the comparator or R_B changes,
+the bench prints a new ratio at each corner. Multiplying both densities of a
+corner by the square root of one over that ratio, and a little more, restores
+the row.
+
+The sources stop when done rises, so the offset after trim is the calibrated
+output without noise, and the output's noise stays with the output noise row.
+The steps are offset by 0.5 ns from the bench's edges. At first they fell on
+the same time points as the clock edges, and sample 14 at tt stopped with
+"timestep too small" at a rising edge (750 ns).
+
+With noise, 10 of the 16 codes at tt and 9 at slow moved by one LSB (cal, 16
+samples, schematic), and the worst offsets rose, still inside the 2 mV row:
+
+| Corner | Without noise | With noise |
+|---|---|---|
+| tt | 0.77 mV | 1.63 mV |
+| slow | 0.65 mV | 1.41 mV |
+| fast | 0.71 mV | 1.77 mV |
+
+Sample 15 is the worst at every corner, one LSB from its noise-free code. The
+fast corner keeps only 0.23 mV of margin, so the decision noise (pending) now
+shows in the offset row itself. A cal run costs about 1.7 times as much CPU (98 s against 58 s).
+
+**Law bench step and level lengths.** The law bench at slow was run once
+with its 0.5 ps step and once with 0.25 ps (`--at law_step=0.25e-12`, law,
+slow, schematic):
+
+| Step | Deviation | Responsivity at -22 dBm | CPU |
+|---|---|---|---|
+| 0.5 ps | 0.329 dB | 2067 V/W | 13.3 min |
+| 0.25 ps | 0.333 dB | 2095 V/W | 17.9 min |
+
+The deviation moves by 0.004 dB and the responsivity by 1.4%, inside the
+spread noted below, so the step stays at 0.5 ps. The levels could not be
+shortened. At slow each level settles (measurement code, 1% of its step plus
+20 uV) after 12.0, 12.0, 12.3, 13.6 and 15.4 ns of its 16, 16, 16, 18 and 20 ns,
+against the 80% of a level that the measurement allows (12.8, 12.8, 12.8,
+14.4 and 16 ns). A law run still costs about 13 min of CPU.
+
 **Integration method moves the rectified current.** On the core alone at tt
 and -22 dBm, the average collector current rise of one unit came out between
 44 and 52 nA depending on the method (trap or gear), reltol (1e-3 or 1e-4) and
@@ -186,17 +254,18 @@ bias, DAC and buffer make up the rest.
 
 The whole channel with its logic costs about 5 ms a step, and the truncation
 error control takes about 0.5 ps steps while the RF is on, so the channel
-bench is the longest run. A calibration alone (the cal bench) takes under a
-minute, because the step grows while no RF is on.
+bench is the longest run. A calibration alone (the cal bench) took under a
+minute, because the step grows while no RF is on. Its noise sources hold the
+step to 1 ns until done and raise that to about 98 s of CPU at tt.
 
 | Bench | Runs | RF a run | CPU a run, about |
 |---|---|---|---|
-| cal | 3 plain and 48 mismatch | none | 1 min |
+| cal | 3 plain and 48 mismatch | none | 1.7 min with its noise sources |
 | law | 3 | 86 ns at 0.5 ps | 11 to 14 min |
 | channel | 3 | 80 ns, step from the error control | 19 min |
 | resp | 3 | 14 ns at 0.5 ps | 2 min |
 | tempco | 3 | twice 14 ns at 0.5 ps | 5 min |
-| noise, decision_noise, comparator | 3 each | none | under 1 min |
+| noise, decision_noise, noise_injection, comparator | 3 each | none | under 1 min |
 
 The whole `.ci/run` of this landing (pytest and the full signoff run) took 30
 minutes 22 seconds of wall time on 8 cores, 154 minutes of CPU, in a fresh
