@@ -226,6 +226,34 @@ variable across the reset.
 source, which has no AC value, and ngspice aborted. The RF envelope source now
 carries `ac 1`.
 
+## Range crossings
+
+The corners put the slow process with the low supply and the cold end, and
+the fast process with the high supply and the hot end. Four crossings were
+run once by hand on each block's shortest bench (resp, comparator, and cal
+without mismatch samples), on the schematic. The supply crossings use
+`signoff sim signoff/fujin.toml resp comparator cal --samples 0` with
+`--corner slow --at vdd=1.32` and `--corner fast --at vdd=1.08`. The passive
+crossings use benches/crossings.toml, a configuration kept outside signoff/
+so that CI does not run it, at the slow and fast corners' supply and
+temperature.
+
+| Crossing | Responsivity | Done | Wrong decisions | Hold margin | Settling error |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.32 V | 2129 V/W | 0.920 us | 0 | 36.4 ns | 0.047 LSB |
+| ff, 85 C, 1.08 V | 1066 V/W | 0.920 us | 0 | 28.1 ns | 0.0049 LSB |
+| ss MOS, bcs passives and HBT, 1.08 V, -40 C | 1726 V/W | 0.921 us | 0 | 30.1 ns | 0.0055 LSB |
+| ff MOS, wcs passives and HBT, 1.32 V, 85 C | 1289 V/W | 0.920 us | 0 | 31.9 ns | 0.044 LSB |
+
+Every block works at every crossing, and the calibration ends at code 32
+with no mismatch, as it should. The supply power after calibration is
+96.5 uW, 119.4 uW, 76.5 uW and 147.7 uW in the same order; the power row
+holds at tt only. The only row missed is the comparator's settling error at
+the strobe, with the slow process at the high supply and with the fast
+process against wcs passives. Both are the comparator_settling miss already
+pending (0.049 LSB at slow), since the preamp pole and the neutralisation
+move with the process and the load resistors.
+
 ## Logic and co-simulation
 
 **Double clock edges.** With a band between in_low and in_high, the
