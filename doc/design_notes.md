@@ -105,8 +105,9 @@ The cal and channel benches now find their operating point with
 from an unpowered circuit and lets it settle for 4 us after the supplies
 step on, as at a power-up, so no junction is ever overdriven. The probe copy
 and rshunt are gone from both benches. All 16 samples of the cal bench pass
-at every corner (cal, 16 samples, schematic): worst offset 0.77 mV at tt,
-0.65 mV at slow and 0.71 mV at fast. Sample 5 at slow gives the same code
+at every corner (cal, 16 samples, schematic, before its noise sources were
+added): worst offset 0.77 mV at tt, 0.65 mV at slow and 0.71 mV at fast. The
+channel bench at slow gives 2233 V/W (channel, slow, schematic). Sample 5 at slow gives the same code
 (46) and offset (0.349 mV) as a plain operating point with rshunt. The
 detector benches (resp, law, tempco, noise) keep rshunt, since their plain
 operating point converges with it.
