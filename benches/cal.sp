@@ -3,11 +3,23 @@
 
 venv env 0 0
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* noise at the collectors and the preamp outputs until done
+.include noise_sources.inc
+xnoise_rf xdut.col_rf done col_density fujin_noise_current
+xnoise_ref xdut.col_ref done col_density fujin_noise_current
+xnoise_pa xdut.xcmp.pa done pre_density fujin_noise_current
+xnoise_pb xdut.xcmp.pb done pre_density fujin_noise_current
+
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+* operating point from an unpowered start
+* A plain operating point at -40 C can fail: gmin stepping overdrives an HBT, its self-heating
+* turns to NaN and every later step starts from there. optran skips Newton, gmin and source
+* stepping, and lets the circuit settle for 4 us after the supplies step on, as at a power-up.
+optran 0 0 0 10n 4u 0
 tran 0.1n 1.6u 0 2n
 
 * done time
@@ -17,9 +29,17 @@ let done_us = (t_done - t_release)*1e6
 echo "done_us = $&done_us"
 
 * offset before trim, at the reset code, on the follower side before the first strobe
+* The half unit is on until done and adds half an LSB here. We take it out again: its own
+* step is the change of the same difference across the rise of done, at the final code.
 let sense = v(xdut.sense_p) - v(xdut.sense_n)
 meas tran raw_v avg sense from=580n to=595n
-let raw_offset_mv = abs(raw_v)*1e3
+let t_before = t_done - 75e-9
+let t_last = t_done - 5e-9
+meas tran search_v avg sense from=$&t_before to=$&t_last
+meas tran trimmed_v avg sense from=1500n to=1595n
+let half_unit_mv = (search_v - trimmed_v)*1e3
+echo "half_unit_mv = $&half_unit_mv"
+let raw_offset_mv = abs(raw_v*1e3 - half_unit_mv)
 echo "raw_offset_mv = $&raw_offset_mv"
 meas tran r0 find v(code0) at=590n
 meas tran r1 find v(code1) at=590n

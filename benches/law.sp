@@ -5,6 +5,10 @@
 vtrack track 0 0
 
 .param a1=0 a2=0 a3=0 a4=0 a5=0
+
+* time step, checked once against 0.25 ps with --at law_step=0.25e-12
+.param law_step=0.5p
+.csparam law_step={law_step}
 venv env 0 pwl(0 0 2n 0 2.1n {a1} 26n {a1} 26.1n {a2} 50n {a2} 50.1n {a3} 74n {a3} 74.1n {a4} 100n {a4} 100.1n {a5})
 
 .control
@@ -32,6 +36,7 @@ set p5 = "$&p5"
 
 * 2 ns reference, then five levels of 24 to 28 ns: the extracted core's collector settles with a
 * time constant near 4 ns, slower at the top levels as the base-collector junction nears forward bias
+set step = "$&law_step"
 alterparam a1 = $&a1
 alterparam a2 = $&a2
 alterparam a3 = $&a3
@@ -39,7 +44,7 @@ alterparam a4 = $&a4
 alterparam a5 = $&a5
 reset
 save v(out_p) v(out_n) v(col_rf) v(sense_n) v(xcore.xdet.base_rf)
-tran 0.5p 128n 0 0.5p
+tran $step 128n 0 $step
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames

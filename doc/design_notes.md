@@ -199,13 +199,119 @@ repeated in the spare cycles.
 **Cold operating point.** After the pin gates' PMOS wells moved to the
 follower side, the law bench's operating point at slow (-40 C) failed with
 "timestep too small" on the array's first HBT, after gmin and source
-stepping. The kit's npn13G2 carries self-heating, which stalls when cold.
-`rshunt=1e12` (1 pA at a volt from every node) lets it converge, and every
-bench now sets it. It is still fragile: removing an unused, unconnected copy
-of the probe network from the channel setup made the cal bench's operating
-point fail for one mismatch sample at slow (seed 13) in a full signoff run,
-so the copy is back until the operating point is made robust (nodesets from
-a warm start, or a ramped supply).
+stepping. `rshunt=1e12` (1 pA at a volt from every node) let it converge, but
+the cal bench stayed fragile: without an unused copy of the probe network in
+the channel setup, seed 13 of the cal bench at slow failed the same way. Its
+log shows the cause. During gmin stepping ngspice reports that the
+temperature limiting function received NaN: at -40 C an overdriven junction
+of the kit's npn13G2 gives a self-heating power that overflows, the thermal
+node turns to NaN, and every node follows. Source stepping and ngspice's own
+fallback to a transient operating point then start from those NaNs. Which
+sample trips over it depends on little more than the order of the equations,
+which is why an unconnected network could hide it.
+
+The cal and channel benches now find their operating point with
+`optran 0 0 0 10n 4u 0`. It skips Newton, gmin and source stepping, starts
+from an unpowered circuit and lets it settle for 4 us after the supplies
+step on, as at a power-up, so no junction is ever overdriven. The probe copy
+and rshunt are gone from both benches. All 16 samples of the cal bench pass
+at every corner (cal, 16 samples, schematic, before its noise sources were
+added): worst offset 0.77 mV at tt, 0.65 mV at slow and 0.71 mV at fast. The
+channel bench at slow gives 2233 V/W (channel, slow, schematic). Sample 5 at slow gives the same code
+(46) and offset (0.349 mV) as a plain operating point with rshunt. The
+detector benches (resp, law, tempco, noise) keep rshunt, since their plain
+operating point converges with it.
+
+**DAC reference after a power-up.** We tried a power-up inside the transient
+first (`tran ... uic`, supplies, PTAT current and cal_en ramped over 20 ns,
+reset released at 330 ns). Sample 5 at slow then ended at code 48 instead of
+46 and missed the offset row with 2.13 mV. vbp_dac drives about 20 pF of
+DAC unit gates from a 5 uA diode, so it slews down from the supply and then
+settles with a time constant near 130 ns. It was still 16 mV high at the first
+decision (640 ns), which left the DAC units at half their current, and it
+came within 1 mV of its final value only after 0.97 us and within 0.3 mV after
+1.5 us. Reset must therefore be held for at least 2 us after the supply and
+the PTAT current are up, which the datasheet has to state, unless fujin_bias
+gets a faster start.
+
+**Offset before trim counted the half unit.** The offset before trim is read
+at code 100000 before the first strobe, while done is low and the half unit
+still feeds col_rf. The printed figure therefore carried half an LSB, which
+the cal bench measures at 0.46 to 0.61 mV at tt, 0.40 to 0.51 mV at slow and
+0.50 to 0.66 mV at fast (16 samples each, schematic). The bench now takes
+it out. It reads the same follower difference over the last 70 ns before
+done rises (final code, half unit on) and from 1500 to 1595 ns (half unit
+off), prints the change as half_unit_mv, and subtracts it from the reading
+at code 100000. The worst offsets before trim are then 24.5 mV at tt, 20.2 mV
+at slow and 27.1 mV at fast.
+
+**Noise in the offset row.** ngspice's transient is silent, but every
+decision of the search sees 0.31 to 0.35 mV rms at the preamp input
+(decision_noise bench), and a binary search cannot take back a bit that noise
+flipped. The cal bench therefore adds white current noise where it arises:
+a source at each collector stands for everything ahead of the comparator,
+and one at each preamp output for the comparator's own noise. Each source is
+a seeded trrandom of Gaussian steps of 1 ns that drives a B-source current in
+parallel with its node, so the signoff seed of every sample draws its own
+noise. A per-device split of the .noise run shows why two groups are enough.
+At 10 MHz the comparator gives only 3 to 5% of the preamp output noise, and
+R_B alone gives 44 to 50% (both halves).
+
+The densities (benches/noise_sources.inc, one pair per corner) come from
+.noise of the search state at each corner, referred to each node through its
+own AC transfer and rounded up:
+
+| Corner | Collector, a half | Preamp output, a side | Least ratio to .noise |
+|---|---|---|---|
+| tt | 4.8 pA/rtHz | 2.9 pA/rtHz | 1.10 |
+| slow | 4.2 pA/rtHz | 2.5 pA/rtHz | 1.09 |
+| fast | 5.2 pA/rtHz | 3.2 pA/rtHz | 1.08 |
+
+The noise_injection bench holds them to it. It runs .noise of the same
+state as the decision_noise bench, computes what the injected sources give at
+the preamp output from their densities, AC transfers and the sinc^2 of the
+1 ns steps, and prints the least ratio of the two from 100 kHz to 100 MHz
+(row noise_injection, at least 1). Below 100 kHz the noise barely moves
+during the 0.6 us search and is trimmed with the offset. Above 100 MHz the
+.noise density is more than 20 dB down. When the comparator or R_B changes,
+the bench prints a new ratio at each corner. Multiplying both densities of a
+corner by the square root of one over that ratio, and a little more, restores
+the row.
+
+The sources stop when done rises, so the offset after trim is the calibrated
+output without noise, and the output's noise stays with the output noise row.
+The steps are offset by 0.5 ns from the bench's edges. At first they fell on
+the same time points as the clock edges, and sample 14 at tt stopped with
+"timestep too small" at a rising edge (750 ns).
+
+With noise, 10 of the 16 codes at tt and 9 at slow moved by one LSB (cal, 16
+samples, schematic), and the worst offsets rose, still inside the 2 mV row:
+
+| Corner | Without noise | With noise |
+|---|---|---|
+| tt | 0.77 mV | 1.63 mV |
+| slow | 0.65 mV | 1.41 mV |
+| fast | 0.71 mV | 1.77 mV |
+
+Sample 15 is the worst at every corner, one LSB from its noise-free code. The
+fast corner keeps only 0.23 mV of margin, so the decision noise (pending) now
+shows in the offset row itself. A cal run costs about 1.7 times as much CPU (98 s against 58 s).
+
+**Law bench step and level lengths.** The law bench at slow was run once
+with its 0.5 ps step and once with 0.25 ps (`--at law_step=0.25e-12`, law,
+slow, schematic):
+
+| Step | Deviation | Responsivity at -22 dBm | CPU |
+|---|---|---|---|
+| 0.5 ps | 0.329 dB | 2067 V/W | 13.3 min |
+| 0.25 ps | 0.333 dB | 2095 V/W | 17.9 min |
+
+The deviation moves by 0.004 dB and the responsivity by 1.4%, inside the
+spread noted below, so the step stays at 0.5 ps. The levels could not be
+shortened. At slow each level settles (measurement code, 1% of its step plus
+20 uV) after 12.0, 12.0, 12.3, 13.6 and 15.4 ns of its 16, 16, 16, 18 and 20 ns,
+against the 80% of a level that the measurement allows (12.8, 12.8, 12.8,
+14.4 and 16 ns). A law run still costs about 13 min of CPU.
 
 **Integration method moves the rectified current.** On the core alone at tt
 and -22 dBm, the average collector current rise of one unit came out between
@@ -230,6 +336,34 @@ variable across the reset.
 **.noise needs an AC input.** The first noise run named vdd as its input
 source, which has no AC value, and ngspice aborted. The RF envelope source now
 carries `ac 1`.
+
+## Range crossings
+
+The corners put the slow process with the low supply and the cold end, and
+the fast process with the high supply and the hot end. Four crossings were
+run once by hand on each block's shortest bench (resp, comparator, and cal
+without mismatch samples), on the schematic. The supply crossings use
+`signoff sim signoff/fujin.toml resp comparator cal --samples 0` with
+`--corner slow --at vdd=1.32` and `--corner fast --at vdd=1.08`. The passive
+crossings use benches/crossings.toml, a configuration kept outside signoff/
+so that CI does not run it, at the slow and fast corners' supply and
+temperature.
+
+| Crossing | Responsivity | Done | Wrong decisions | Hold margin | Settling error |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.32 V | 2129 V/W | 0.920 us | 0 | 36.4 ns | 0.047 LSB |
+| ff, 85 C, 1.08 V | 1066 V/W | 0.920 us | 0 | 28.1 ns | 0.0049 LSB |
+| ss MOS, bcs passives and HBT, 1.08 V, -40 C | 1726 V/W | 0.921 us | 0 | 30.1 ns | 0.0055 LSB |
+| ff MOS, wcs passives and HBT, 1.32 V, 85 C | 1289 V/W | 0.920 us | 0 | 31.9 ns | 0.044 LSB |
+
+Every block works at every crossing, and the calibration ends at code 32
+with no mismatch, as it should. The supply power after calibration is
+96.5 uW, 119.4 uW, 76.5 uW and 147.7 uW in the same order; the power row
+holds at tt only. The only row missed is the comparator's settling error at
+the strobe, with the slow process at the high supply and with the fast
+process against wcs passives. Both are the comparator_settling miss already
+pending (0.049 LSB at slow), since the preamp pole and the neutralisation
+move with the process and the load resistors.
 
 ## Logic and co-simulation
 
@@ -259,17 +393,18 @@ bias, DAC and buffer make up the rest.
 
 The whole channel with its logic costs about 5 ms a step, and the truncation
 error control takes about 0.5 ps steps while the RF is on, so the channel
-bench is the longest run. A calibration alone (the cal bench) takes under a
-minute, because the step grows while no RF is on.
+bench is the longest run. A calibration alone (the cal bench) took under a
+minute, because the step grows while no RF is on. Its noise sources hold the
+step to 1 ns until done and raise that to about 98 s of CPU at tt.
 
 | Bench | Runs | RF a run | CPU a run, about |
 |---|---|---|---|
-| cal | 3 plain and 48 mismatch | none | 1 min |
+| cal | 3 plain and 48 mismatch | none | 1.7 min with its noise sources |
 | law | 3 | 86 ns at 0.5 ps | 11 to 14 min |
 | channel | 3 | 80 ns, step from the error control | 19 min |
 | resp | 3 | 14 ns at 0.5 ps | 2 min |
 | tempco | 3 | twice 14 ns at 0.5 ps | 5 min |
-| noise, decision_noise, comparator | 3 each | none | under 1 min |
+| noise, decision_noise, noise_injection, comparator | 3 each | none | under 1 min |
 
 **Extracted core.** Magic extracts every unit of the DAC array as a
 transistor of its own (177 PMOS and 42 NMOS, where the schematic has 47
