@@ -21,23 +21,29 @@ xpu    nb pre_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 xtail  cs nb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=4 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 * input pair: 200 um^2 each for 0.16 mV Vt sigma per device (Avt 2.2 mV um);
 * W/L = 200 puts 10 uA deep in weak inversion, gm/Id about 27 at tt, gain about 7 with 25 k.
-* pa is the drain of the in_p device: it goes LOW when in_p > in_n.
+* pa is the drain side of the in_p device: it goes LOW when in_p > in_n.
 * The pair sits in its own n-well tied to cs: no body effect (more tail headroom at slow),
-* and with pre_en low the drain junctions no longer leak from vdd.
-xin_p  pa in_p cs cs sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=37.4p ps=227u pd=227u
-xin_n  pb in_n cs cs sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=37.4p ps=227u pd=227u
+* and with pre_en low the drain junctions no longer leak from vdd. cs floats while pre_en is
+* low, which keeps the pair's gates in depletion (0.31 to 0.34 pF a side on the sense nodes);
+* tying cs to vss instead puts them in accumulation (0.7 to 1.4 pF).
+xin_p pa_cascode in_p cs cs sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=37.4p ps=227u pd=227u
+xin_n pb_cascode in_n cs cs sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=37.4p ps=227u pd=227u
+* cascodes with their gates on vss: the pair's gate-drain overlap (72 fF) then sees a gain
+* near one instead of 7, so the sense nodes need no large neutralisation. The sources sit
+* about 0.45 V above vss, which leaves the pair 0.3 V at slow.
+xcas_a pa vss pa_cascode cs sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
+xcas_b pb vss pb_cascode cs sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 * loads: rppd 25 kohm to vss (output common mode 10 uA x 25 k = 0.25 V); 2 um x 193 um
 * (386 um^2) keeps the load mismatch well below the input pair's.
-xrl_a  pa vss vss rppd w=2u l=193u
-xrl_b  pb vss vss rppd w=2u l=193u
-* neutralisation: cross-coupled MIM capacitors (110 fF, about 1.5 x the pair's 72 fF
-* gate-drain overlap) cancel the Miller current of the 200 um wide pair. Without them the
-* 4 kohm follower pole and the 25 kohm output pole merge into one ~8 ns pole and an MSB
-* step leaves 0.15 LSB at the strobe; at 1.0 x it is still 0.05 LSB (the drain's gate-edge
-* junction and overlap keep the output pole near 6 ns), at 1.5 x 0.003 to 0.005 LSB.
+xrl_a pa vss vss rppd w=2u l=193u
+xrl_b pb vss vss rppd w=2u l=193u
+* neutralisation, 26 fF cross-coupled from the outputs, about the cascoded pair's own Miller
+* capacitance (2 x 72 fF over a gain of 6). It was tuned with fujin_buffer driving the inputs:
+* 24 fF and 27 fF leave 0.009 LSB at the strobe at the worst corner, and 110 fF rings (5%
+* overshoot), so check it again after extraction.
 * Bottom plate (MINUS) on the low-impedance input side.
-xcn1   pb in_p cap_cmim w=8.5u l=8.5u
-xcn2   pa in_n cap_cmim w=8.5u l=8.5u
+xcn1 pb in_p cap_cmim w=4.1u l=4.1u
+xcn2 pa in_n cap_cmim w=4.1u l=4.1u
 * strobe buffer: sb = not strobe (high = reset)
 xsb_n  sb strobe vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsb_p  sb strobe vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
