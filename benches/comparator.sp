@@ -1,14 +1,6 @@
-fujin_comparator block bench: decisions, hold window, settling, gain, off current
-* Direct run: ngspice -b comparator.sp from benches/ (typical models, 27 C, vdd below).
-* Under signoff the kit lines below are dropped and the corner's models, temperature and
-* vdd are supplied instead (its .param vdd comes last and wins).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* comparator: fujin_comparator behind fujin_buffer; decisions, hold window, settling, gain, off current
 .include ../cells/fujin_comparator.spice
 .include ../cells/fujin_buffer.spice
-.param vdd=1.2
 .options method=gear reltol=1e-4
 
 * Collector level that the followers see: 0.90 V at slow (1.08 V), 0.99 V at tt, 1.09 V at
@@ -16,7 +8,7 @@ fujin_comparator block bench: decisions, hold window, settling, gain, off curren
 .param vcol={0.99 + 0.79*(vdd - 1.2)}
 * the clock: rising edges at k*100 ns; strobe high from each falling edge (k*100+50 ns)
 * to the next rising edge; the strobe stops after tstop, pre_en falls at toff
-.param tper=100n tstop=2220n toff=2250n
+.param tper=100n tstop=2220n toff=2450n
 
 vsup vdd 0 {vdd}
 * the kit gate that cmp drives, on its own supply so vsup measures the comparator alone
@@ -33,12 +25,13 @@ bib ibias 0 i = {5u/300.15}*(temper+273.15)*(1-exp(-max(v(ibias),0)/0.02))
 *   cycle  0..9 : +30m -0.3m +0.3m -1m +1m -30m +0.3m -0.3m +30m -0.3m  (decisions)
 *   cycle 10..15: +36.3m +36.3m then +0.3m (a 36 mV step at 1200 ns), held to 1600 ns
 *   cycle 16..21: -36.3m -36.3m then -0.3m (a 36 mV step at 1800 ns), held to 2200 ns
+*   then -0.3m with the strobe stopped, and a 1 mV step from vtest at 2300 ns
 vdif dsrc 0 pwl(0 0 1n 30m 100n 30m 100.1n -0.3m 200n -0.3m 200.1n 0.3m 300n 0.3m 300.1n -1m
 + 400n -1m 400.1n 1m 500n 1m 500.1n -30m 600n -30m 600.1n 0.3m 700n 0.3m 700.1n -0.3m
 + 800n -0.3m 800.1n 30m 900n 30m 900.1n -0.3m 1000n -0.3m 1000.1n 36.3m 1200n 36.3m
-+ 1200.1n 0.3m 1600n 0.3m 1600.1n -36.3m 1800n -36.3m 1800.1n -0.3m 2600n -0.3m)
++ 1200.1n 0.3m 1600n 0.3m 1600.1n -36.3m 1800n -36.3m 1800.1n -0.3m 2800n -0.3m)
 * a DC source in series, swept only by the gain measurement
-vtest dsum dsrc dc 0
+vtest dsum dsrc dc 0 pwl(0 0 2300n 0 2300.1n 1m)
 * each side: the collector pole (12.5 kohm, 0.3 pF), then the project's own follower buffer
 * with its gates open, as during the search. The input is scaled by the follower's gain of
 * about 0.8, so the comparator sees close to the values listed above.
@@ -70,7 +63,7 @@ let gain = ((v(xcmp.pb)[2] - v(xcmp.pa)[2]) - (v(xcmp.pb)[0] - v(xcmp.pa)[0]))/2
 echo "preamp_gain = $&gain"
 set gainv = $&gain
 * ---- transient
-tran 0.1n 2600n
+tran 0.1n 2800n
 linearize v(cmp) v(xcmp.pa) v(xcmp.pb) i(vsup) v(vdd)
 let dt = 0.1n
 let vhalf = v(vdd)[0]/2
@@ -90,7 +83,7 @@ while k < ncyc
   let k = k + 1
 end
 echo "wrong_decisions = $&wrong"
-* ---- hold window: distance from each rising clock edge (100 .. 2500 ns, the last three
+* ---- hold window: distance from each rising clock edge (100 .. 2700 ns, the last five
 * with the strobe stopped and pre_en falling) to the nearest crossing of vdd/2 by cmp
 let n = length(v(cmp))
 let b = v(cmp) gt vhalf
@@ -98,7 +91,7 @@ let tr = abs(b[1,n-1] - b[0,n-2])
 let ttr = time[1,n-1]
 let hold = 1
 let k = 1
-while k <= 25
+while k <= 27
   let dist = tr*abs(ttr - k*tp) + (1 - tr)*1
   let m = vecmin(dist)
   if m lt hold
@@ -125,9 +118,16 @@ if e2 gt e1
 end
 let settle = err/$gainv/1.14m
 echo "settle_error_lsb = $&settle"
+* ---- damping of the preamp with its cross-coupled capacitors: overshoot after the 1 mV step
+* at 2300 ns, latch held in reset, in percent of the step
+let s0 = vp[floor(2299n/dt + 0.5)]
+let sfin = mean(vp[floor(2420n/dt + 0.5), floor(2440n/dt + 0.5)])
+let speak = vecmax(vp[floor(2300n/dt + 0.5), floor(2440n/dt + 0.5)])
+let overshoot = 100*(speak - sfin)/(sfin - s0)
+echo "step_overshoot_pct = $&overshoot"
 * ---- supply current with pre_en low and the strobe stopped
-let j1 = floor(2400n/dt + 0.5)
-let j2 = floor(2600n/dt - 0.5)
+let j1 = floor(2600n/dt + 0.5)
+let j2 = floor(2800n/dt - 0.5)
 let ioff = -mean(i(vsup)[j1,j2])*1e9
 echo "off_current_na = $&ioff"
 .endc
