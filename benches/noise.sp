@@ -3,6 +3,9 @@
 * code 100000, done high, the ADC tracking, the comparator's preamp off.
 .include detector_setup.inc
 
+* the comparator's bias diode as the load on ibias_cmp
+xcmp_bias ibias_cmp ibias_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 vtrack track 0 {vdd}
 venv env 0 dc 0 ac 1
 
@@ -12,5 +15,11 @@ noise v(out_p,out_n) venv dec 20 1k 1meg
 setplot noise2
 let output_uv = onoise_total*1e6
 echo "output_uv = $&output_uv"
+
+* the whole band to 10 GHz, which one ADC sample sees (information, no row)
+noise v(out_p,out_n) venv dec 20 1k 10g
+setplot noise4
+let sample_noise_uv = onoise_total*1e6
+echo "sample_noise_uv = $&sample_noise_uv"
 .endc
 .end
