@@ -21,11 +21,10 @@ xdrive env rf_in fujin_rf_drive
 xdummy rf_ref fujin_rf_dummy
 xprobe oc fujin_rf_probe
 
-* blocks, with the comparator's bias diode as the load on ibias_cmp
+* blocks (each bench loads ibias_cmp itself)
 xcore vdd 0 rf_in rf_ref iptat code0 code1 code2 code3 code4 code5 done col_rf col_ref vbn ibias_cmp fujin_core
 xbuf vdd 0 col_rf col_ref vbn done sense_p sense_n out_p out_n fujin_buffer
 xadc vdd 0 out_p out_n track fujin_adc_load
-xcmp_bias ibias_cmp ibias_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * rshunt: the cold operating point stalls on the HBTs' self-heating without a path to ground at every node
 .options method=trap reltol=1e-4 rshunt=1e12
