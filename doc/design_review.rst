@@ -130,8 +130,9 @@ will bring it where it does not exist yet.
      - Noise at the comparator's decisions (about 0.29 mV rms each at fast)
        is missing from the offset budget, and ngspice's transient is silent.
      - high
-     - Still open. The decision_noise bench reads 317 uV rms at the preamp
-       input at fast (1.0 mV at 3.2 sigma) against 0.41 mV left in the
-       budget. A smaller R_B and repeated last decisions are the candidate
-       fixes.
+     - Still open. The decision_noise bench reads 340 uV rms at the preamp
+       input at fast (1.09 mV at 3.2 sigma) against 0.41 mV left in the
+       budget. R_B is now 255 ohm. The remaining fix, taking the last two
+       decisions with the preamp bandwidth cut, changes the search and waits
+       for its own review (design notes, filtered final trials).
      - decision_noise bench and its goal; listed as pending

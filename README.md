@@ -45,16 +45,17 @@ samples. Limits are the specification's.
 | logic bench, reset test, flow slack and violations | logic, flow | | not built | | |
 
 The project adds rows of its own for the comparator and the review's cases.
-The comparator rows come from a later `signoff sim` of the comparator bench at
-each corner, after the bench was changed to drive the comparator through the
-real fujin_buffer:
+The comparator rows come from later `signoff sim` runs of the comparator and
+decision_noise benches at each corner (schematic), with the cascoded preamp and
+R_B of 255 ohm:
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | wrong decisions | comparator | 0 | 0 | 0 | 0 |
-| hold margin around the rising clock edge | comparator | at least 5 ns | 32.8 | 30.8 | 32.2 |
-| preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.023 (missed) | 0.049 (missed) | 0.0026 |
-| noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.09 | 1.00 | 1.12 (missed) |
+| hold margin around the rising clock edge | comparator | at least 5 ns | 32.6 | 30.5 | 31.9 |
+| preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.0022 | 0.0067 | 0.0052 |
+| preamp overshoot after a 1 mV step | comparator | at most 2% | 0.85 | 0.80 | 0.89 |
+| noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.09 (missed) | 1.01 (missed) | 1.09 (missed) |
 
 The input impedance of the core at 94 GHz is 9.6 - j4.6 ohm at tt, and its
 real part stays above 7.3 ohm from 1 to 200 GHz at every corner (resp bench).

@@ -27,6 +27,14 @@ The drawn core must keep the array's base feed and emitter return short, put
 R_T at the array's centre, and the RF benches must carry the inductance
 estimated from the drawn lengths. This is open until the core is drawn.
 
+**Base resistor noise (review case R2).** R_B's thermal noise reaches the
+collector with the stage gain of about 10 and was 44% of the noise at the
+comparator's decisions (decision_noise bench, tt). R_B is now 255 ohm (rppd
+2 um by 1.7 um, from 1 kohm), which sits across the 11 ohm R_T at RF and
+costs 4% of the responsivity. The resp bench at fast reads 1059 V/W (1099
+before) and the noise bench's output noise from 1 kHz to 1 MHz fell from 67.2
+to 53.7 uV at tt (schematic). The law bench at slow reads 0.33 dB, as before.
+
 ## Buffer
 
 **Output too slow into the ADC.** The first channel run at tt had not
@@ -58,9 +66,50 @@ result is sensitive to the capacitor value, so it must be checked again after
 extraction. The first comparator bench fed the inputs from an ideal follower
 with 4 kohm behind it. With the project's own fujin_buffer in its place the
 error at the strobe is 0.023 LSB at tt, 0.049 LSB at slow and 0.0026 LSB at
-fast (comparator bench, schematic), against the 0.01 LSB row. The row stands
-on the pending list; the neutralisation and the follower's load need to be
-tuned together.
+fast (comparator bench, schematic), against the 0.01 LSB row.
+
+**Settling through the real follower.** Printing the error at the sense nodes
+beside the preamp output showed where the rest came from. The preamp pair's
+input capacitance (mostly its gate-to-well capacitance in weak inversion)
+loads the follower, and the large neutralisation turned part of
+it into a negative capacitance that depends on the preamp gain, so the input
+settled with a slow tail whose sign changed from slow (0.048 LSB) to fast
+(-0.004 LSB). The input pair now drives its loads through PMOS cascodes with
+their gates on vss (20 um by 0.5 um, in the pair's own well). The overlap then
+sees a gain near one, and the remaining Miller capacitance (about 144 fF a
+side) is balanced by 26 fF cross-coupled from the outputs. With 24 fF the
+error was 0.0010, 0.0060 and -0.0087 LSB at tt, slow and fast, with 27 fF
+0.0035, 0.0086 and -0.0063 LSB, and 110 fF rang. A second tail unit with
+half the loads, for a faster output pole, made it worse, because the pair's
+input capacitance grew with its current. The comparator bench now reads
+0.0022 LSB at tt, 0.0067 LSB at slow and 0.0052 LSB at fast (schematic). The
+margin is about a third of the row, so the value must be checked again after
+extraction.
+
+**Stability of the neutralised preamp.** The cross-coupled capacitors are
+positive feedback around the preamp. The comparator bench now steps its input
+by 1 mV at 2300 ns, with the strobe stopped and the latch in reset, and
+prints the overshoot of the preamp output (comparator_stability, at most 2%).
+It reads 0.85% at tt and 0.80% at slow with 26 fF. The same bench gave 1.8%
+with 55 fF and 4.8% with 110 fF on the cascoded pair, while the first cell
+(110 fF without cascodes) read 0.0004%, so the figure does move when the
+capacitors overcompensate.
+
+**Load on the sense nodes after done.** With pre_en low the tail is off and
+cs floats. A by-hand AC run of the comparator alone, with one input driven at
+the sense level of each corner and the other held, measured the capacitance
+that a sense node sees at 1 to 100 MHz:
+
+| Comparator cell | tt (0.61 V) | slow (0.45 V) | fast (0.79 V) |
+|---|---|---|---|
+| first cell, 110 fF neutralisation | 0.39 to 0.47 pF | 0.38 to 0.46 pF | 0.39 to 0.47 pF |
+| cascoded pair, 26 fF, cs floating | 0.32 to 0.33 pF | 0.31 to 0.32 pF | 0.33 to 0.34 pF |
+| same, cs pulled to vss while pre_en is low | 0.72 to 0.88 pF | 0.57 to 0.69 pF | 1.0 to 1.4 pF |
+
+Pulling cs to vss puts the pair's gates in accumulation, so cs is left
+floating, which holds them in depletion. The cascodes and the smaller
+capacitors take a quarter off the load. The channel bench's RF level has not
+been shortened, since that needs a channel run at every corner.
 
 **Offset of the first latch.** The first cut showed 1.3 mV sigma, as the
 regenerative pairs and the reset switches' charge fought a strong latch tail. A
@@ -77,12 +126,84 @@ about 100 uV with the previous decision. Two inverters on each output fixed it.
 tied to vdd. The pair now has its own well tied to the common source, and
 the supply current with pre_en low is 8.4 nA at tt.
 
-**Noise at the decisions (review case R2).** The decision_noise bench at fast
-reads 317 uV rms at the preamp input over 1 kHz to 10 GHz (the output noise
-over the DC gain), so 3.2 sigma is 1.0 mV. The offset budget leaves 0.41 mV
-for it, so the case holds. It stands as a goal of the signoff configuration
-and on the pending list until R_B is reduced or the last decisions are
-repeated in the spare cycles.
+**Noise at the decisions (review case R2).** The decision_noise bench reads
+the preamp output noise from 1 kHz to 10 GHz and refers it to the input by the
+DC gain. We split it by source with the per-device spectra of the same .noise
+run (integrated by hand, since ngspice's integrated per-device totals for the
+OSDI MOS devices do not add up to the total). Shares of the noise power:
+
+| Source | first cell, R_B 1 kohm: tt / slow / fast | now: tt / slow / fast |
+|---|---|---|
+| collector shot noise of the HBT arrays | 31 / 31 / 31% | 44 / 45 / 43% |
+| R_B | 44 / 47 / 41% | 16 / 18 / 14% |
+| DAC units into the collectors | 7 / 7 / 8% | 12 / 12 / 12% |
+| R_C | 6 / 6 / 7% | 9 / 9 / 10% |
+| preamp pair and loads | 7 / 6 / 9% | 10 / 9 / 11% |
+| followers and sinks | 4 / 4 / 5% | 7 / 6 / 8% |
+| rms at the preamp input | 340 / 314 / 351 uV | 339 / 315 / 340 uV |
+
+The first column is the comparator as it was, biased from an ideal 5 uA. The
+second is the cascoded comparator, R_B of 255 ohm and the bias from
+fujin_core's ibias_cmp sink (decision_noise bench, schematic). Against the
+0.41 mV row at 3.2 sigma the noise must come down to 128 uV rms, and the
+three levers do not reach it:
+
+- R_B. Its noise is 4kT R_B at the base, times the stage gain of about 10. At
+  255 ohm (rppd 2 um by 1.7 um) it loads the 11 ohm R_T by 4%, and the resp
+  bench at fast reads 1059 V/W (1099 before) against 800. Below 100 ohm the
+  loss passes 10%, and taking R_B away entirely would still leave about
+  310 uV.
+- Bandwidth. Collector shot noise alone is sqrt(2 q I_C) R_C for each half,
+  36 nV per root hertz differential at the preamp input at tt. The faster
+  cell integrates it to 225 uV (an equivalent bandwidth near 40 MHz). To meet
+  the row by bandwidth, shot noise alone would need 13 MHz, but a single pole
+  that settles 32 LSB to 0.01 LSB in the 50 ns from the DAC change to the
+  strobe already needs 40 MHz, so the settling row and this one cannot both be
+  met when every decision is taken 50 ns after its DAC step. The settling fix
+  above raised the noise bandwidth, and the smaller R_B paid for it.
+- Shot noise density. At fixed responsivity (R_C I_C) it falls only as
+  1 / sqrt(I_C). Halving it takes four times the collector current, about
+  120 uA more at tt, while the cal bench reads 111.7 uW against 150 uW.
+
+So the remaining factor has to come from the search, which is a change of the
+plan (below).
+
+### Changed plan: filtered final trials
+
+This section changes the search and the comparator's pins, and it needs its
+own review before it stands. Nothing of it is in the circuits or the logic yet.
+
+A binary search ends on a code F that rests on exactly two decisions: the
+trial at F (kept, not positive) and the trial at F + 1 (cleared, positive).
+Noise can flip either of them only when its residue is within the noise, so a
+flipped search ends one code off. One of the two is always the last trial
+(bit 0). We therefore keep the first five trials as they are and take the
+last two decisions with the noise bandwidth cut:
+
+1. When bit 0 is set, a 1.3 pF MIM is switched across the preamp outputs
+   (kit NMOS switches, shorted while off) by a new comparator pin, flt.
+2. The strobe skips two falling edges, so the bit-0 decision is taken 250 ns
+   after its DAC change, and registered as usual.
+3. The code then moves to the other neighbour of the boundary that bit 0
+   tested (F + 1 if bit 0 stayed, F if it was cleared), and the same 250 ns
+   decision is taken. If it disagrees with the fast decision made on that
+   code earlier in the search, the result moves one code towards it.
+4. flt falls with the last code change, and done rises one edge later, at
+   1.42 us after reset release with a 10 MHz clock (row 1.5 us, 0.92 us now).
+
+A by-hand run of the decision_noise deck with a 0.95 pF capacitor switched
+across the preamp outputs cut the bandwidth to 3.3 MHz at tt and 4.0 MHz at
+fast, and the noise to 122 uV rms (0.39 mV at 3.2 sigma) at tt and 135 uV
+(0.43 mV) at fast. Scaling to 1.3 pF gives about 0.37 mV at fast, and a time
+constant near 55 ns, which settles a one-LSB step to 0.01 LSB in 250 ns with
+almost no margin. The decision_noise row would then be read in the filtered
+state, which is where the result is decided, and the settling row would gain
+a second figure for a one-LSB step with the filter in. Note that the two
+filtered trials mend a flip only when its residue was under one LSB, while
+3.2 sigma of the fast decisions is 1.0 to 1.1 mV, about one LSB at the sense
+nodes. The review must settle whether that tail needs a wider window. The
+first cut of this change (pin, switches, logic states and both benches) is not
+built.
 
 ## Benches and measurement
 
@@ -116,6 +237,19 @@ so the bench's iptat is a B-source current, 5 uA times T / 300.15 K.
 **Vectors lost on reset.** The available power computed from the AC run was
 gone after `reset`, which the amplitude change needs. It is kept in a shell
 variable across the reset.
+
+**Comparator bias in the decision noise bench.** The decision_noise bench
+biased the comparator from an ideal 5 uA source while fujin_core's ibias_cmp
+sink drove a dummy diode. It now takes the sink, as fujin_channel does. The
+sink gives about 5.5 uA at tt (preamp outputs at 0.276 V over 25 kohm, from an
+operating point of the same deck), so the preamp gain there rose from 6.50 to
+7.19.
+
+**Per-device noise totals.** With a points-per-summary argument, ngspice's
+integrated plot lists a total for each device, but for the OSDI MOS devices
+these totals do not add up (1.31 mV at the output for one preamp device, whose
+own spectrum integrates to 0.39 mV). The breakdown above integrates the
+per-device spectra instead, and those add up to the total within 0.1%.
 
 **.noise needs an AC input.** The first noise run named vdd as its input
 source, which has no AC value, and ngspice aborted. The RF envelope source now
