@@ -194,16 +194,24 @@ last two decisions with the noise bandwidth cut:
 A by-hand run of the decision_noise deck with a 0.95 pF capacitor switched
 across the preamp outputs cut the bandwidth to 3.3 MHz at tt and 4.0 MHz at
 fast, and the noise to 122 uV rms (0.39 mV at 3.2 sigma) at tt and 135 uV
-(0.43 mV) at fast. Scaling to 1.3 pF gives about 0.37 mV at fast, and a time
-constant near 55 ns, which settles a one-LSB step to 0.01 LSB in 250 ns with
-almost no margin. The decision_noise row would then be read in the filtered
-state, which is where the result is decided, and the settling row would gain
-a second figure for a one-LSB step with the filter in. Note that the two
-filtered trials mend a flip only when its residue was under one LSB, while
-3.2 sigma of the fast decisions is 1.0 to 1.1 mV, about one LSB at the sense
-nodes. The review must settle whether that tail needs a wider window. The
-first cut of this change (pin, switches, logic states and both benches) is not
-built.
+(0.43 mV) at fast. Scaling to 1.3 pF gives about 0.37 mV at fast. The same
+1.3 pF in the comparator bench, by hand with the strobe stopped, left 5.1% of
+a 1 mV input step at slow and 1.4% at fast 250 ns after the step (time
+constants near 81 and 56 ns, schematic). So the plan does not close as it
+stands. The filter's time constant spreads by 1.45 over the corners, fast
+needs at least 55 ns for the noise, and slow needs at most 54 ns to settle a
+one-LSB step to 0.01 LSB in 250 ns. Trials of 350 ns would push done to
+1.62 us. What is left for the review is to accept a settling error of a few
+hundredths of an LSB in the filtered trials as a budget line of its own, or
+to find the time elsewhere in the sequence.
+
+Two more points for the review. The decision_noise row would be read in the
+filtered state, which is where the result is decided, and the settling row
+would gain a figure for a one-LSB step with the filter in. The two filtered
+trials mend a flip only when its residue was under one LSB, while 3.2 sigma
+of the fast decisions is 1.0 to 1.1 mV, about one LSB at the sense nodes.
+Beyond the by-hand runs above, nothing of this change (pin, switches, logic
+states, benches) is built.
 
 ## Benches and measurement
 
