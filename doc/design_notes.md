@@ -198,9 +198,9 @@ fast, and the noise to 122 uV rms (0.39 mV at 3.2 sigma) at tt and 135 uV
 1.3 pF in the comparator bench, by hand with the strobe stopped, left 5.1% of
 a 1 mV input step at slow and 1.4% at fast 250 ns after the step (time
 constants near 81 and 56 ns, schematic). So the plan does not close as it
-stands. The filter's time constant spreads by 1.45 over the corners, fast
-needs at least 55 ns for the noise, and slow needs at most 54 ns to settle a
-one-LSB step to 0.01 LSB in 250 ns. Trials of 350 ns would push done to
+stands. The filter's time constant spreads by 1.45 over the corners. Fast
+needs at least 44 ns for the noise row, which puts slow near 64 ns, while slow
+needs at most 54 ns to settle a one-LSB step to 0.01 LSB in 250 ns. Trials of 350 ns would push done to
 1.62 us. What is left for the review is to accept a settling error of a few
 hundredths of an LSB in the filtered trials as a budget line of its own, or
 to find the time elsewhere in the sequence.
