@@ -118,6 +118,35 @@ minimum reset switches and a 16 um by 1 um latch pair brought it to 0.30 mV.
 That is still over the 0.25 mV budget (input pair about 0.18 mV, latch about
 0.14 mV, loads 0.05 mV); a larger pair or more preamp gain is the next step.
 
+**Offset of the cascoded comparator.** A by-hand deck finds each sample's
+threshold by bisection, with one strobe a trial and the inputs fed through
+2 kohm at the sense level of the corner. Over seeds 1 to 64 it reads:
+
+| Cell | tt | slow | fast |
+|---|---|---|---|
+| first cell, sigma | 0.272 mV | | |
+| cascoded pair, sigma | 0.272 mV | 0.254 mV | 0.321 mV |
+| cascoded pair, largest | 0.72 mV | 0.71 mV | 0.79 mV |
+
+The nominal threshold (no mismatch) is within the 4 uV step of the search,
+and the first cell reads the same sigma at tt, so the cascodes add no offset.
+A DC sweep of the same samples, taking the input at which the preamp outputs
+cross, gives the preamp's own part: 0.211 mV at tt and 0.220 mV at fast. What
+is left (latch and dynamic) is 0.151 mV at tt and 0.227 mV at fast, where the
+preamp gain is lowest. Both parts would have to shrink to meet 0.25 mV at
+fast. A 1.5 um long pair (300 um^2) left 0.063 LSB at the strobe at slow in
+the comparator bench, six times the settling row, and more load resistance
+slows the same output pole, so neither fits beside the settling row.
+
+The budget can still close another way. Quantisation (0.53 mV) and the DAC
+step error (0.26 mV) are bounded and stay as linear terms, while comparator
+offset and decision noise are independent and Gaussian, so they can be summed
+as root-sum-square before the 3.2 sigma is taken. With 0.321 mV of offset and
+the 128 uV rms that the decision_noise row allows, that gives 0.79 mV plus
+3.2 times 0.345 mV, 1.89 mV against 2 mV. With today's 340 uV rms of noise it
+is 2.28 mV, so this only closes once review case R2 is fixed. It changes how
+the plan's budget is summed, not any row, and it stands only after review.
+
 **Decision-dependent offset.** With the NOR latch straight on the StrongARM
 outputs, its load changed with the stored state and moved the threshold by
 about 100 uV with the previous decision. Two inverters on each output fixed it.
