@@ -30,7 +30,7 @@ xin_p pa_cascode in_p cs cs sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=37.4p ps=
 xin_n pb_cascode in_n cs cs sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=37.4p ps=227u pd=227u
 * cascodes with their gates on vss: the pair's gate-drain overlap (72 fF) then sees a gain
 * near one instead of 7, so the sense nodes need no large neutralisation. The sources sit
-* about 0.45 V above vss, which leaves the pair 0.3 V at slow.
+* 0.44 to 0.54 V above vss, which leaves the pair 0.38 V at slow.
 xcas_a pa vss pa_cascode cs sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 xcas_b pb vss pb_cascode cs sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 * loads: rppd 25 kohm to vss (output common mode 10 uA x 25 k = 0.25 V); 2 um x 193 um
