@@ -31,9 +31,11 @@ estimated from the drawn lengths. This is open until the core is drawn.
 collector with the stage gain of about 10 and was 44% of the noise at the
 comparator's decisions (decision_noise bench, tt). R_B is now 255 ohm (rppd
 2 um by 1.7 um, from 1 kohm), which sits across the 11 ohm R_T at RF and
-costs 4% of the responsivity. The resp bench at fast reads 1059 V/W (1099
-before) and the noise bench's output noise from 1 kHz to 1 MHz fell from 67.2
-to 53.7 uV at tt (schematic). The law bench at slow reads 0.33 dB, as before.
+costs 4% of the responsivity. The resp bench reads 1421 V/W at tt and
+1059 V/W at fast (1471 and 1099 before), and the input impedance at tt moved
+from 9.6 - j4.6 to 9.5 - j4.4 ohm, which reflects under 0.1% of the power, so
+the benches' L-section was left as it is. The noise bench's output noise from
+1 kHz to 1 MHz fell from 67.2 to 53.7 uV at tt (schematic). The law bench at slow reads 0.33 dB, as before.
 
 ## Buffer
 
