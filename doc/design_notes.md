@@ -86,7 +86,9 @@ half the loads, for a faster output pole, made it worse, because the pair's
 input capacitance grew with its current. The comparator bench now reads
 0.0022 LSB at tt, 0.0067 LSB at slow and 0.0052 LSB at fast (schematic). The
 margin is about a third of the row, so the value must be checked again after
-extraction.
+extraction. With this comparator and R_B of 255 ohm the cal bench at tt leaves
+at most 0.80 mV over its 16 samples (0.77 mV before), with done at 0.92 us
+and 111.7 uW (schematic).
 
 **Stability of the neutralised preamp.** The cross-coupled capacitors are
 positive feedback around the preamp. The comparator bench now steps its input
