@@ -88,7 +88,8 @@ input capacitance grew with its current. The comparator bench now reads
 margin is about a third of the row, so the value must be checked again after
 extraction. With this comparator and R_B of 255 ohm the cal bench at tt leaves
 at most 0.80 mV over its 16 samples (0.77 mV before), with done at 0.92 us
-and 111.7 uW (schematic).
+and 111.7 uW (schematic). At slow it leaves at most 0.71 mV, and every
+sample found its operating point.
 
 **Stability of the neutralised preamp.** The cross-coupled capacitors are
 positive feedback around the preamp. The comparator bench now steps its input
@@ -112,8 +113,10 @@ that a sense node sees at 1 to 100 MHz:
 
 Pulling cs to vss puts the pair's gates in accumulation, so cs is left
 floating, which holds them in depletion. The cascodes and the smaller
-capacitors take a quarter off the load. The channel bench's RF level has not
-been shortened, since that needs a channel run at every corner.
+capacitors take a quarter off the load. The channel bench at tt still needs
+46.4 ns to settle after the RF comes on (1457 V/W, schematic), so the
+follower's settling is set mostly by the ADC's load, and the RF level stays at
+80 ns.
 
 **Offset of the first latch.** The first cut showed 1.3 mV sigma, as the
 regenerative pairs and the reset switches' charge fought a strong latch tail. A
