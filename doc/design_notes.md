@@ -295,6 +295,11 @@ these totals do not add up (1.31 mV at the output for one preamp device, whose
 own spectrum integrates to 0.39 mV). The breakdown above integrates the
 per-device spectra instead, and those add up to the total within 0.1%.
 
+**Noise that one ADC sample sees.** The stretch row integrates the output
+noise to 1 MHz, but a sample of the 1 pF ADC takes the whole band. The noise
+bench also prints it to 10 GHz as sample_noise_uv, a figure with no row: 358,
+337 and 347 uV rms at tt, slow and fast (schematic, R_B of 255 ohm).
+
 **.noise needs an AC input.** The first noise run named vdd as its input
 source, which has no AC value, and ngspice aborted. The RF envelope source now
 carries `ac 1`.
