@@ -33,6 +33,10 @@ xin_n pb_cascode in_n cs cs sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=37.4p ps=
 * 0.44 to 0.54 V above vss, which leaves the pair 0.38 V at slow.
 xcas_a pa vss pa_cascode cs sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
 xcas_b pb vss pb_cascode cs sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.4u pd=41.4u
+* keepers: hold the cascode nodes at vss while pre_en is low. Left floating, they made the
+* cal bench's operating point fail for one mismatch sample at fast.
+xkp_a pa_cascode pre_en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkp_b pb_cascode pre_en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * loads: rppd 25 kohm to vss (output common mode 10 uA x 25 k = 0.25 V); 2 um x 193 um
 * (386 um^2) keeps the load mismatch well below the input pair's.
 xrl_a pa vss vss rppd w=2u l=193u
