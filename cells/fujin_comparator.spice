@@ -24,8 +24,8 @@ xtail  cs nb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=4 as=6.8p ad=6.8p ps=41.4u p
 * pa is the drain side of the in_p device: it goes LOW when in_p > in_n.
 * The pair sits in its own n-well tied to cs: no body effect (more tail headroom at slow),
 * and with pre_en low the drain junctions no longer leak from vdd. cs floats while pre_en is
-* low, which keeps the pair's gates in depletion (0.31 to 0.34 pF a side on the sense nodes);
-* tying cs to vss instead puts them in accumulation (0.7 to 1.4 pF).
+* low, which keeps the pair's gates in depletion (0.37 to 0.40 pF a side on the sense nodes
+* with the keepers below); tying cs to vss instead puts them in accumulation (0.7 to 1.4 pF).
 xin_p pa_cascode in_p cs cs sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=37.4p ps=227u pd=227u
 xin_n pb_cascode in_n cs cs sg13_lv_pmos w=200u l=1u ng=20 as=37.4p ad=37.4p ps=227u pd=227u
 * cascodes with their gates on vss: the pair's gate-drain overlap (72 fF) then sees a gain

@@ -110,10 +110,16 @@ that a sense node sees at 1 to 100 MHz:
 | first cell, 110 fF neutralisation | 0.39 to 0.47 pF | 0.38 to 0.46 pF | 0.39 to 0.47 pF |
 | cascoded pair, 26 fF, cs floating | 0.32 to 0.33 pF | 0.31 to 0.32 pF | 0.33 to 0.34 pF |
 | same, cs pulled to vss while pre_en is low | 0.72 to 0.88 pF | 0.57 to 0.69 pF | 1.0 to 1.4 pF |
+| cascoded pair with keepers on the cascode nodes (as committed) | 0.38 to 0.39 pF | 0.37 to 0.38 pF | 0.39 to 0.40 pF |
 
 Pulling cs to vss puts the pair's gates in accumulation, so cs is left
 floating, which holds them in depletion. The cascodes and the smaller
-capacitors take a quarter off the load. The channel bench at tt still needs
+capacitors took a quarter off the load, but with the cascode nodes floating as
+well, the cal bench's operating point failed at fast for sample 3 ("timestep
+too small" on the array's first HBT), which the first cell and the smaller
+R_B each passed alone. Two minimum NMOS keepers now hold the cascode nodes at
+vss while pre_en is low, and sample 3 converges (0.40 mV after calibration),
+but the pair's drains then sit at vss and most of the saving is gone. The channel bench at tt still needs
 46.4 ns to settle after the RF comes on (1457 V/W, schematic), so the
 follower's settling is set mostly by the ADC's load, and the RF level stays at
 80 ns.
