@@ -133,7 +133,9 @@ That is still over the 0.25 mV budget (input pair about 0.18 mV, latch about
 
 **Offset of the cascoded comparator.** A by-hand deck finds each sample's
 threshold by bisection, with one strobe a trial and the inputs fed through
-2 kohm at the sense level of the corner. Over seeds 1 to 64 it reads:
+2 kohm at the sense level of the corner. It ran on the cell before the
+cascode keepers were added, which are off while pre_en is high. Over seeds 1
+to 64 it reads:
 
 | Cell | tt | slow | fast |
 |---|---|---|---|
