@@ -119,7 +119,11 @@ well, the cal bench's operating point failed at fast for sample 3 ("timestep
 too small" on the array's first HBT), which the first cell and the smaller
 R_B each passed alone. Two minimum NMOS keepers now hold the cascode nodes at
 vss while pre_en is low, and sample 3 converges (0.40 mV after calibration),
-but the pair's drains then sit at vss and most of the saving is gone. The channel bench at tt still needs
+but the pair's drains then sit at vss and most of the saving is gone. The
+next cal run at fast then failed the same way for sample 16, which passes with
+either the first comparator cell or R_B of 1 kohm. So the operating point at
+fast is as fragile as the cold one, and it moves with any small change to the
+circuit. It stays on the pending list with the cold operating point. The channel bench at tt still needs
 46.4 ns to settle after the RF comes on (1457 V/W, schematic), so the
 follower's settling is set mostly by the ADC's load, and the RF level stays at
 80 ns.
