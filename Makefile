@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all deps logic layout picture test signoff check channel clean
+.PHONY: all deps logic layout extraction picture test signoff check channel clean
 
 all: logic
 
@@ -28,6 +28,13 @@ layout: build/layout/fujin_core.gds
 build/layout/fujin_core.gds: layout/fujin_core.py
 	$(PYTHON_EXE) layout/fujin_core.py
 
+# Magic's extraction of the core, with its parallel MOS units folded back into m (fold_units.py says why)
+extraction: build/extracted/fujin_core_folded.spice
+
+build/extracted/fujin_core_folded.spice: build/layout/fujin_core.gds cells/fujin_core.spice cells/fujin_detector.spice cells/fujin_bias.spice cells/fujin_dac.spice layout/fold_units.py
+	signoff extract signoff/core.toml fujin_core -D folded=
+	$(PYTHON) layout/fold_units.py build/extracted/fujin_core.spice $@
+
 # doc/fujin_core.png, committed
 picture: layout
 	$(PYTHON_EXE) layout/fujin_core_png.py
@@ -35,7 +42,7 @@ picture: layout
 test: deps logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps logic layout
+signoff: deps logic extraction
 	signoff run signoff/core.toml
 	signoff run signoff/fujin.toml
 

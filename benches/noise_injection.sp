@@ -13,8 +13,8 @@ venv env 0 0
 vpre pre_en 0 {vdd}
 vstrobe strobe 0 0
 vdin sense_p cmp_p dc 0 ac 1
-xcmp vdd 0 cmp_p sense_n ibias_real pre_en strobe cmp fujin_comparator
-bibias ibias_real 0 i=5u*(temper+273.15)/300.15
+* the comparator biased from fujin_core's ibias_cmp sink, as in fujin_channel
+xcmp vdd 0 cmp_p sense_n ibias_cmp pre_en strobe cmp fujin_comparator
 xload cmp_l cmp vdd 0 sg13g2_inv_1
 
 * AC test currents at the injection nodes

@@ -6,8 +6,8 @@
 * The noise_injection bench holds them to that .noise run; resize a corner by editing its two values.
 .param noise_step=1n
 .csparam noise_step={noise_step}
-.param col_tt=4.8 col_slow=4.2 col_fast=5.2
-.param pre_tt=2.9 pre_slow=2.5 pre_fast=3.2
+.param col_tt=4.3 col_slow=3.7 col_fast=4.75
+.param pre_tt=2.6 pre_slow=2.2 pre_fast=2.95
 
 * this corner's densities, picked by temperature, as nodes in pA/rtHz
 bcol_density col_density 0 v=temper < -10 ? {col_slow} : (temper > 50 ? {col_fast} : {col_tt})

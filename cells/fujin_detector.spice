@@ -7,7 +7,7 @@
 xblk_rf rf_in base_rf vss cap_rfcmim w=11.6u l=11.6u wfeed=2u ; 0.2 pF, self-resonant near 94 GHz so the block adds no reactance
 xrt_rf base_rf term_rf vss rppd w=25.5u l=0.6u ; R_T about 9 ohm, sets the junction swing with the drawn feed inductance
 xct_rf term_rf vss vss cap_rfcmim w=11.6u l=11.6u wfeed=2u ; C_T resonates with its own feed inductance
-xrb_rf vb_hbt base_rf vss rppd w=2u l=1.7u ; R_B 255 ohm, low because its noise sees the stage gain; it takes 4% off the 11 ohm of R_T
+xrb_rf vb_hbt base_rf vss rppd w=1u l=0.72u ; R_B 255 ohm, low because its noise sees the stage gain
 xrc_rf vdd col_rf vss rppd w=0.5u l=24.3u ; R_C 12.5 kohm, R_C I_C of 0.25 V at tt
 xdec_rf col_rf vss cap_cmim w=5u l=5u ; 38 fF, shorts the RF at the collector and keeps the collector pole near 1.6 ns with the array and follower
 xq_rf00 col_rf base_rf vss vss npn13G2 Nx=1
@@ -31,7 +31,7 @@ xq_rf15 col_rf base_rf vss vss npn13G2 Nx=1
 xblk_ref rf_ref base_ref vss cap_rfcmim w=11.6u l=11.6u wfeed=2u ; 0.2 pF, self-resonant near 94 GHz so the block adds no reactance
 xrt_ref base_ref term_ref vss rppd w=25.5u l=0.6u ; R_T about 9 ohm, sets the junction swing with the drawn feed inductance
 xct_ref term_ref vss vss cap_rfcmim w=11.6u l=11.6u wfeed=2u ; C_T resonates with its own feed inductance
-xrb_ref vb_hbt base_ref vss rppd w=2u l=1.7u ; R_B 255 ohm, low because its noise sees the stage gain; it takes 4% off the 11 ohm of R_T
+xrb_ref vb_hbt base_ref vss rppd w=1u l=0.72u ; R_B 255 ohm, low because its noise sees the stage gain
 xrc_ref vdd col_ref vss rppd w=0.5u l=24.3u ; R_C 12.5 kohm, R_C I_C of 0.25 V at tt
 xdec_ref col_ref vss cap_cmim w=5u l=5u ; 38 fF, shorts the RF at the collector and keeps the collector pole near 1.6 ns with the array and follower
 xq_ref00 col_ref base_ref vss vss npn13G2 Nx=1

@@ -3,7 +3,7 @@
 import os
 import sys
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
+PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 sys.path += [PDK + "/libs.tech/klayout/python",
              PDK + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
 import pya  # noqa: F401,E402
@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: F401,E402
 import klayout.db as db  # noqa: E402
 
 # sizes shared with cells/fujin_detector.spice and cells/fujin_bias.spice
-R_B = {"w": "0.5u", "l": "1.7u"}
+R_B = {"w": "1u", "l": "0.72u"}
 R_C = {"w": "0.5u", "l": "24.3u"}
 R_T = {"w": "25.5u", "l": "0.6u"}
 C_T = {"w": "11.6u", "l": "11.6u", "wfeed": "2u"}

@@ -4,7 +4,7 @@ import os
 
 import klayout.lay as lay
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
+PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 
 view = lay.LayoutView()
 view.load_layout("build/layout/fujin_core.gds", True)
