@@ -19,6 +19,8 @@ def fold(lines):
     out = []
     for line in lines:
         words = line.split()
+        if any(word in MOS for word in words) and (len(words) < 6 or words[5] not in MOS):
+            raise ValueError(f"a MOS line without drain, gate, source and body: {line}")
         if len(words) < 6 or not words[0].upper().startswith("X") or words[5] not in MOS:
             out.append(line)
             continue
