@@ -5,7 +5,7 @@
 * 16 separate units a half: the kit draws one area error an instance, so 16 units give 3.5% pair mismatch
 * rf half
 xblk_rf rf_in base_rf vss cap_rfcmim w=11.6u l=11.6u wfeed=2u ; 0.2 pF, self-resonant near 94 GHz so the block adds no reactance
-xrt_rf base_rf term_rf vss rppd w=25.5u l=0.6u ; R_T about 9 ohm, sets the junction swing with the drawn feed inductance
+xrt_rf base_rf term_rf vss rppd w=22u l=0.6u ; R_T about 10 ohm, sets the junction swing with the drawn feed inductance
 xct_rf term_rf vss vss cap_rfcmim w=11.6u l=11.6u wfeed=2u ; C_T resonates with its own feed inductance
 xrb_rf vb_hbt base_rf vss rppd w=1u l=0.72u ; R_B 255 ohm, low because its noise sees the stage gain
 xrc_rf vdd col_rf vss rppd w=0.5u l=24.3u ; R_C 12.5 kohm, R_C I_C of 0.25 V at tt
@@ -29,7 +29,7 @@ xq_rf15 col_rf base_rf vss vss npn13G2 Nx=1
 
 * ref half
 xblk_ref rf_ref base_ref vss cap_rfcmim w=11.6u l=11.6u wfeed=2u ; 0.2 pF, self-resonant near 94 GHz so the block adds no reactance
-xrt_ref base_ref term_ref vss rppd w=25.5u l=0.6u ; R_T about 9 ohm, sets the junction swing with the drawn feed inductance
+xrt_ref base_ref term_ref vss rppd w=22u l=0.6u ; R_T about 10 ohm, sets the junction swing with the drawn feed inductance
 xct_ref term_ref vss vss cap_rfcmim w=11.6u l=11.6u wfeed=2u ; C_T resonates with its own feed inductance
 xrb_ref vb_hbt base_ref vss rppd w=1u l=0.72u ; R_B 255 ohm, low because its noise sees the stage gain
 xrc_ref vdd col_ref vss rppd w=0.5u l=24.3u ; R_C 12.5 kohm, R_C I_C of 0.25 V at tt

@@ -13,7 +13,7 @@ import klayout.db as db  # noqa: E402
 # sizes shared with cells/fujin_detector.spice and cells/fujin_bias.spice
 R_B = {"w": "1u", "l": "0.72u"}
 R_C = {"w": "0.5u", "l": "24.3u"}
-R_T = {"w": "25.5u", "l": "0.6u"}
+R_T = {"w": "22u", "l": "0.6u"}
 C_T = {"w": "11.6u", "l": "11.6u", "wfeed": "2u"}
 C_BLK = {"w": "11.6u", "l": "11.6u", "wfeed": "2u"}
 C_DEC = {"w": "5u", "l": "5u"}
