@@ -14,7 +14,7 @@ xnoise_pb xdut.xcmp.pb done pre_density fujin_noise_current
 
 .control
 set num_threads=1
-save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i(vdd) v(xdut.pre_en) v(xdut.strobe) v(xdut.xcmp.pa) v(xdut.xcmp.pb) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 * operating point from an unpowered start
 * A plain operating point at -40 C can fail: gmin stepping overdrives an HBT, its self-heating
 * turns to NaN and every later step starts from there. optran skips Newton, gmin and source
@@ -64,6 +64,20 @@ meas tran c4 find v(code4) at=1590n
 meas tran c5 find v(code5) at=1590n
 let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half) + 16*(c4 gt half) + 32*(c5 gt half)
 echo "code = $&code"
+
+* preamp tail settled before the first strobe
+* When pre_en rises, nb slews from vdd into the tail's gate. The output common mode of the preamp
+* is the tail current over its loads, so its settling to 1% of the level that it holds before the
+* last strobe stands for the tail's.
+meas tran t_pre when v(xdut.pre_en)=$&half rise=1
+meas tran t_strobe when v(xdut.strobe)=$&half rise=1
+let preamp_cm = 0.5*(v(xdut.xcmp.pa) + v(xdut.xcmp.pb))
+let t_final = t_done - 40e-9
+meas tran cm_final avg preamp_cm from=$&t_final to=$&t_done
+let cm_error = abs(preamp_cm - cm_final)/cm_final
+meas tran t_tail when cm_error=0.01 cross=last from=$&t_pre to=$&t_strobe
+let tail_margin_ns = (t_strobe - t_tail)*1e9
+echo "tail_margin_ns = $&tail_margin_ns"
 
 * supply power after calibration; iptat comes from the bench
 meas tran idd avg i(vdd) from=1300n to=1590n

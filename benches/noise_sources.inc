@@ -4,21 +4,22 @@
 * each collector (everything ahead of the comparator) and at each preamp output (the comparator's
 * own). The densities are one-sided, in pA/rtHz, from .noise of the search state at each corner.
 * The noise_injection bench holds them to that .noise run; resize a corner by editing its two values.
-.param noise_step=1n
+.param noise_step=2n
 .csparam noise_step={noise_step}
-.param col_tt=4.3 col_slow=3.7 col_fast=4.75
-.param pre_tt=2.6 pre_slow=2.2 pre_fast=2.95
+.param col_tt=4.45 col_slow=3.8 col_fast=4.95
+.param pre_tt=2.7 pre_slow=2.3 pre_fast=3.05
 
 * this corner's densities, picked by temperature, as nodes in pA/rtHz
 bcol_density col_density 0 v=temper < -10 ? {col_slow} : (temper > 50 ? {col_fast} : {col_tt})
 bpre_density pre_density 0 v=temper < -10 ? {pre_slow} : (temper > 50 ? {pre_fast} : {pre_tt})
 
-* Gaussian steps of noise_step, so the density is flat to well past the collector and preamp poles.
-* The steps start 0.5 ns late to keep them off the clock and control edges: a step on the same
-* time point as a clock edge stopped one run with "timestep too small".
+* Gaussian steps of noise_step, so the density is flat past the collector and preamp poles (sinc^2
+* of the steps is 0.88 at 100 MHz). The noise starts with the reset release at 330 ns, because no
+* decision comes before it. The steps start 0.5 ns after it to keep them off the clock and control
+* edges: a step on the same time point as a clock edge stopped one run with "timestep too small".
 * The source stops when done rises: the offset row averages the calibrated output, and the
 * noise there belongs to the output noise row.
 .subckt fujin_noise_current out done density
-vunit unit 0 trrandom(2 {noise_step} 0.5n 1 0)
+vunit unit 0 trrandom(2 {noise_step} 330.5n 1 0)
 bnoise 0 out i=v(unit)*v(density)*1e-12/sqrt(2*{noise_step})*(v(done) < 0.5*{vdd} ? 1 : 0)
 .ends fujin_noise_current

@@ -74,7 +74,9 @@ will bring it where it does not exist yet.
      - medium
      - Followers drive only the preamp while the gates are open; preamp tail
        20 uA while pre_en.
-     - comparator bench prints the settled error at the strobe (missed at tt and slow, pending); cal bench
+     - comparator bench, row comparator_settling (through the real
+       fujin_buffer, 0.0022, 0.0067 and 0.0052 LSB at tt, slow and fast with
+       the cascoded preamp); cal bench
    * - 9
      - done and the last code bit change on the same edge, and both clear at
        once on reset.
@@ -92,8 +94,9 @@ will bring it where it does not exist yet.
    * - 11
      - Responsivity margin at fast shrinks to about 0.5 dB.
      - medium
-     - R_T of about 11 ohm; L-section designed against the core's input
-       impedance.
+     - R_T of about 11 ohm on the schematic, 10 ohm (22 um wide) once the
+       drawn feed inductance is counted; L-section designed against the
+       core's input impedance.
      - resp bench at fast
    * - 12
      - cal.power_uw counts only ngspice supply current while the logic's clock
@@ -120,19 +123,105 @@ will bring it where it does not exist yet.
        times at slow and -12 dBm, saturating the RF half while both extracted
        rows pass, because extraction gives no inductance.
      - high
-     - Not built yet. An AC run of the resp network with 15 pH between the
-       base node and the array raised the junction swing 1.42 times at tt,
-       so the case holds. The drawn core will take its floorplan and R_T
-       position with this inductance in view, and the RF benches will carry
-       an inductance estimated from the drawn lengths.
-     - listed as pending until the core is drawn (step 2)
+     - The drawn core puts the RF rows in the middle of the array with a
+       3 um base strap, which leaves 3.9 pH of base feed and 1.3 pH of
+       emitter return on the RF half (partial inductance of the drawn bars)
+       and raises the swing 1.105 times (AC run, tt, extracted). R_T is 22 um
+       wide (about 10 ohm) instead of 20 um, which takes back part of that
+       rise and keeps the extracted responsivity at fast clear of 800 V/W.
+     - by-hand law runs at slow with the inductance in the netlist (design
+       notes, feed inductance); resp and law benches on the extraction
    * - R2
      - Noise at the comparator's decisions (about 0.29 mV rms each at fast)
        is missing from the offset budget, and ngspice's transient is silent.
      - high
-     - Still open. The decision_noise bench reads 340 uV rms at the preamp
-       input at fast (1.09 mV at 3.2 sigma) against 0.41 mV left in the
-       budget. R_B is now 255 ohm. The remaining fix, taking the last two
-       decisions with the preamp bandwidth cut, changes the search and waits
-       for its own review (design notes, filtered final trials).
-     - decision_noise bench and its goal; listed as pending
+     - The offset row now sees the noise (finding 1a below). The
+       decision_noise row stays unmet after three attempts: R_B of 1 kohm
+       (1.00 to 1.12 mV at 3.2 sigma), R_B of 255 ohm with the cascoded
+       preamp (1.01 to 1.09 mV), and by-hand runs of the filtered final
+       trials (0.39 mV at tt and 0.43 mV at fast, but a one-LSB step left
+       5.1% at slow after 250 ns). Collector shot noise alone gives 0.69 mV
+       at the bandwidth the settling row needs.
+     - decision_noise bench and row, pending with its three attempts; cal
+       bench offset row with noise; noise_injection row
+
+Review of the first landing
+---------------------------
+
+The first landing's circuits and benches were read again against the
+specification, with concrete cases worked through the benches. These are the
+faults found and what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1a
+     - The offset row was judged on a noiseless transient while each decision
+       sees about 0.31 to 0.35 mV rms, and a binary search can't recover an
+       earlier bit that noise flipped (a sample that needs code 37.3 ends at
+       38 about 28% of the time).
+     - high
+     - R_B 255 ohm. The cal bench adds seeded trrandom current noise (2 ns
+       Gaussian steps) in parallel at both collectors and both preamp
+       outputs, sized from .noise at each corner, and gates it off when done
+       rises, so the offset is read without it. The decision_noise row
+       itself stays unmet (R2).
+     - cal bench offset row, 16 samples at every corner, with noise;
+       noise_injection row (injected over .noise density, at least 1, from
+       100 kHz to 100 MHz at every corner)
+   * - 1b
+     - The cross-coupled neutralisation capacitors give the preamp positive
+       feedback, and its stability was not shown.
+     - medium
+     - Cascoded input pair with 26 fF of neutralisation in place of 110 fF.
+     - comparator bench, row comparator_stability (overshoot of a 1 mV step
+       at most 2%; 0.85%, 0.80% and 0.89% at tt, slow and fast)
+   * - 1c
+     - When pre_en rises, nb slews from vdd into about 1 pF of gate on a few
+       uA, which takes most of the 150 ns before the first strobe at slow,
+       while the comparator bench starts with pre_en high.
+     - medium
+     - None needed if the margin holds; it is now shown on the whole channel.
+     - cal bench, row comparator_tail (time left before the first strobe once
+       the preamp output common mode is within 1%, at least 0 ns)
+   * - 1d
+     - The cold operating point hung on an unused probe network in the
+       channel setup.
+     - medium
+     - An overdriven npn13G2's self-heating turned to NaN during gmin
+       stepping at -40 C. The cal and channel benches find their operating
+       point with optran from an unpowered start, and the network and
+       rshunt are gone from them.
+     - cal bench at slow, 16 samples without the network
+   * - 1e
+     - decision_noise biased the comparator from an ideal source while
+       fujin_bias drove a dummy diode.
+     - low
+     - The comparator takes fujin_core's ibias_cmp sink, as in fujin_channel;
+       noise_injection does the same.
+     - decision_noise and noise_injection benches
+   * - 1f
+     - The printed offset before trim included the half unit (0.39 to
+       0.45 mV).
+     - low
+     - Corrected: the bench measures the half unit's own step across the rise
+       of done and subtracts it.
+     - cal bench prints ``half_unit_mv`` beside ``raw_offset_mv``
+   * - 1g
+     - benches/comparator.sp loaded the kit by an absolute path.
+     - low
+     - The deck takes its models from signoff like the other benches.
+     - comparator bench
+   * - 1h
+     - The noise bench gave only the 1 kHz to 1 MHz stretch figure, while the
+       1 MS/s sampling folds the noise up to 10 GHz into each sample.
+     - low
+     - The noise bench also prints ``sample_noise_uv`` (1 kHz to 10 GHz), as
+       information with no row.
+     - noise bench
