@@ -14,7 +14,7 @@ xnoise_pb xdut.xcmp.pb done pre_density fujin_noise_current
 
 .control
 set num_threads=1
-save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i(vdd) v(xdut.pre_en) v(xdut.strobe) v(xdut.xcmp.pa) v(xdut.xcmp.pb) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i(vdd) v(xdut.pre_en) v(xdut.strobe) v(xdut.xcmp.nb) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 * operating point from an unpowered start
 * A plain operating point at -40 C can fail: gmin stepping overdrives an HBT, its self-heating
 * turns to NaN and every later step starts from there. optran skips Newton, gmin and source
@@ -66,16 +66,16 @@ let code = (c0 gt half) + 2*(c1 gt half) + 4*(c2 gt half) + 8*(c3 gt half) + 16*
 echo "code = $&code"
 
 * preamp tail settled before the first strobe
-* When pre_en rises, nb slews from vdd into the tail's gate. The output common mode of the preamp
-* is the tail current over its loads, so its settling to 1% of the level that it holds before the
-* last strobe stands for the tail's.
+* When pre_en rises, nb slews down from vdd into the tail's gate. We take the tail as settled
+* once nb first comes within 0.5 mV of the level it holds before done, about 1% of the tail
+* current at a gm/I near 20 per volt. Later kicks of a fraction of a millivolt (the ADC's track
+* edge) are not settling.
 meas tran t_pre when v(xdut.pre_en)=$&half rise=1
 meas tran t_strobe when v(xdut.strobe)=$&half rise=1
-let preamp_cm = 0.5*(v(xdut.xcmp.pa) + v(xdut.xcmp.pb))
 let t_final = t_done - 40e-9
-meas tran cm_final avg preamp_cm from=$&t_final to=$&t_done
-let cm_error = abs(preamp_cm - cm_final)/cm_final
-meas tran t_tail when cm_error=0.01 cross=last from=$&t_pre to=$&t_strobe
+meas tran nb_final avg v(xdut.xcmp.nb) from=$&t_final to=$&t_done
+let nb_error = abs(v(xdut.xcmp.nb) - nb_final)
+meas tran t_tail when nb_error=0.5m fall=1 from=$&t_pre to=$&t_strobe
 let tail_margin_ns = (t_strobe - t_tail)*1e9
 echo "tail_margin_ns = $&tail_margin_ns"
 
