@@ -49,7 +49,7 @@ signoff: deps logic extraction
 check: test signoff
 
 # whole channel at one corner: calibrate with RF muted, then 94 GHz at -17 dBm
-channel: deps logic
+channel: deps logic extraction
 	signoff sim signoff/fujin.toml channel --corner $(CORNER)
 
 clean:

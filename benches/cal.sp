@@ -19,8 +19,8 @@ save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i
 * A plain operating point at -40 C can fail: gmin stepping overdrives an HBT, its self-heating
 * turns to NaN and every later step starts from there. optran skips Newton, gmin and source
 * stepping, and lets the circuit settle for 4 us after the supplies step on, as at a power-up.
-optran 0 0 0 10n 4u 0
-tran 0.1n 1.6u 0 2n
+optran 0 0 0 10n 1u 0
+tran 1n 1.6u 0 2n
 
 * done time
 meas tran t_release when v(rst_n)=0.6 rise=1

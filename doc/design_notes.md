@@ -31,7 +31,8 @@ inductance" below.
 ## Drawn core
 
 The layout is written by `layout/fujin_core.py` (`make layout`), and
-doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 53915.
+doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 53698
+(`signoff run signoff/core.toml --only drc,lvs,pex`, final layout).
 
 **Floorplan.** The HBT pair sits at the top. Its 32 units are ten rows of four
 (PITCH 6.7 um): a dummy row, then REF REF RF RF RF RF REF REF, then the four
@@ -87,6 +88,24 @@ at the MIM edge left a TopMetal1 notch (TM1.b). Via arrays of more than three
 by three need 0.29 um spacing (V1.b1 to V4.b1), and every shape is snapped to
 the 5 nm grid.
 
+**Wider R_B shorted the two bases.** R_B went from 1 kohm to 255 ohm for the
+decision noise, first as rppd 2 um by 1.7 um. Drawn at that width it reached
+the other half's base strap, and lvs found base_rf, base_ref and vb_hbt merged
+into one net. R_B is now 1 um by 0.72 um, which gives the same 255 ohm in an
+operating point of the kit's rppd (254.7 ohm against 250.0 ohm at 0.7 um), and
+drc and lvs pass.
+
+**Magic's units tripled the run time.** Magic writes every drawn unit of the
+DAC array and the mirrors as a transistor of its own, 219 MOS where the
+schematic has 47 instances with m, and every bench that includes the core
+took about three times the schematic's CPU a step. `make extraction` runs
+`signoff extract` and then layout/fold_units.py, which folds units with the
+same model, size, gate, body and channel nodes back into one instance with m,
+and signoff simulates that netlist (the extracted key of fujin_core). It keeps
+every wiring capacitor and every npn13G2 instance, and pex checks it against
+the schematic. The resp bench at fast took 12.6 CPU-minutes on Magic's
+netlist and 5.1 on the folded one (24 ns level, by hand).
+
 **Collector straps shorted to source nodes.** In the switch row a collector
 strap passed over the Metal3 landing of a source bus, and lvs merged col_ref
 with six source nets. Collector buses are now the outermost in their channel.
@@ -129,13 +148,31 @@ with R_T 20 um wide, on the same 24 to 28 ns levels.
 | as drawn | 25.5 um | as drawn | 0.334 | 18.1 | 0.7432 | 2059 |
 
 At 25 um the deviation moved by only 0.001 dB, but the junction sat 1.1 mV
-further into forward bias, so R_T is now 25.5 um wide (about 9 ohm). That
+further into forward bias, so R_T was first drawn 25.5 um wide (about 9 ohm). That
 leaves the junction 2.6 mV further from forward bias than the baseline and
 moves the deviation by -0.006 dB. The extracted runs of signoff carry no
 inductance, so they read a junction swing about 10% lower than the drawn core
 will have, and a responsivity about 20% lower. signoff/core.toml (core_resp,
 extracted) reads 1125.6 V/W at tt, 1597.1 at slow and 828.8 at fast, so the
 fast corner keeps only 0.15 dB over the 800 V/W row.
+
+R_B of 255 ohm then took another 3.5% of the swing, and the resp bench at fast
+on the folded extraction read 801.3 V/W (by hand). R_T is now 22 um wide
+(about 10 ohm), which reads 934.2 V/W there. The law bench at slow was run
+again by hand with the inductances above, R_T of 22 um and R_B of 255 ohm
+(schematic netlist, same levels):
+
+| Run (law, slow, schematic) | R_T width | Inductance | Deviation (dB) | vbc_v at -12 dBm (mV) | col_rf_v (V) | Responsivity (V/W) |
+|---|---|---|---|---|---|---|
+| as drawn now, R_B 255 ohm | 22 um | as drawn | 0.384 | 41.3 | 0.7200 | 2302 |
+
+The deviation moves by 0.044 dB from the baseline, within the 0.1 dB we
+allow. The base-collector junction was already 20.7 mV forward at the top
+level in the baseline, and it is now 41.3 mV forward, 20.6 mV further. That
+is a fifth of what the plan allowed at this level (about 0.12 V), the sink
+keeps 0.36 V, and the extracted responsivity at fast keeps 0.67 dB over its
+row instead of 0.01 dB, so we take it. The signoff runs carry no inductance
+and read the lower swing.
 
 **Base resistor noise (review case R2).** R_B's thermal noise reaches the
 collector with the stage gain of about 10 and was 44% of the noise at the
@@ -326,10 +363,13 @@ three levers do not reach it:
 So the remaining factor has to come from the search, which is a change of the
 plan (below).
 
-### Changed plan: filtered final trials
+### Third attempt: filtered final trials (not adopted)
 
-This section changes the search and the comparator's pins, and it needs its
-own review before it stands. Nothing of it is in the circuits or the logic yet.
+This was worked out as a change of the search and the comparator's pins, and
+tried by hand only. It does not close (below), so it is not built and it was
+not sent to review. The decision_noise row stays unmet with this as its third
+recorded attempt, and the offset row carries the noise instead (benches and
+measurement, noise in the offset row).
 
 A binary search ends on a code F that rests on exactly two decisions: the
 trial at F (kept, not positive) and the trial at F + 1 (cleared, positive).
@@ -363,7 +403,7 @@ needs at most 54 ns to settle a one-LSB step to 0.01 LSB in 250 ns. Trials of 35
 hundredths of an LSB in the filtered trials as a budget line of its own, or
 to find the time elsewhere in the sequence.
 
-Two more points for the review. The decision_noise row would be read in the
+Two more points for any later review. The decision_noise row would be read in the
 filtered state, which is where the result is decided, and the settling row
 would gain a figure for a one-LSB step with the filter in. The two filtered
 trials mend a flip only when its residue was under one LSB, while 3.2 sigma
@@ -428,26 +468,30 @@ decision of the search sees 0.31 to 0.35 mV rms at the preamp input
 flipped. The cal bench therefore adds white current noise where it arises:
 a source at each collector stands for everything ahead of the comparator,
 and one at each preamp output for the comparator's own noise. Each source is
-a seeded trrandom of Gaussian steps of 1 ns that drives a B-source current in
+a seeded trrandom of Gaussian steps that drives a B-source current in
 parallel with its node, so the signoff seed of every sample draws its own
 noise. A per-device split of the .noise run shows why two groups are enough.
 At 10 MHz the comparator gives only 3 to 5% of the preamp output noise, and
-R_B alone gives 44 to 50% (both halves).
+R_B alone gave 44 to 50% (both halves) at 1 kohm.
 
 The densities (benches/noise_sources.inc, one pair per corner) come from
 .noise of the search state at each corner, referred to each node through its
-own AC transfer and rounded up:
+own AC transfer and rounded up. They were first sized on the first comparator
+with R_B of 1 kohm (4.8, 4.2 and 5.2 pA/rtHz at the collectors). With the
+cascoded comparator and R_B of 255 ohm the same densities stood 1.33 to 1.48
+times over .noise, so they were sized again (noise_injection bench, each
+corner, on the folded extraction):
 
 | Corner | Collector, a half | Preamp output, a side | Least ratio to .noise |
 |---|---|---|---|
-| tt | 4.8 pA/rtHz | 2.9 pA/rtHz | 1.10 |
-| slow | 4.2 pA/rtHz | 2.5 pA/rtHz | 1.09 |
-| fast | 5.2 pA/rtHz | 3.2 pA/rtHz | 1.08 |
+| tt | 4.45 pA/rtHz | 2.7 pA/rtHz | 1.115 |
+| slow | 3.8 pA/rtHz | 2.3 pA/rtHz | 1.137 |
+| fast | 4.95 pA/rtHz | 3.05 pA/rtHz | 1.106 |
 
 The noise_injection bench holds them to it. It runs .noise of the same
 state as the decision_noise bench, computes what the injected sources give at
 the preamp output from their densities, AC transfers and the sinc^2 of the
-1 ns steps, and prints the least ratio of the two from 100 kHz to 100 MHz
+steps, and prints the least ratio of the two from 100 kHz to 100 MHz
 (row noise_injection, at least 1). Below 100 kHz the noise barely moves
 during the 0.6 us search and is trimmed with the offset. Above 100 MHz the
 .noise density is more than 20 dB down. When the comparator or R_B changes,
@@ -457,12 +501,20 @@ the row.
 
 The sources stop when done rises, so the offset after trim is the calibrated
 output without noise, and the output's noise stays with the output noise row.
-The steps are offset by 0.5 ns from the bench's edges. At first they fell on
-the same time points as the clock edges, and sample 14 at tt stopped with
-"timestep too small" at a rising edge (750 ns).
+They start with the reset release, since no decision comes earlier, and the
+steps sit 0.5 ns off the bench's edges. At first the steps fell on the same
+time points as the clock edges, and sample 14 at tt stopped with "timestep
+too small" at a rising edge (750 ns).
 
-With noise, 10 of the 16 codes at tt and 9 at slow moved by one LSB (cal, 16
-samples, schematic), and the worst offsets rose, still inside the 2 mV row:
+The steps were 1 ns at first. On the folded extraction one cal sample at fast
+took 156 s of CPU with 1 ns steps from the start of the run, 102 s with 2 ns
+steps from the reset release and 84 s with no noise (by hand, sample 1). The
+steps are now 2 ns. Their sinc^2 is 0.88 at 100 MHz, which the ratio above
+counts, and the decisions' own bandwidth is near 40 MHz.
+
+On the first comparator, with 1 ns steps, 10 of the 16 codes at tt and 9 at
+slow moved by one LSB (cal, 16 samples, schematic), and the worst offsets
+rose, still inside the 2 mV row:
 
 | Corner | Without noise | With noise |
 |---|---|---|
@@ -470,9 +522,20 @@ samples, schematic), and the worst offsets rose, still inside the 2 mV row:
 | slow | 0.65 mV | 1.41 mV |
 | fast | 0.71 mV | 1.77 mV |
 
-Sample 15 is the worst at every corner, one LSB from its noise-free code. The
-fast corner keeps only 0.23 mV of margin, so the decision noise (pending) now
-shows in the offset row itself. A cal run costs about 1.7 times as much CPU (98 s against 58 s).
+With the cascoded comparator, R_B of 255 ohm and the densities above, the
+fast corner's 16 samples on the folded extraction gave 1.14 mV at worst (by
+hand, 1 ns steps at the first sizing). The README gives the CI run's figures.
+
+**Preamp tail after pre_en.** The tail's gate nb slews down from vdd when
+pre_en rises, 150 ns before the first strobe. The cal bench now prints the
+time left before that strobe once nb has come within 0.5 mV of the level it
+holds before done (about 1% of the tail current), as row comparator_tail. A
+first version watched the preamp output common mode instead, and read only
+1.3 to 1.6 ns of margin at every corner: a 2 ns noise step and the ADC's track
+edge just before the strobe kicked it out of its 1% band long after the tail
+had settled (it was within 0.56% 100 ns after pre_en at slow). On nb the
+margin is 106, 85 and 120 ns at tt, slow and fast (cal without samples, folded
+extraction).
 
 **Law bench step and level lengths.** The law bench at slow was run once
 with its 0.5 ps step and once with 0.25 ps (`--at law_step=0.25e-12`, law,
@@ -551,14 +614,25 @@ temperature.
 | ss MOS, bcs passives and HBT, 1.08 V, -40 C | 1726 V/W | 0.921 us | 0 | 30.1 ns | 0.0055 LSB |
 | ff MOS, wcs passives and HBT, 1.32 V, 85 C | 1289 V/W | 0.920 us | 0 | 31.9 ns | 0.044 LSB |
 
-Every block works at every crossing, and the calibration ends at code 32
-with no mismatch, as it should. The supply power after calibration is
+These runs were made on the first comparator, with R_B of 1 kohm and R_T of
+20 um. Every block works at every crossing, and the calibration ends at code
+32 with no mismatch, as it should. The supply power after calibration is
 96.5 uW, 119.4 uW, 76.5 uW and 147.7 uW in the same order; the power row
-holds at tt only. The only row missed is the comparator's settling error at
-the strobe, with the slow process at the high supply and with the fast
-process against wcs passives. Both are the comparator_settling miss already
-pending (0.049 LSB at slow), since the preamp pole and the neutralisation
-move with the process and the load resistors.
+holds at tt only.
+
+The comparator bench was run again at the four crossings with the cascoded
+comparator (by hand, schematic):
+
+| Crossing | Wrong decisions | Hold margin | Settling error | Overshoot |
+|---|---|---|---|---|
+| ss, -40 C, 1.32 V | 0 | 36.3 ns | 0.0078 LSB | 0.83% |
+| ff, 85 C, 1.08 V | 0 | 27.9 ns | 0.0103 LSB | 0.81% |
+| ss MOS, bcs passives and HBT | 0 | 29.7 ns | 0.0018 LSB | 0.64% |
+| ff MOS, wcs passives and HBT | 0 | 31.6 ns | 0.0028 LSB | 0.71% |
+
+The settling error at the fast corner with a 1.08 V supply is just over the
+0.01 LSB of comparator_settling, and is listed as pending (crossing_settling).
+The preamp's output pole is slowest there, with the least tail headroom.
 
 ## Logic and co-simulation
 
