@@ -428,9 +428,13 @@ sample trips over it depends on little more than the order of the equations,
 which is why an unconnected network could hide it.
 
 The cal and channel benches now find their operating point with
-`optran 0 0 0 10n 4u 0`. It skips Newton, gmin and source stepping, starts
-from an unpowered circuit and lets it settle for 4 us after the supplies
-step on, as at a power-up, so no junction is ever overdriven. The probe copy
+`optran`. It skips Newton, gmin and source stepping, starts from an
+unpowered circuit and lets it settle after the supplies step on, as at a
+power-up, so no junction is ever overdriven. The channel bench settles for
+4 us. The cal bench, which runs 51 times, settles for 1 us: the Newton
+iteration that follows optran converges from there, and the 4 us took about a
+quarter of a cal run's CPU (one sample at fast by hand gave the same code and
+offset with both). The probe copy
 and rshunt are gone from both benches. All 16 samples of the cal bench pass
 at every corner (cal, 16 samples, schematic, before its noise sources were
 added): worst offset 0.77 mV at tt, 0.65 mV at slow and 0.71 mV at fast. The
