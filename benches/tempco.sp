@@ -26,19 +26,19 @@ reset
 save v(out_p) v(out_n)
 
 option temp=-40
-tran 0.5p 16n 0 0.5p
+tran 0.5p 26n 0 0.5p
 let vdiff = v(out_p) - v(out_n)
 wrdata cold/wave.txt vdiff
 echo "# start_s end_s power_w" > cold/levels.txt
 echo "0 2e-9 0" >> cold/levels.txt
-echo "2e-9 16e-9 $pav" >> cold/levels.txt
+echo "2e-9 26e-9 $pav" >> cold/levels.txt
 
 option temp=85
-tran 0.5p 16n 0 0.5p
+tran 0.5p 26n 0 0.5p
 let vdiff = v(out_p) - v(out_n)
 wrdata hot/wave.txt vdiff
 echo "# start_s end_s power_w" > hot/levels.txt
 echo "0 2e-9 0" >> hot/levels.txt
-echo "2e-9 16e-9 $pav" >> hot/levels.txt
+echo "2e-9 26e-9 $pav" >> hot/levels.txt
 .endc
 .end
