@@ -541,6 +541,16 @@ had settled (it was within 0.56% 100 ns after pre_en at slow). On nb the
 margin is 106, 85 and 120 ns at tt, slow and fast (cal without samples, folded
 extraction).
 
+**Mismatch draws on the extraction.** The extracted netlist lists its
+devices in another order than the schematic, so the same seed draws other
+errors for each HBT and MOS. On the schematic the worst offset before trim
+over the 16 seeds was 24.5 mV at tt, and on the extraction 11.5 mV (cal, 16
+samples, CI run). The codes on the extraction spread from 21 to 41, a sigma
+near 7 mV at the collectors, against the plan's 8.8 mV for the pair alone,
+so we read this as another draw and not a lost mismatch. The kit's npn13G2
+draws its area error inside the subcircuit, once for each instance, on either
+netlist.
+
 **Law bench step and level lengths.** The law bench at slow was run once
 with its 0.5 ps step and once with 0.25 ps (`--at law_step=0.25e-12`, law,
 slow, schematic):
@@ -666,32 +676,34 @@ bias, DAC and buffer make up the rest.
 
 The whole channel with its logic costs about 5 ms a step, and the truncation
 error control takes about 0.5 ps steps while the RF is on, so the channel
-bench is the longest run. A calibration alone (the cal bench) took under a
-minute, because the step grows while no RF is on. Its noise sources hold the
-step to 1 ns until done and raise that to about 98 s of CPU at tt.
+bench is the longest run.
+
+With the drawn core, every bench that includes fujin_core simulates its
+extraction. Magic's netlist costs about three times the schematic's CPU a
+step (177 PMOS and 42 NMOS drawn one by one), and the folded netlist about as
+much as the schematic (section Drawn core). The extracted collector
+settles more slowly, so the RF levels are longer than on the schematic. CPU a
+run, single-threaded, from single runs by hand on a shared machine and the
+process times of the CI run below:
 
 | Bench | Runs | RF a run | CPU a run, about |
 |---|---|---|---|
-| cal | 3 plain and 48 mismatch | none | 1.7 min with its noise sources |
-| law | 3 | 86 ns at 0.5 ps | 11 to 14 min |
-| channel | 3 | 80 ns, step from the error control | 19 min |
-| resp | 3 | 14 ns at 0.5 ps | 2 min |
-| tempco | 3 | twice 14 ns at 0.5 ps | 5 min |
+| channel | 3 | 80 ns, step from the error control | 27 to 30 min |
+| law | 3 | 126 ns at 0.5 ps | 20 to 22 min |
+| tempco | 3 | twice 24 ns at 0.5 ps | 10 min |
+| core_resp (core.toml), resp | 3 each | 24 ns at 0.5 ps | 5 min |
+| cal | 3 plain and 48 mismatch | none | 1.2 to 1.7 min with its noise sources |
 | noise, decision_noise, noise_injection, comparator | 3 each | none | under 1 min |
 
-**Extracted core.** Magic extracts every unit of the DAC array as a
-transistor of its own (177 PMOS and 42 NMOS, where the schematic has 47
-MOS instances with m), and the extracted core costs about three times the
-schematic's CPU a step. The resp bench at tt took 7.5 minutes of CPU on the
-first extraction with a 14 ns level, against 2.4 minutes on the schematic, and
-the core_resp bench about 10 minutes a corner with the 24 ns level. The law
-bench at slow on the extraction ran past signoff's 30 minute limit, where the
-schematic takes 18 minutes with the same levels, so law and channel now allow
-90 minutes. With every bench that includes the core on its extraction, the
-whole run will need several times the 154 CPU-minutes below.
+A cal run at fast on the folded extraction took 156 s of CPU with the first
+noise sources (1 ns steps from the start), 102 s with 2 ns steps from the
+reset release, and about 75 s once its print step went from 0.1 ns to 1 ns
+and its settling before the operating point from 4 us to 1 us (each by hand,
+sample 1, the same code and offset). The print step matters because the
+logic's bridge events place time points on it.
 
-The whole `.ci/run` of this landing (pytest and the full signoff run) took 30
-minutes 22 seconds of wall time on 8 cores, 154 minutes of CPU, in a fresh
-clone with an empty HOME. The channel and law runs set that time; the
-planted faults, which will rerun their rows at every corner, should point at
-the cal and comparator benches.
+That is about 300 CPU-minutes for a whole `.ci/run`, twice the 150 that a CI
+machine with 2 cores can spend, and it is listed as pending (ci_cpu_time). The
+README gives the CPU time of the CI run. The benches in signoff/fujin.toml are
+listed longest first, so that the three channel runs start at once on a
+machine with many cores.
