@@ -704,6 +704,6 @@ logic's bridge events place time points on it.
 
 That is about 300 CPU-minutes for a whole `.ci/run`, twice the 150 that a CI
 machine with 2 cores can spend, and it is listed as pending (ci_cpu_time). The
-README gives the CPU time of the CI run. The benches in signoff/fujin.toml are
-listed longest first, so that the three channel runs start at once on a
-machine with many cores.
+README gives the CPU time of the CI run. signoff starts the benches in the
+order of the rows, so the three channel runs start only after most of the cal
+runs, and a run on 8 cores takes about an hour of wall time.
