@@ -69,13 +69,17 @@ echo "code = $&code"
 * When pre_en rises, nb slews down from vdd into the tail's gate. We take the tail as settled
 * once nb first comes within 0.5 mV of the level it holds before done, about 1% of the tail
 * current at a gm/I near 20 per volt. Later kicks of a fraction of a millivolt (the ADC's track
-* edge) are not settling.
-meas tran t_pre when v(xdut.pre_en)=$&half rise=1
-meas tran t_strobe when v(xdut.strobe)=$&half rise=1
+* edge) are not settling. The edges are read at 80% of the supply and after the reset release,
+* because the bridges drive an unknown logic level to half the supply before the reset. A tail
+* that never settles gets t_tail of 1 s, so the row fails with a figure.
+let high = 0.8*v(vdd)[0]
+meas tran t_pre when v(xdut.pre_en)=$&high rise=1 from=$&t_release
+meas tran t_strobe when v(xdut.strobe)=$&high rise=1 from=$&t_pre
 let t_final = t_done - 40e-9
 meas tran nb_final avg v(xdut.xcmp.nb) from=$&t_final to=$&t_done
 let nb_error = abs(v(xdut.xcmp.nb) - nb_final)
-meas tran t_tail when nb_error=0.5m fall=1 from=$&t_pre to=$&t_strobe
+let settled = (time ge t_pre) * (nb_error le 0.5e-3)
+let t_tail = vecmin(time*settled + (1 - settled))
 let tail_margin_ns = (t_strobe - t_tail)*1e9
 echo "tail_margin_ns = $&tail_margin_ns"
 

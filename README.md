@@ -23,31 +23,48 @@ differential voltage that rises with RF power.
 
 ## Results
 
-All figures come from one full `.ci/run` (pytest and `signoff run`) in a
-fresh clone of this landing's circuits and benches, on the schematic in
-transistors (no layout is drawn yet), at the three locked corners: tt (1.2 V,
-27 C), slow (ss, 1.08 V, -40 C, wcs passives and HBT) and fast (ff, 1.32 V,
-85 C, bcs). Offsets are the largest magnitude over 16 fixed-seed mismatch
-samples. Limits are the specification's.
+The figures come from one full `.ci/run` (pytest, then `signoff run` of
+signoff/core.toml and signoff/fujin.toml) in a fresh clone of commit 51eacec,
+with ../shared beside it and HOME empty, at the three locked corners: tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives and HBT) and fast (ff,
+1.32 V, 85 C, bcs). That run failed: its cal bench voided two of 48 mismatch
+runs on a measure of the tail settling that caught the unknown logic level
+before reset, and its tempco levels were too short for the extracted
+collector. Both benches were mended, and the rows of the cal bench (offset,
+offset before trim, done, power, tail) and of tempco come from
+`signoff sim signoff/fujin.toml cal` and `... tempco` at all three corners on
+the mended benches, with everything else as in that run. No full CI run of
+the final commit was finished here.
+
+fujin_core is simulated from its extraction (Magic, capacitance only, with
+its MOS units folded back into m by layout/fold_units.py). fujin_buffer,
+fujin_comparator and the logic's kit cells are simulated from their
+schematics, and signoff's table marks the rows of signoff/fujin.toml "on the
+schematic". Offsets are the largest magnitude over 16 fixed-seed mismatch
+samples, with seeded noise injected at the collectors and the preamp outputs
+until done. Limits are the specification's.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| responsivity, -22 dBm | resp | at least 800 V/W | 1471 | 2050 | 1099 |
-| square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.21 | 0.33 | 0.15 |
-| offset after calibration | cal, 16 samples | at most 2 mV | 0.77 | 0.65 | 0.71 |
-| offset before trim, code 100000 | cal, 16 samples | printed | 23.9 | 19.7 | 26.4 |
+| responsivity, -22 dBm | resp | at least 800 V/W | 1264 | 1788 | 934 |
+| square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.20 | 0.31 | 0.14 |
+| offset after calibration, with noise | cal, 16 samples | at most 2 mV | 0.74 | 0.65 | 1.01 |
+| offset before trim, code 100000, half unit taken out | cal, 16 samples | printed | 11.5 | 9.5 | 12.6 |
 | done after reset release | cal | at most 1.5 us | 0.920 | 0.921 | 0.920 |
 | supply power after calibration | cal | at most 150 uW at tt | 111.7 | | |
-| whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1539 | 2226 | 1123 |
+| whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1299 | 1870 | 957 |
 | model agreement | model | at most 0.5 dB | not built | | |
-| output noise, 1 kHz to 1 MHz (stretch, .noise estimate) | noise | below 100 uV | 67.2 | 64.8 | 66.6 |
-| responsivity over -40 to 85 C (stretch, 10 log10) | tempco | below 3 dB | 2.19 | 2.21 | 2.19 |
+| output noise, 1 kHz to 1 MHz (stretch, .noise estimate) | noise | below 100 uV | 53.7 | 51.1 | 54.1 |
+| responsivity over -40 to 85 C (stretch, 10 log10) | tempco | below 3 dB | 2.19 | 2.20 | 2.19 |
 | logic bench, reset test, flow slack and violations | logic, flow | | not built | | |
 
-The project adds rows of its own for the comparator and the review's cases.
-The comparator rows come from later `signoff sim` runs of the comparator and
-decision_noise benches at each corner (schematic), with the cascoded preamp and
-R_B of 255 ohm:
+signoff/core.toml judges the drawn core alone: drc, lvs and pex pass, and
+its responsivity into the buffer and ADC load (core_resp bench, extracted) is
+1264, 1788, 934 V/W at tt, slow and fast against at least 800 V/W. Its area is
+53698 um^2 (fujin_core.area_um2). The picture is doc/fujin_core.png.
+
+The project adds rows of its own for the comparator, the noise and the
+review's cases (the same runs):
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -55,12 +72,23 @@ R_B of 255 ohm:
 | hold margin around the rising clock edge | comparator | at least 5 ns | 32.6 | 30.5 | 31.9 |
 | preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.0022 | 0.0067 | 0.0052 |
 | preamp overshoot after a 1 mV step | comparator | at most 2% | 0.85 | 0.80 | 0.89 |
-| noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.09 (missed) | 1.01 (missed) | 1.09 (missed) |
+| time left before the first strobe once the tail has settled | cal | at least 0 ns | 106.3 | 85.4 | 119.9 |
+| injected noise over .noise density, 100 kHz to 100 MHz | noise_injection | at least 1 | 1.115 | 1.137 | 1.106 |
+| noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.03 | 0.95 | 1.04 |
 
-The input impedance of the core at 94 GHz is 9.6 - j4.6 ohm at tt, and its
-real part stays above 7.3 ohm from 1 to 200 GHz at every corner (resp bench).
-At -12 dBm and slow the RF collector sits at 0.74 V with its base-collector
-junction 17 mV forward, and the follower sink keeps 0.38 V (law bench).
+The decision noise row is missed at every corner after three attempts, which
+signoff/pending lists. The offset row carries that noise and holds. At 94 GHz
+the extracted core's input impedance is 7.92 - j4.59 ohm at tt, and its real part
+stays above 6.0 ohm from 1 to 200 GHz at every corner (resp bench). At
+-12 dBm and slow the RF collector sits at 0.77 V with its
+base-collector junction reversed by 4 mV, and the follower sink keeps
+0.40 V (law bench). The extracted runs carry no feed inductance, which
+raises the junction swing of the drawn core about 1.1 times (design notes,
+feed inductance).
+
+The CI run took 66 minutes of wall time on 8 cores, shared with other runs, and
+293.7 CPU-minutes as .ci/run printed it, against a budget of 150 CPU-minutes
+that it misses (pending as ci_cpu_time).
 
 Rows that are not met or not built yet are listed, with their best figure and
 the reason, in `signoff/pending`.
@@ -70,7 +98,7 @@ the reason, in `signoff/pending`.
 Two commands do the whole set-up on a fresh machine, from the repository root:
 
 ```
-make channel        # installs what it needs, builds the logic, runs the whole-channel bench at tt (about 18 min)
+make channel        # installs what it needs, builds the logic, runs the whole-channel bench at tt (about 35 min)
 make check          # the tests: pytest, then the whole signoff run (this is what CI runs)
 ```
 
@@ -94,6 +122,6 @@ listed in `signoff/pending`.
 | rtl/ | fujin_sar.sv, the calibration logic |
 | benches/ | ngspice decks named as the signoff rows need, with their shared includes |
 | fujin/ | measurement code that the decks call after a run |
-| tests/ | pytest cases for the measurement code and the co-simulation |
+| tests/ | pytest cases for the measurement code, the co-simulation and the folding of the extraction; tests/faults/ holds the planted faults |
 | signoff/ | the signoff configurations (fujin.toml for the whole design, core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | the design review table and the design notes |
