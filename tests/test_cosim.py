@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "logic" / "fujin_sar.vvp"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice"
 STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
