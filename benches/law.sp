@@ -1,8 +1,7 @@
 * law: fujin_core and fujin_buffer, code held at 32, output change at five powers 2.5 dB apart from -22 to -12 dBm
 .include detector_setup.inc
 
-* the comparator's bias diode as the load on ibias_cmp
-xcmp_bias ibias_cmp ibias_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.include cmp_bias_load.inc
 
 * The ADC holds through the levels: its 1 pF only slows the settling, which the channel bench covers.
 vtrack track 0 0

@@ -3,8 +3,7 @@
 * code 100000, done high, the ADC tracking, the comparator's preamp off.
 .include detector_setup.inc
 
-* the comparator's bias diode as the load on ibias_cmp
-xcmp_bias ibias_cmp ibias_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.include cmp_bias_load.inc
 
 vtrack track 0 {vdd}
 venv env 0 dc 0 ac 1

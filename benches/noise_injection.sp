@@ -4,18 +4,8 @@
 * noise_step steps. The row holds the least ratio of injected to .noise density from 100 kHz to
 * 100 MHz. Below that the noise hardly moves during the search and is trimmed with the offset,
 * and by 100 MHz the .noise density has fallen by more than 20 dB.
-.include detector_setup.inc
-.include ../cells/fujin_comparator.spice
+.include search_state.inc
 .include noise_sources.inc
-
-vtrack track 0 0
-venv env 0 0
-vpre pre_en 0 {vdd}
-vstrobe strobe 0 0
-vdin sense_p cmp_p dc 0 ac 1
-* the comparator biased from fujin_core's ibias_cmp sink, as in fujin_channel
-xcmp vdd 0 cmp_p sense_n ibias_cmp pre_en strobe cmp fujin_comparator
-xload cmp_l cmp vdd 0 sg13g2_inv_1
 
 * AC test currents at the injection nodes
 iinj_rf 0 col_rf dc 0 ac 0

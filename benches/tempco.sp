@@ -1,8 +1,7 @@
 * tempco: responsivity at -40 C and 85 C at the corner's process and supply, -22 dBm
 .include detector_setup.inc
 
-* the comparator's bias diode as the load on ibias_cmp
-xcmp_bias ibias_cmp ibias_cmp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.include cmp_bias_load.inc
 
 vtrack track 0 0
 .param amp=0
