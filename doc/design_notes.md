@@ -452,8 +452,13 @@ settles with a time constant near 130 ns. It was still 16 mV high at the first
 decision (640 ns), which left the DAC units at half their current, and it
 came within 1 mV of its final value only after 0.97 us and within 0.3 mV after
 1.5 us. Reset must therefore be held for at least 2 us after the supply and
-the PTAT current are up, which the datasheet has to state, unless fujin_bias
-gets a faster start.
+the PTAT current are up, and the README and datasheet state it as an
+operating condition. The same sample was then run from a power-up with the
+reset released 2.03 us after the supplies ramped (by hand from the cal bench's
+slow sample 5 deck with the folded extraction, `tran ... uic`, every time
+shifted by 1.7 us so the clock and the ADC's track windows keep their phase).
+It ends at code 41 with 0.143 mV after calibration and done 0.921 us after the
+release, against code 41, 0.134 mV and 0.921 us from the bench's optran start.
 
 **Offset before trim counted the half unit.** The offset before trim is read
 at code 100000 before the first strobe, while done is low and the half unit
@@ -644,9 +649,21 @@ comparator (by hand, schematic):
 | ss MOS, bcs passives and HBT | 0 | 29.7 ns | 0.0018 LSB | 0.64% |
 | ff MOS, wcs passives and HBT | 0 | 31.6 ns | 0.0028 LSB | 0.71% |
 
-The settling error at the fast corner with a 1.08 V supply is just over the
-0.01 LSB of comparator_settling, and is listed as pending (crossing_settling).
-The preamp's output pole is slowest there, with the least tail headroom.
+The settling error at the fast corner with a 1.08 V supply was just over the
+0.01 LSB of comparator_settling. The preamp's output pole is slowest there,
+with the least tail headroom. The neutralisation went from 26 fF (4.1 um
+square) to 27 fF (4.2 um), and the comparator bench then reads as below (by
+hand, schematic). 25 fF gave 0.0115 LSB at the fast, 1.08 V crossing.
+
+| Condition | Settling error | Overshoot | Hold margin |
+|---|---|---|---|
+| tt | 0.0035 LSB | 0.88% | 32.6 ns |
+| slow | 0.0081 LSB | 0.84% | 30.5 ns |
+| fast | 0.0040 LSB | 0.91% | 31.9 ns |
+| ss, -40 C, 1.32 V | 0.0091 LSB | 0.86% | 36.3 ns |
+| ff, 85 C, 1.08 V | 0.0091 LSB | 0.83% | 27.9 ns |
+| ss MOS, bcs passives and HBT | 0.0011 LSB | 0.66% | 29.7 ns |
+| ff MOS, wcs passives and HBT | 0.0004 LSB | 0.74% | 31.6 ns |
 
 ## Logic and co-simulation
 
