@@ -179,7 +179,7 @@ faults found and what became of them.
      - The cross-coupled neutralisation capacitors give the preamp positive
        feedback, and its stability was not shown.
      - medium
-     - Cascoded input pair with 26 fF of neutralisation in place of 110 fF.
+     - Cascoded input pair with 26 fF of neutralisation in place of 110 fF (27 fF after the range crossings).
      - comparator bench, row comparator_stability (overshoot of a 1 mV step
        at most 2%; 0.85%, 0.80% and 0.89% at tt, slow and fast)
    * - 1c

@@ -93,6 +93,22 @@ that it misses (pending as ci_cpu_time).
 Rows that are not met or not built yet are listed, with their best figure and
 the reason, in `signoff/pending`.
 
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| clock | 10 MHz |
+| PTAT reference | 5 uA at 27 C, from the transceiver's bias |
+| reset hold | rst_n low for at least 2 us after the supply and the PTAT current are up |
+| calibration | transmitter muted from the rise of rst_n until done |
+
+The reset hold gives the DAC reference time to settle. It drives about 20 pF
+of DAC unit gates from a 5 uA diode, and after a power-up it comes within
+0.3 mV of its final value only after about 1.5 us (design notes, DAC
+reference after a power-up).
+
 ## Getting started
 
 Two commands do the whole set-up on a fresh machine, from the repository root:

@@ -724,3 +724,25 @@ machine with 2 cores can spend, and it is listed as pending (ci_cpu_time). The
 README gives the CPU time of the CI run. signoff starts the benches in the
 order of the rows, so the three channel runs start only after most of the cal
 runs, and a run on 8 cores takes about an hour of wall time.
+
+**Where a channel step goes.** ngspice's own accounting of the channel bench
+at tt (by hand, folded extraction) gives 3.5 ms a Newton iteration and 3.6
+iterations a time point while the RF is on, with about 0.53 ps steps. Device
+evaluation takes 2.5 ms of each iteration and the matrix factor 0.9 ms. The
+RF level costs 23 s of CPU a nanosecond, so its 80 ns make 31 of the bench's
+33 minutes.
+
+**Attempts on the CPU time.** Three changes were tried, each on its own run:
+
+| Attempt | Run | CPU | Result |
+|---|---|---|---|
+| KLU in place of the default sparse solver (`options = "klu"`) | channel at tt to 3 ns of RF, by hand | 115 s to 90 s | same waveform to 0.1 uV, kept; the resp bench at tt stays at 288 s |
+| 1 ps step, default truncation tolerance | resp at tt, signoff sim | 288 s, no change | the error control still takes about 0.5 ps |
+| 1 ps step with trtol 40 | resp at tt, signoff sim | 288 s to 112 s | 1230.7 V/W against 1263.7 V/W (2.6% low), rejected |
+
+A shorter channel level does not fit either, since the channel at slow
+settles in 55.8 ns of its 80 ns (CI run of 51eacec) and the measure needs the
+last 20% settled. Folding each HBT half into one instance with m would save
+about a quarter of a core step, but the kit draws one area error an instance,
+so the cal bench's mismatch would be wrong. The figure therefore stays listed
+with its best value.
