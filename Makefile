@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all deps logic layout extraction picture test signoff check channel clean
+.PHONY: all deps logic logic-bench layout extraction picture test signoff check channel clean
 
 all: logic
 
@@ -21,6 +21,13 @@ logic: build/logic/fujin_sar.vvp
 build/logic/fujin_sar.vvp: rtl/fujin_sar.sv
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -s fujin_sar -o $@ $<
+
+# the logic's bench and reset test by hand, on figures from a JSON file in the model's form
+FIGURES ?= build/logic/figures.json
+
+logic-bench:
+	@test -f $(FIGURES) || { echo "$(FIGURES) is missing: write the model's figures there or set FIGURES" >&2; exit 1; }
+	$(PYTHON) -m fujin.logic_bench --figures $(FIGURES) --out build/logic/bench
 
 # drawn detector core; PYTHON_EXE must have the klayout module
 layout: build/layout/fujin_core.gds

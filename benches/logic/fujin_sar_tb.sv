@@ -86,7 +86,7 @@ module fujin_sar_tb;
         rise = $realtime;
         #1 if (monitoring)
             check(last_code_change <= rise - PERIOD / 2,
-                  $sformatf("code moved %0t before done rose", rise - last_code_change));
+                  $sformatf("code moved %0.1f ns before done rose", rise - last_code_change));
     end
 
     // Register clock pulses
