@@ -102,7 +102,7 @@ module fujin_sar_tb;
     always @(negedge dut.register_clk)
         if (monitoring)
             check($realtime - register_rise == PERIOD / 2,
-                  $sformatf("register clock pulse of %0t", $realtime - register_rise));
+                  $sformatf("register clock pulse of %0.1f ns", $realtime - register_rise));
 
     // Expected codes
     // The search keeps a trial code c while c - 0.5 stays below the ideal code plus the
@@ -226,8 +226,6 @@ module fujin_sar_tb;
         check(unpowered_strobes == 0 && unknown_strobes == 0,
               $sformatf("%s: %0d strobes without pre_en, %0d with unknown inputs", name,
                         unpowered_strobes, unknown_strobes));
-        if (edges == 0)
-            return;
 
         final_code = code;
         ideal = ideal_code();
