@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all deps logic layout extraction picture test signoff check channel clean
+.PHONY: all deps logic layout extraction picture test signoff check channel flow clean
 
 all: logic
 
@@ -51,6 +51,10 @@ check: test signoff
 # whole channel at one corner: calibrate with RF muted, then 94 GHz at -17 dBm
 channel: deps logic extraction
 	signoff sim signoff/fujin.toml channel --corner $(CORNER)
+
+# fujin_sar through the stock ORFS flow, work under build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
