@@ -681,6 +681,22 @@ the run folder, and the direct test run does the same.
 1 ns print step it takes 5 s, since the bridge events still place time points
 at every edge.
 
+**Reset length.** fujin_sar needs rst_n low over at least three rising clock
+edges, two for the reset synchroniser and one for the register. The reset
+test (benches/logic/fujin_sar_reset_tb.sv) holds exactly three and finds
+every output known after them. The 2 us hold after a power-up covers it many
+times over.
+
+**Calibration enable low at reset release.** Nothing is searched then and the
+code stays at 100000. done stays low, so pre_en stays high and the preamp
+draws its 20 uA tail until cal_en rises. The search then runs, and done rises
+on the tenth rising edge after cal_en rises. This is what the RTL specifies,
+and the logic bench checks it.
+
+**Icarus and $isunknown.** In Icarus 13, `if ($isunknown(v))` takes its
+branch even when `$isunknown` returns 0. The benches test `(^v) === 1'bx` or
+compare each bit with `!==` instead.
+
 ## Run time
 
 A 94 GHz segment of fujin_core with fujin_buffer (the resp bench at tt, 2 ns
