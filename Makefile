@@ -14,6 +14,14 @@ deps:
 	  command -v $${tool%%:*} >/dev/null || { apt-get update -qq && apt-get install -y -qq $${tool##*:}; }; \
 	done
 	@command -v signoff >/dev/null || { echo "signoff is not installed; it is the project's sign-off command" >&2; exit 1; }
+	@missing=""; \
+	for tool in openroad yosys klayout; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -z "$(FLOW_HOME)" ]; then missing="$$missing FLOW_HOME"; \
+	elif [ ! -f "$(FLOW_HOME)/Makefile" ]; then missing="$$missing $(FLOW_HOME)/Makefile"; fi; \
+	if [ -n "$$missing" ]; then \
+	  echo "missing for the logic's flow:$$missing (OpenROAD, Yosys, KLayout and OpenROAD-flow-scripts come with the machine, not from apt)" >&2; \
+	  exit 1; \
+	fi
 	$(PYTHON) -m pip install -q -e '.[test]'
 
 logic: build/logic/fujin_sar.vvp

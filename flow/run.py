@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "flow"
 CONFIG = ROOT / "flow" / "config.mk"
-STEPS = ["synth", "floorplan", "place", "cts", "route", "finish", "drc"]
+STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = ("slow", "fast")
 PLACE = "ihp-sg13g2/fujin_sar/base"
 
@@ -103,18 +103,41 @@ def corner_power(text, corners=CORNERS):
 
 # Flow
 
+def tool(command, log_name, environment=None):
+    with open(WORK / log_name, "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    if result.returncode != 0:
+        raise SystemExit(f"{command[0]} failed, see {WORK / log_name}")
+
+
 def run_flow():
     flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise SystemExit("FLOW_HOME is not set")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not (flow_home and pdk_root):
+        raise SystemExit("FLOW_HOME and PDK_ROOT must be set")
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     for step in STEPS:
-        command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "NUM_CORES=2", step]
-        with open(WORK / f"make_{step}.log", "w") as log:
-            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise SystemExit(f"flow step {step} failed, see {WORK / f'make_{step}.log'}")
+        tool(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "NUM_CORES=2", step],
+             f"make_{step}.log")
+
+    # The stock fill places no Activ or Metal1 and leaves the block short of the
+    # global density rules. We run the kit's own fill on a copy of the final GDS
+    # and the flow's DRC deck on that filled copy instead.
+    results = WORK / "results" / PLACE
+    kit = Path(pdk_root) / "ihp-sg13g2"
+    frame = ["klayout", "-b", "-r", str(ROOT / "flow" / "seal_frame.py")]
+    tool(frame + ["-rd", "mode=add", "-rd", f"source={results / '6_final.gds'}",
+                  "-rd", f"target={results / '6_framed.gds'}"], "fill_frame.log")
+    tool(["klayout", "-zz", "-r", str(kit / "libs.tech" / "klayout" / "tech" / "scripts" / "filler.py"),
+          "-rd", f"output_file={results / '6_framed_filled.gds'}", str(results / "6_framed.gds")],
+         "fill.log", dict(os.environ, PDK="ihp-sg13g2"))
+    tool(frame + ["-rd", "mode=remove", "-rd", f"source={results / '6_framed_filled.gds'}",
+                  "-rd", f"target={results / '6_filled.gds'}"], "fill_unframe.log")
+    deck = Path(flow_home) / "platforms" / "ihp-sg13g2" / "drc" / "sg13g2_minimal.lydrc"
+    tool(["klayout", "-zz", "-rd", f"in_gds={results / '6_filled.gds'}",
+          "-rd", f"report_file={WORK / 'reports' / PLACE / '6_drc_filled.lyrdb'}", "-r", str(deck)],
+         "drc_filled.log")
 
     # The flow's own power report runs the gated register clock, so the power
     # after calibration is reported from the routed database in a session of its own.
@@ -125,11 +148,7 @@ def run_flow():
                        FUJIN_FAST_LIB=str(platform / "sg13g2_stdcell_fast_1p32V_m40C.lib"),
                        FUJIN_RESULTS=str(WORK / "results" / PLACE),
                        FUJIN_POWER_REPORT=str(WORK / "reports" / PLACE / "6_fujin_power.rpt"))
-    command = ["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "power.tcl")]
-    with open(WORK / "power.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    if result.returncode != 0:
-        raise SystemExit(f"power report failed, see {WORK / 'power.log'}")
+    tool(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "power.tcl")], "power.log", environment)
 
 
 def read(path):
@@ -146,7 +165,7 @@ def main():
     try:
         setup, hold = worst_slacks(read(reports / "6_fujin_corners.rpt"))
         counts = route_violations(read(logs / "5_2_route.log"), read(reports / "6_finish.rpt"),
-                                  read(reports / "6_drc.lyrdb"))
+                                  read(reports / "6_drc_filled.lyrdb"))
         power = corner_power(read(reports / "6_fujin_power.rpt"))
     except ReportError as error:
         raise SystemExit(f"flow report: {error}")
