@@ -20,10 +20,16 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION = 20
+# The block is kept large and mostly empty for the global density rules
+# (35% on Activ and Metal1 to Metal5). The kit's fill reaches about 45% in
+# empty rows and in the margin outside the power ring, but much less in the
+# ring itself and along the pin wires, and at 20% utilization with the stock
+# margin Metal2 to Metal5 stayed under 35%.
+export CORE_UTILIZATION = 10
+export CORE_MARGIN = 60
 export PLACE_DENSITY = 0.6
 
-# Metal fill for the density rules of the flow's DRC
+# Stock metal fill, topped up later by the kit's fill
 export USE_FILL = 1
 
 # Liberty's fanout limit of 8 binds the clock tree too
