@@ -697,6 +697,34 @@ and the logic bench checks it.
 branch even when `$isunknown` returns 0. The benches test `(^v) === 1'bx` or
 compare each bit with `!==` instead.
 
+## Logic flow
+
+**Density of the routed logic.** The stock ORFS fill puts no Activ or Metal1
+on the routed logic, and it left Metal2 to Metal5 at 14 to 22% against the
+35% global minimum of the flow's own DRC deck (12 markers on the 117.8 um
+block). The flow therefore runs the kit's fill on a copy of the final GDS.
+The kit fills only inside an EdgeSeal ring, so flow/seal_frame.py draws a
+1 um frame round the block for the fill and removes it again. With the stock
+floorplan that still left 4 markers on Metal2 to Metal5, because the power
+ring's via stacks and the pin wires leave little room for fill. The block now
+runs at 10% utilization with a 60 um margin (237.1 um square), which gives
+Activ 43.0% and Metal1 to Metal5 between 37.7% and 43.6% with no markers
+(flow bench, commit a1651f5). A lower utilization alone or a wider margin
+alone each left one marker on Metal3. The filled GDS is 6_filled.gds, and
+6_final.gds stays unfilled.
+
+**Logic power after calibration.** The routed logic draws 7.9 uW at slow and
+12.1 uW at fast with the register clock gated (flow bench, commit a1651f5).
+The gate stops only the search register. The free clock still drives the four
+synchroniser flops and the clock tree, which holds 9 delay buffers that CTS
+put in to balance the ungated branch against the gate's delay.
+`-delay_buffer_derate 0` did not remove them.
+
+**Code timing.** The routed code outputs change 1.35 ns after the clock at
+slow and 0.56 ns at fast, where the co-simulation assumes about 0.25 ns (the
+Icarus bridge delays and buf_1). The settling margin at fast is therefore
+slightly smaller than the crossing runs show.
+
 ## Run time
 
 A 94 GHz segment of fujin_core with fujin_buffer (the resp bench at tt, 2 ns
