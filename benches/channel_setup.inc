@@ -19,7 +19,9 @@ vcal cal_s 0 {vdd}
 rcal cal_s cal_en 50
 
 * ADC: tracks 500 ns of every 1 us, a track start 3 ns before the last strobe
-vtrack track_s 0 pulse(0 {vdd} 97n 100p 100p 500n 1000n)
+* track_start is swept by hand across the clock period (benches/records.toml)
+.param track_start=97n
+vtrack track_s 0 pulse(0 {vdd} {track_start} 100p 100p 500n 1000n)
 rtrack track_s track 50
 xadc vbench 0 out_p out_n track fujin_adc_load
 

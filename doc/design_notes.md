@@ -665,6 +665,66 @@ hand, schematic). 25 fF gave 0.0115 LSB at the fast, 1.08 V crossing.
 | ss MOS, bcs passives and HBT | 0.0011 LSB | 0.66% | 29.7 ns |
 | ff MOS, wcs passives and HBT | 0.0004 LSB | 0.74% | 31.6 ns |
 
+## Records for the datasheet
+
+These were run once by hand on the extracted core (folded) with the other
+blocks as schematics, through benches/records.toml, a configuration outside
+signoff/ that CI does not run.
+
+**Overdrive.** benches/overdrive.sp drives fujin_core and fujin_buffer into
+the tracking ADC with -22 dBm, then -6 dBm for 100 ns, then -22 dBm again
+(`signoff sim benches/records.toml overdrive --corner tt`). At -6 dBm the
+output change is 425 mV, against 8.04 mV at -22 dBm. The RF collector falls
+to 0.497 V, its base-collector junction is forward biased by at most 0.219 V,
+and the follower sink keeps at least 0.215 V. Once the RF drops back, the
+output is within 1% of its -22 dBm level after 78 ns. The deck's first 24 ns
+at -22 dBm are too short to settle into the ADC's load (6.83 mV at their end,
+still rising), so the recovery is judged against the level at the end, which
+is flat from 190 to 226 ns.
+
+**ADC phase.** The cal bench was run with the ADC's track start at 0, 25, 50,
+75 and 97 ns into the clock period (`signoff sim benches/records.toml cal
+--corner tt --at track_start=0,2.5e-8,5e-8,7.5e-8,9.7e-8 --samples 2`), which
+moves both of the ADC's switching edges across a whole clock period during
+the search. The final code is the same at every phase: 31 without mismatch,
+36 for sample 1 and 37 for sample 2. The offset read at 1580 to 1595 ns stays
+between 0.55 and 0.91 mV. It moves a little with the phase, because for the
+75 ns start the ADC already holds during that window.
+
+**Calibration after a temperature move.** The cal bench ran at the typical
+process and supply at -40 C and at 85 C on seeds 1 to 16
+(`signoff sim benches/records.toml cal --corner tt --at temp=-40 --samples 16`,
+and the same at 85 C). benches/temperature_move.py then held each sample's
+code in the other temperature's deck of the same seed, with the logic's
+outputs replaced by fixed levels and done high, and read the output at the
+ADC's track end. Read at the temperature it was calibrated at, a held code
+gives the cal bench's own offset back to 0.01 mV.
+
+| Sample | code at -40 C | offset at -40 C | read at 85 C | code at 85 C | offset at 85 C | read at -40 C |
+|---|---|---|---|---|---|---|
+| 1 | 36 | 0.338 | -1.075 | 36 | 1.084 | -0.336 |
+| 2 | 37 | 0.443 | +0.680 | 37 | 0.670 | +0.444 |
+| 3 | 31 | 0.086 | -0.032 | 31 | 0.032 | +0.086 |
+| 4 | 38 | 0.135 | -0.194 | 38 | 0.208 | -0.132 |
+| 5 | 41 | 0.048 | -0.118 | 41 | 0.140 | -0.042 |
+| 6 | 21 | 0.241 | -1.911 | 22 | 0.682 | +0.526 |
+| 7 | 27 | 0.200 | +0.304 | 27 | 0.312 | +0.198 |
+| 8 | 21 | 0.206 | +0.265 | 21 | 0.290 | +0.199 |
+| 9 | 30 | 0.308 | +1.168 | 29 | 0.043 | -1.099 |
+| 10 | 27 | 0.018 | -0.047 | 27 | 0.035 | +0.015 |
+| 11 | 21 | 0.086 | -0.110 | 21 | 0.087 | +0.080 |
+| 12 | 39 | 0.081 | +0.555 | 39 | 0.540 | +0.085 |
+| 13 | 32 | 0.200 | +0.296 | 32 | 0.295 | +0.200 |
+| 14 | 29 | 0.644 | -0.228 | 29 | 0.221 | -0.646 |
+| 15 | 30 | 0.268 | -0.519 | 30 | 0.514 | -0.269 |
+| 16 | 32 | 0.001 | +0.122 | 32 | 0.122 | -0.001 |
+
+Calibrated at -40 C and read at 85 C, the worst offset is 1.91 mV (sample 6)
+and the rms is 0.69 mV. The other way round the worst is 1.10 mV and the rms
+0.39 mV. Both stay within the 2 mV of the offset row on these 16 seeds, with
+little margin for the first. Only moves across the whole range were run, so
+the datasheet asks for a new calibration after a large temperature change.
+
 ## Logic and co-simulation
 
 **Double clock edges.** With a band between in_low and in_high, the
