@@ -1,0 +1,87 @@
+* model mismatch: one fixed-seed sample of the replica offset, the MSB step and the comparator
+* fujin_core and fujin_buffer with done high and no RF, and the comparator in the search state
+* with both inputs on one node at the sense level. A copy of the latch's input pair, biased as
+* diodes at the comparator's bias current, gives the latch's share.
+.include {{header}}
+.include {{netlist}}
+.include {{benches}}/rf_source.inc
+.include {{benches}}/adc_load.inc
+
+* supplies and references
+vdd vdd 0 {vdd}
+biptat vdd iptat i=5u*(temper+273.15)/300.15
+
+* code and done
+vcode5 code5 0 {vdd}
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+vdone done 0 {vdd}
+vtrack track 0 0
+
+* both inputs terminated, no RF
+xdummy_rf rf_in fujin_rf_dummy
+xdummy_ref rf_ref fujin_rf_dummy
+
+xcore vdd 0 rf_in rf_ref iptat code0 code1 code2 code3 code4 code5 done col_rf col_ref vbn ibias_cmp fujin_core
+xbuf vdd 0 col_rf col_ref vbn done sense_p sense_n out_p out_n fujin_buffer
+xadc vdd 0 out_p out_n track fujin_adc_load
+
+* comparator, inputs at the sense level
+vcm cm 0 {{sense_voltage}}
+vdin cm cmp_p dc 0 ac 1
+vpre pre_en 0 {vdd}
+vstrobe strobe 0 0
+xcmp vdd 0 cmp_p cm ibias_cmp pre_en strobe cmp fujin_comparator
+xload cmp_l cmp vdd 0 sg13g2_inv_1
+
+* latch input pair copies
+ilatch_a latch_a 0 {{latch_current}}
+xlatch_a latch_a latch_a vdd vdd {{latch_device}}
+ilatch_b latch_b 0 {{latch_current}}
+xlatch_b latch_b latch_b vdd vdd {{latch_device}}
+
+.options method=trap reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+option temp={{temp}}
+echo "# name value" > mismatch.txt
+
+* mid code, then the code below it
+op
+let out32 = v(out_p) - v(out_n)
+let follower = (v(col_ref) - v(sense_p)) - (v(col_rf) - v(sense_n))
+let collector = v(col_ref) - v(col_rf)
+let preamp = v(xcmp.pa) - v(xcmp.pb)
+let latch = v(latch_a) - v(latch_b)
+echo "output_32 $&out32" >> mismatch.txt
+echo "follower_offset $&follower" >> mismatch.txt
+echo "collector_offset $&collector" >> mismatch.txt
+echo "preamp_output $&preamp" >> mismatch.txt
+echo "latch_pair_offset $&latch" >> mismatch.txt
+
+alter vcode5 dc=0
+alter vcode0 dc={{vdd}}
+alter vcode1 dc={{vdd}}
+alter vcode2 dc={{vdd}}
+alter vcode3 dc={{vdd}}
+alter vcode4 dc={{vdd}}
+op
+let out31 = v(out_p) - v(out_n)
+echo "output_31 $&out31" >> mismatch.txt
+
+* preamp gain, signed
+alter vcode0 dc=0
+alter vcode1 dc=0
+alter vcode2 dc=0
+alter vcode3 dc=0
+alter vcode4 dc=0
+ac lin 1 1k 1k
+let gain = real(v(xcmp.pa) - v(xcmp.pb))
+echo "preamp_gain $&gain" >> mismatch.txt
+echo "done" >> mismatch.txt
+.endc
+.end
