@@ -16,7 +16,7 @@ BENCHES = ROOT / "benches"
 DECKS = BENCHES / "model"
 
 MISMATCH_SEEDS = tuple(range(1, 17))
-RECORD_TEMPERATURES = (-40.0, 85.0)
+RECORD_TEMPERATURES = (-40.0, 27.0, 85.0)
 DAC_CODES = 63
 
 # Libraries of the corner files that have a mismatch section

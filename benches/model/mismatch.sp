@@ -11,13 +11,15 @@
 vdd vdd 0 {vdd}
 biptat vdd iptat i=5u*(temper+273.15)/300.15
 
-* code and done
-vcode5 code5 0 {vdd}
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+* code 100000, stepped to 011111 at 1 ns
+* A fresh operating point at code 011111 failed for one sample at fast, so the step is a transient
+* from the converged mid code.
+vcode5 code5 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+vcode4 code4 0 pwl(0 0 1n 0 1.1n {vdd})
+vcode3 code3 0 pwl(0 0 1n 0 1.1n {vdd})
+vcode2 code2 0 pwl(0 0 1n 0 1.1n {vdd})
+vcode1 code1 0 pwl(0 0 1n 0 1.1n {vdd})
+vcode0 code0 0 pwl(0 0 1n 0 1.1n {vdd})
 vdone done 0 {vdd}
 vtrack track 0 0
 
@@ -50,7 +52,7 @@ set num_threads=1
 option temp={{temp}}
 echo "# name value" > mismatch.txt
 
-* mid code, then the code below it
+* mid code
 op
 let out32 = v(out_p) - v(out_n)
 let follower = (v(col_ref) - v(sense_p)) - (v(col_rf) - v(sense_n))
@@ -63,25 +65,17 @@ echo "collector_offset $&collector" >> mismatch.txt
 echo "preamp_output $&preamp" >> mismatch.txt
 echo "latch_pair_offset $&latch" >> mismatch.txt
 
-alter vcode5 dc=0
-alter vcode0 dc={{vdd}}
-alter vcode1 dc={{vdd}}
-alter vcode2 dc={{vdd}}
-alter vcode3 dc={{vdd}}
-alter vcode4 dc={{vdd}}
-op
-let out31 = v(out_p) - v(out_n)
-echo "output_31 $&out31" >> mismatch.txt
-
 * preamp gain, signed
-alter vcode0 dc=0
-alter vcode1 dc=0
-alter vcode2 dc=0
-alter vcode3 dc=0
-alter vcode4 dc=0
 ac lin 1 1k 1k
 let gain = real(v(xcmp.pa) - v(xcmp.pb))
 echo "preamp_gain $&gain" >> mismatch.txt
+
+* the code below, 15 collector time constants after the step
+tran 0.1n 60n
+meas tran outp31 find v(out_p) at=60n
+meas tran outn31 find v(out_n) at=60n
+let out31 = outp31 - outn31
+echo "output_31 $&out31" >> mismatch.txt
 echo "done" >> mismatch.txt
 .endc
 .end
