@@ -179,14 +179,14 @@ def fill(template, values):
     return text
 
 
-def run_deck(directory, name, template, values, results):
+def run_deck(directory, name, template, values, results, columns=2):
     """Write and run one deck in its own folder; return the results file's name-value lines."""
     directory = Path(directory) / name
     directory.mkdir(parents=True, exist_ok=True)
     deck = directory / f"{name}.sp"
     deck.write_text(fill(Path(DECKS / template).read_text(), values))
     ngspice(deck)
-    return read_results(directory / results)
+    return read_results(directory / results, columns)
 
 
 def ngspice(deck):
@@ -203,8 +203,11 @@ def ngspice(deck):
         raise SimulationError(f"{deck}: {errors[0].strip()}, see {log}")
 
 
-def read_results(path):
-    """Lines of names and numbers, ended by 'done'; a short or garbled file fails."""
+def read_results(path, columns=2):
+    """Lines of a name, a temperature where columns is 3, and a number, ended by 'done'.
+
+    A short or garbled file fails, and so does a line whose number ngspice left empty.
+    """
     try:
         lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
@@ -213,23 +216,18 @@ def read_results(path):
     if not lines or lines[-1] != ["done"]:
         raise SimulationError(f"{path}: the run did not finish")
     values = {}
-    for number, words in enumerate(lines[:-1], 1):
+    for words in lines[:-1]:
+        text = " ".join(words)
+        if len(words) != columns:
+            raise SimulationError(f"{path}: expected {columns} words in {text!r}")
         try:
-            value = float(words[-1])
+            numbers = [float(word) for word in words[1:]]
         except ValueError:
-            raise SimulationError(f"{path}: not a number in {' '.join(words)!r}") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"{path}: non-finite value in {' '.join(words)!r}")
-        if len(words) == 2:
-            key = words[0]
-        elif len(words) == 3:
-            try:
-                key = (words[0], float(words[1]))
-            except ValueError:
-                raise SimulationError(f"{path}: not a temperature in {' '.join(words)!r}") from None
-        else:
-            raise SimulationError(f"{path}, line {number}: expected a name and a number")
-        values[key] = value
+            raise SimulationError(f"{path}: not a number in {text!r}") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise SimulationError(f"{path}: non-finite value in {text!r}")
+        key = words[0] if columns == 2 else (words[0], numbers[0])
+        values[key] = numbers[-1]
     return values
 
 
@@ -263,7 +261,7 @@ def extract(run, temperatures=(), seeds=MISMATCH_SEEDS):
         "unit_ic": " + ".join(f"@q.{unit}.qnpn13g2[ic]" for unit in units),
         "unit_gm": " + ".join(f"@q.{unit}.qnpn13g2[gm]" for unit in units),
         "base": base,
-    }, "blocks.txt")
+    }, "blocks.txt", columns=3)
     names = ("collector_current", "transconductance", "base_voltage", "collector_voltage", "sense_voltage",
              "dac_collector_span", "dac_output_span", "available_power_gain", "base_swing", "collector_load", "follower_gain")
     at = {temp: dict(zip(names, require(values, [(name, temp) for name in names], "blocks run")))
