@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all deps logic layout extraction picture test signoff check channel clean
+.PHONY: all deps logic layout extraction picture test signoff check channel records clean
 
 all: logic
 
@@ -51,6 +51,12 @@ check: test signoff
 # whole channel at one corner: calibrate with RF muted, then 94 GHz at -17 dBm
 channel: deps logic extraction
 	signoff sim signoff/fujin.toml channel --corner $(CORNER)
+
+# doc/model_records.md and its plots, committed: the model bench at each corner (cached under
+# build/records, about 6 CPU-minutes a corner), then the model alone
+records: extraction
+	$(PYTHON) -m pip install -q -e '.[records]'
+	$(PYTHON) -m fujin.records
 
 clean:
 	rm -rf build

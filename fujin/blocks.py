@@ -8,8 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fujin import measure
-from fujin.model import (BOLTZMANN, CHARGE, KELVIN, REFERENCE_POWER, RF_PERIOD, ModelError, Parameters,
-                         inverse_bessel_rise)
+from fujin.model import (BOLTZMANN, CHARGE, DAC_CODES, KELVIN, REFERENCE_POWER, RF_PERIOD, ModelError,
+                         Parameters, inverse_bessel_rise)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -17,7 +17,6 @@ DECKS = BENCHES / "model"
 
 MISMATCH_SEEDS = tuple(range(1, 17))
 RECORD_TEMPERATURES = (-40.0, 27.0, 85.0)
-DAC_CODES = 63
 
 # Libraries of the corner files that have a mismatch section
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
