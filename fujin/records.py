@@ -118,11 +118,13 @@ def plot_offset(results, path):
 
     figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
     for corner, result in results.items():
+        color = None
         for name, style in (("residuals", "-"), ("drift_cold_to_hot", ":")):
             magnitude = np.sort(np.abs(result[name])) * 1e3
             share = 1 - np.arange(len(magnitude)) / len(magnitude)
             label = f"{corner}, " + ("calibrated" if name == "residuals" else "calibrated at -40 C, read at 85 C")
-            axes.semilogy(magnitude, share, style, label=label)
+            line, = axes.semilogy(magnitude, share, style, color=color, label=label)
+            color = line.get_color()
     axes.axvline(model.OFFSET_LIMIT * 1e3, color="grey", linestyle="--", linewidth=1)
     axes.set_xlabel("offset magnitude after calibration (mV)")
     axes.set_ylabel("share of draws above")
