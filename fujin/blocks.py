@@ -191,9 +191,12 @@ def run_deck(directory, name, template, values, results, columns=2):
 def ngspice(deck):
     """Run one deck in its folder; an exit status or an error line in the log fails."""
     log = deck.parent / "run.log"
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
+    try:
+        with open(log, "w") as output:
+            status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                    stderr=subprocess.STDOUT).returncode
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
     if status != 0:
         raise SimulationError(f"{deck}: ngspice exited with {status}, see {log}")
     errors = [line for line in log.read_text(errors="replace").splitlines()

@@ -16,7 +16,6 @@ KELVIN = 273.15
 REFERENCE_POWER = 10 ** ((-22 - 30) / 10)
 RF_PERIOD = 1 / 94e9
 BITS = 6
-MID_CODE = 1 << (BITS - 1)
 DAC_CODES = (1 << BITS) - 1
 OFFSET_LIMIT = 2e-3
 COMPARATOR_BUDGET = 0.25e-3
@@ -213,7 +212,7 @@ def offset_draws(parameters, count, seed=1, comparator_sigma=None, cal_temp=None
     """Residual offsets after calibration at cal_temp, read at read_temp.
 
     The collector part of the replica offset and the DAC scale with R_C and the PTAT current
-    between the two temperatures; the follower and comparator offsets stay.
+    between the two temperatures. The follower and comparator offsets stay as they are.
     """
     generator = np.random.default_rng(seed)
     cal_temp = parameters.temp_c if cal_temp is None else cal_temp
