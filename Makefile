@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all deps logic logic-bench layout extraction picture test signoff check channel flow clean
+.PHONY: all deps logic logic-bench layout extraction picture test signoff check channel flow records clean
 
 all: logic
 
@@ -70,6 +70,12 @@ channel: deps logic extraction
 # fujin_sar through the stock ORFS flow, work under build/flow
 flow:
 	$(PYTHON) flow/run.py
+
+# doc/model_records.md and its plots, committed: the model bench at each corner (cached under
+# build/records, about 6 CPU-minutes a corner), then the model alone
+records: extraction
+	$(PYTHON) -m pip install -q -e '.[records]'
+	$(PYTHON) -m fujin.records
 
 clean:
 	rm -rf build
