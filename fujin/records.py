@@ -73,50 +73,46 @@ def summary(residuals):
     }
 
 
-def plot_power(results, path):
+def new_plot():
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
+    return pyplot.subplots(figsize=(6, 4), dpi=80)
+
+
+def finish_plot(figure, axes, xlabel, ylabel, legend_size, path):
+    from matplotlib import pyplot
+
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=legend_size)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def plot_power(results, path):
+    figure, axes = new_plot()
     for corner, result in results.items():
         line, = axes.plot(POWERS_DBM, result["power_curve"], label=f"{corner}, model")
         axes.plot([-22], [result["bench"]["core_responsivity_vpw"]], "o", color=line.get_color(),
                   label=f"{corner}, extracted core")
     axes.axhline(800, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("available power (dBm)")
-    axes.set_ylabel("responsivity (V/W)")
-    axes.legend(fontsize=8)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    finish_plot(figure, axes, "available power (dBm)", "responsivity (V/W)", 8, path)
 
 
 def plot_temperature(results, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
+    figure, axes = new_plot()
     for corner, result in results.items():
         axes.plot(TEMPERATURES, result["temperature_curve"], label=f"{corner} process and supply")
     axes.axhline(800, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("responsivity at -22 dBm (V/W)")
-    axes.legend(fontsize=8)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    finish_plot(figure, axes, "temperature (C)", "responsivity at -22 dBm (V/W)", 8, path)
 
 
 def plot_offset(results, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
+    figure, axes = new_plot()
     for corner, result in results.items():
         color = None
         for name, style in (("residuals", "-"), ("drift_cold_to_hot", ":")):
@@ -126,14 +122,8 @@ def plot_offset(results, path):
             line, = axes.semilogy(magnitude, share, style, color=color, label=label)
             color = line.get_color()
     axes.axvline(model.OFFSET_LIMIT * 1e3, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("offset magnitude after calibration (mV)")
-    axes.set_ylabel("share of draws above")
     axes.set_ylim(1 / DRAWS, 1)
-    axes.legend(fontsize=7)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    finish_plot(figure, axes, "offset magnitude after calibration (mV)", "share of draws above", 7, path)
 
 
 def build(cache, doc):

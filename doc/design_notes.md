@@ -665,6 +665,29 @@ hand, schematic). 25 fF gave 0.0115 LSB at the fast, 1.08 V crossing.
 | ss MOS, bcs passives and HBT | 0.0011 LSB | 0.66% | 29.7 ns |
 | ff MOS, wcs passives and HBT | 0.0004 LSB | 0.74% | 31.6 ns |
 
+## Model
+
+**Junction share of the base swing.** The model first read up to 0.43 dB
+high at slow. The junction sees only 0.96 to 0.99 of the base swing behind
+r_b and r_e, and ngspice hides the VBIC inner nodes, so a 1 ns transient of
+one npn13G2 unit now measures that share at each corner. The model then
+agrees with the extracted core within 0.11 dB at every corner (model bench,
+commit adb7801).
+
+**Operating point after a code change.** In the model's mismatch runs a
+fresh operating point at code 011111 failed for seed 15 at fast ("timestep
+too small"). The MSB step is now a 60 ns transient from the converged mid
+code instead.
+
+**Offset budget against the model.** The budget lines of the plan do not all
+hold: the follower part of the replica offset is 1.2 to 1.36 mV sigma (0.5 mV
+planned), the MSB step error 0.35 to 0.40 mV at 3.2 sigma (0.26 mV) and the
+decision noise 0.95 to 1.04 mV (0.41 mV). Their plain sum is 2.5 to 2.8 mV.
+The budget is a worst-case sum, though, and 20000 model draws a corner with
+every term drawn at once all stay within the 2 mV of the offset row (largest
+1.94 mV, model records). The cal bench's 48 transistor-level samples agree,
+with 1.01 mV at worst.
+
 ## Records for the datasheet
 
 These were run once by hand on the extracted core (folded) with the other

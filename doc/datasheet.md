@@ -1,0 +1,187 @@
+# fujin-sense datasheet
+
+fujin-sense is a 94 GHz transmit power detector for every channel of a
+W-band backhaul transceiver in IHP SG13G2. It turns the power available at
+its matched RF input into a differential voltage for the link controller's
+ADC, at 934 V/W or more at -22 dBm over the process, supply and temperature
+corners, and it nulls its own offset at start-up.
+
+Sixteen npn13G2 units in common emitter take the RF through a blocking
+capacitor and a small termination (R_T, C_T). Their collector current rises
+with the square of the junction swing, so the collector voltage falls by an
+amount proportional to the input power. An identical replica half sees a
+terminated dummy network and no signal, so the zero-power level is set by
+matching rather than by an assumed bias point. NMOS source followers buffer
+both collectors to the ADC. At start-up, with the transmitter muted, a 6-bit
+SAR search steers a binary PMOS DAC into the replica collector (and a fixed
+half-scale current into the RF collector) until a comparator at the follower
+outputs sees zero. The code is then frozen, the comparator is switched off
+and the register clock is gated.
+
+```
+ rf_in --[Cblk]--+-- 16 x npn13G2 (RF) ------ col_rf --+-- follower -- sense_n --[TG]-- out_n --+
+      R_T + C_T  |   R_B from vb_hbt         R_C       |                                        |  ADC: 1 pF
+ rf_ref --[Cblk]-+-- 16 x npn13G2 (replica) - col_ref -+-- follower -- sense_p --[TG]-- out_p --+
+                                                ^                        |
+ iptat -- fujin_bias -- vb_hbt, DAC and         +-- fujin_dac: code[5:0] into col_ref,         fujin_comparator
+                        buffer biases               32 fixed units and a half unit into col_rf  (preamp, StrongARM,
+                                                                                                NOR latch)
+ clk, rst_n, cal_en ----------------------------- fujin_sar (SystemVerilog) <---------------------+
+                                                  -> code[5:0], done, pre_en, strobe
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| rf_in | RF input | 94 GHz tap from the coupler through the L-section match; the extracted core's input is 7.9 - j4.6 ohm at tt |
+| rf_ref | RF input | the replica half's input, driven by an identical match terminated in 50 ohm |
+| iptat | input | PTAT reference current, 5 uA at 27 C |
+| clk | input | 10 MHz clock |
+| rst_n | input | active-low reset; its rising edge starts a calibration |
+| cal_en | input | calibration enable; with cal_en low the reset code 100000 is kept |
+| out_p, out_n | output | differential output into the ADC's 1 pF; out_p - out_n rises with power |
+| done | output | high once calibration has finished; the code never changes while done is high |
+| code[5:0] | output | trim code found by the search |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| clock | 10 MHz |
+| PTAT reference | 5 uA at 27 C, rising with absolute temperature |
+| reset hold after power-up | rst_n low for at least 2 us after the supply and the PTAT current are up |
+| reset length | rst_n low over at least three rising clock edges |
+| calibration | transmitter muted from the rise of rst_n until done |
+| input power | -22 to -12 dBm in the square-law range; an overdrive to -6 dBm for 100 ns recovers within 78 ns |
+
+The 2 us hold lets the DAC reference settle. It drives about 20 pF of DAC
+unit gates from a 5 uA diode and comes within 0.3 mV of its final value
+about 1.5 us after a power-up. A calibration with the RF on drives the code to
+one end of its range, so the transmitter must be muted.
+
+## Characteristics
+
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case
+passives and HBT) and fast (ff, 1.32 V, 85 C, best-case passives and HBT).
+fujin_core is simulated from its extraction (Magic, capacitance only, with
+the parallel MOS units folded into m), fujin_buffer, fujin_comparator and the
+logic's kit cells from their schematics, and the search logic runs in Icarus
+inside ngspice. Offsets are the largest magnitude over 16 fixed-seed mismatch
+samples a corner. Unless a row names another run, its figures come from the
+CI run of commit b957191.
+
+| Parameter | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| responsivity at -22 dBm | at least 800 V/W | 1264 | 1788 | 934 | extracted core (resp) |
+| square-law deviation, -22 to -12 dBm | at most 1 dB | 0.20 | 0.31 | 0.14 | extracted core (law) |
+| whole channel at -17 dBm, after calibration | at least 800 V/W | 1299 | 1871 | 957 | extracted core, whole channel (channel) |
+| offset after calibration | at most 2 mV | 0.74 | 0.65 | 1.01 | whole channel, 16 samples (cal) |
+| offset before trim, at code 100000 | printed | 11.5 | 9.5 | 12.65 | whole channel, 16 samples (cal) |
+| done after reset release | at most 1.5 us | 0.920 | 0.921 | 0.920 | whole channel (cal) |
+| supply power after calibration | at most 150 uW at tt | 111.7 | | | whole channel (cal) |
+| model against extracted core, -22 dBm | at most 0.5 dB | 0.107 | 0.110 | 0.105 | model (model bench) |
+| output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | below 100 uV | 53.7 | 51.1 | 54.1 | extracted core (noise) |
+| responsivity spread over -40 to 85 C (stretch) | below 3 dB | 2.19 | 2.20 | 2.19 | extracted core (tempco) |
+| logic bench failures | 0 | 0 | | | Icarus, on the model's figures at tt |
+| unknown outputs after reset | 0 | 0 | | | Icarus |
+| setup and hold slack of the routed logic | at least 0 ns | 0.34, 0.12 | | | OpenROAD flow, slow and fast corners, 5% derate |
+| routing and design-rule violations | 0 | 0 | | | OpenROAD flow with the kit's fill |
+
+The whole-channel responsivity is a little above the core's, mostly because
+the channel bench measures at -17 dBm, where the square law has begun to expand.
+The model's figures and the flow's come from the model and flow benches of
+the same CI run.
+
+The noise at each comparator decision is 0.32 mV rms at tt (3.2 sigma 1.03
+mV, decision_noise bench, an estimate from .noise), over the 0.41 mV that the
+offset budget allowed for it. The cal bench injects seeded noise of that
+density at the collectors and the preamp outputs until done, so the offset
+row above carries it. What one ADC sample sees, integrated from 1 kHz to
+10 GHz, is about 0.35 mV rms at tt (noise bench).
+
+## Curves
+
+Responsivity against power at the three corners, the model's lines with the
+extracted core's -22 dBm points (model records):
+
+![Responsivity against power](model_power.png)
+
+Responsivity at -22 dBm against temperature, from the model with the swing
+and follower gain held at the corner's temperature (model records). The
+extracted core's own spread (tempco bench) is 2.19 dB, a little more than the
+model's 1.82 dB.
+
+![Responsivity against temperature](model_temperature.png)
+
+Offset after calibration over the 48 mismatch samples (cal bench, CI run),
+made by doc/plots/offset.py:
+
+![Offset after calibration](offset_after_calibration.png)
+
+The drawn core:
+
+![fujin_core layout](fujin_core.png)
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| fujin_core (HBT pair, loads, RF network, bias mirror, DAC array) | 53698 um^2 | signoff, fujin_core.area_um2 |
+| fujin_sar, routed with fill | 237.1 um x 237.1 um | OpenROAD flow at 10% utilization |
+
+The logic block is mostly empty. The kit's global density rules need 35% on
+every metal, which the block reaches only with the kit's fill and a wide
+margin (design notes, logic flow). Inside a larger chip the top level's own
+fill would allow a far smaller block. The buffer and comparator are not
+drawn yet, so they have no area here.
+
+## Power
+
+Supply power after calibration at tt, by block, from one by-hand run of the
+cal bench's nominal deck with an ammeter in each block's supply (folded
+extraction):
+
+| Block | Power |
+|---|---|
+| fujin_core (detector halves, bias, DAC) | 68.7 uW |
+| fujin_buffer (followers and pin gates) | 42.9 uW |
+| fujin_comparator (off after done) | 0.02 uW |
+| logic interface cells (kit buffers) | 0.11 uW |
+| total, the power row | 111.7 uW |
+| fujin_sar, routed, clock gated after done | 7.9 uW at slow, 12.1 uW at fast (the flow's power report) |
+| PTAT reference, from the transceiver | 5 uA at 27 C |
+
+The routed logic's power is not in the power row, because the logic runs in
+Icarus in the whole-channel benches. Added to it, the channel stays under
+150 uW. The logic still draws power after done because the free clock keeps
+driving the synchronisers and the clock tree.
+
+## Calibration
+
+After the reset release, the search takes six decisions of one clock period
+each, and done rises 0.92 us after rst_n at every corner. The search rounds
+to the nearest code: the half unit feeds the RF collector until done and is
+then removed, so the residue after calibration is at most half an LSB plus
+the DAC's step errors and the comparator's offset and noise. One LSB at the outputs is 0.98 mV at tt,
+0.82 mV at slow and 1.07 mV at fast (model bench).
+
+The trim holds at the temperature where it was found. Calibrated at -40 C and
+read at 85 C, the 16 seeds at the typical process showed up to 1.91 mV (rms
+0.69 mV), and the reverse move up to 1.10 mV (rms 0.39 mV) (design notes,
+records for the datasheet). The model puts 4 to 5% of channels over 2 mV for
+the cold-to-hot move. A new calibration is therefore needed after a large
+temperature change.
+
+The ADC's sampling phase does not disturb the search: with the track start
+moved across a whole clock period, every sample ended at the same code.
+
+## Overdrive
+
+At -6 dBm the output change is 425 mV at tt, and the RF half's base-collector
+junction is forward biased by at most 0.22 V. After 100 ns at -6 dBm, the
+output is back within 1% of its -22 dBm level 78 ns after the RF drops back
+(overdrive bench, by hand, tt).
