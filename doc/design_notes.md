@@ -270,7 +270,7 @@ but the pair's drains then sit at vss and most of the saving is gone. The
 next cal run at fast then failed the same way for sample 16, which passes with
 either the first comparator cell or R_B of 1 kohm. So the operating point at
 fast is as fragile as the cold one, and it moves with any small change to the
-circuit. It stays on the pending list with the cold operating point. The channel bench at tt still needs
+circuit. Both were mended later (cold operating point, below). The channel bench at tt still needs
 46.4 ns to settle after the RF comes on (1457 V/W, schematic), so the
 follower's settling is set mostly by the ADC's load, and the RF level stays at
 80 ns.
