@@ -72,7 +72,7 @@ the parallel MOS units folded into m), fujin_buffer, fujin_comparator and the
 logic's kit cells from their schematics, and the search logic runs in Icarus
 inside ngspice. Offsets are the largest magnitude over 16 fixed-seed mismatch
 samples a corner. Unless a row names another run, its figures come from the
-CI run of commit b957191.
+CI run of commit ac2d90c.
 
 | Parameter | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
