@@ -23,18 +23,12 @@ differential voltage that rises with RF power.
 
 ## Results
 
-The figures come from one full `.ci/run` (pytest, then `signoff run` of
-signoff/core.toml and signoff/fujin.toml) in a fresh clone of commit 51eacec,
-with ../shared beside it and HOME empty, at the three locked corners: tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives and HBT) and fast (ff,
-1.32 V, 85 C, bcs). That run failed: its cal bench voided two of 48 mismatch
-runs on a measure of the tail settling that caught the unknown logic level
-before reset, and its tempco levels were too short for the extracted
-collector. Both benches were mended, and the rows of the cal bench (offset,
-offset before trim, done, power, tail) and of tempco come from
-`signoff sim signoff/fujin.toml cal` and `... tempco` at all three corners on
-the mended benches, with everything else as in that run. No full CI run of
-the final commit was finished here.
+The datasheet (doc/datasheet.md) gives the characteristics, curves, area and
+power. The figures below come from one full `.ci/run` (pytest, then
+`signoff run` of signoff/core.toml and signoff/fujin.toml) in a fresh clone of
+commit ac2d90c, with ../shared beside it and HOME empty, at the three locked
+corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives and HBT) and
+fast (ff, 1.32 V, 85 C, bcs).
 
 fujin_core is simulated from its extraction (Magic, capacitance only, with
 its MOS units folded back into m by layout/fold_units.py). fujin_buffer,
@@ -49,14 +43,17 @@ until done. Limits are the specification's.
 | responsivity, -22 dBm | resp | at least 800 V/W | 1264 | 1788 | 934 |
 | square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.20 | 0.31 | 0.14 |
 | offset after calibration, with noise | cal, 16 samples | at most 2 mV | 0.74 | 0.65 | 1.01 |
-| offset before trim, code 100000, half unit taken out | cal, 16 samples | printed | 11.5 | 9.5 | 12.6 |
+| offset before trim, code 100000, half unit taken out | cal, 16 samples | printed | 11.5 | 9.5 | 12.65 |
 | done after reset release | cal | at most 1.5 us | 0.920 | 0.921 | 0.920 |
 | supply power after calibration | cal | at most 150 uW at tt | 111.7 | | |
-| whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1299 | 1870 | 957 |
-| model agreement | model | at most 0.5 dB | not built | | |
+| whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1299 | 1871 | 957 |
+| model against the extracted core, -22 dBm | model | at most 0.5 dB | 0.107 | 0.110 | 0.105 |
 | output noise, 1 kHz to 1 MHz (stretch, .noise estimate) | noise | below 100 uV | 53.7 | 51.1 | 54.1 |
 | responsivity over -40 to 85 C (stretch, 10 log10) | tempco | below 3 dB | 2.19 | 2.20 | 2.19 |
-| logic bench, reset test, flow slack and violations | logic, flow | | not built | | |
+| failed checks of the logic bench | logic | 0 | 0 | | |
+| unknown outputs after reset | logic | 0 | 0 | | |
+| setup and hold slack, slow and fast, 5% derate | flow | at least 0 ns | 0.34, 0.12 | | |
+| routing and design-rule violations | flow | 0 | 0 | | |
 
 signoff/core.toml judges the drawn core alone: drc, lvs and pex pass, and
 its responsivity into the buffer and ADC load (core_resp bench, extracted) is
@@ -64,34 +61,56 @@ its responsivity into the buffer and ADC load (core_resp bench, extracted) is
 53698 um^2 (fujin_core.area_um2). The picture is doc/fujin_core.png.
 
 The project adds rows of its own for the comparator, the noise and the
-review's cases (the same runs):
+review's cases (the same run):
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | wrong decisions | comparator | 0 | 0 | 0 | 0 |
 | hold margin around the rising clock edge | comparator | at least 5 ns | 32.6 | 30.5 | 31.9 |
-| preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.0022 | 0.0067 | 0.0052 |
-| preamp overshoot after a 1 mV step | comparator | at most 2% | 0.85 | 0.80 | 0.89 |
+| preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.0035 | 0.0081 | 0.0040 |
+| preamp overshoot after a 1 mV step | comparator | at most 2% | 0.88 | 0.84 | 0.91 |
 | time left before the first strobe once the tail has settled | cal | at least 0 ns | 106.3 | 85.4 | 119.9 |
 | injected noise over .noise density, 100 kHz to 100 MHz | noise_injection | at least 1 | 1.115 | 1.137 | 1.106 |
 | noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.03 | 0.95 | 1.04 |
 
 The decision noise row is missed at every corner after three attempts, which
-signoff/pending lists. The offset row carries that noise and holds. At 94 GHz
-the extracted core's input impedance is 7.92 - j4.59 ohm at tt, and its real part
-stays above 6.0 ohm from 1 to 200 GHz at every corner (resp bench). At
--12 dBm and slow the RF collector sits at 0.77 V with its
-base-collector junction reversed by 4 mV, and the follower sink keeps
-0.40 V (law bench). The extracted runs carry no feed inductance, which
-raises the junction swing of the drawn core about 1.1 times (design notes,
-feed inductance).
+the row itself records (out_of_reach) and signoff/pending lists. The offset
+row carries that noise and holds. At 94 GHz the extracted core's input
+impedance is 7.92 - j4.59 ohm at tt, and its real part stays above 6.0 ohm
+from 1 to 200 GHz at every corner (resp bench). At -12 dBm and slow the RF
+collector sits at 0.77 V with its base-collector junction reversed by 4 mV,
+and the follower sink keeps 0.40 V (law bench). The extracted runs carry no
+feed inductance, which raises the junction swing of the drawn core about 1.1
+times (design notes, feed inductance).
 
-The CI run took 66 minutes of wall time on 8 cores, shared with other runs, and
-293.7 CPU-minutes as .ci/run printed it, against a budget of 150 CPU-minutes
-that it misses (pending as ci_cpu_time).
+Four planted faults are run by CI, each a patch applied to a copy: the
+comparator's output inverter driven from the wrong latch node and a follower
+sink drawn with half its units (both caught by comparator_decisions), done set
+on the same edge as the last code bit in fujin_sar (caught by the logic
+bench), and a cascode row of the core's layout with one unit of the wrong kind
+(caught by lvs).
 
-Rows that are not met or not built yet are listed, with their best figure and
-the reason, in `signoff/pending`.
+The model's records (responsivity from -40 to -6 dBm and over temperature,
+offset yield over 20000 draws, drift after a temperature move) are in
+doc/model_records.md, made by `make records`. The by-hand records (overdrive,
+ADC phase, temperature move on the transistors, range crossings) are in
+doc/design_notes.md with their runs.
+
+The CI run took 24.4 minutes of wall time on 8 cores with nothing else
+running, and 143.3 CPU-minutes as .ci/run printed it, within the budget of
+150 CPU-minutes; on a machine with 2 cores that is at least 72 minutes of
+wall time. The margin is small, and the same run beside a second full signoff
+run on the same cores took 167.3 CPU-minutes (design notes, run time). Rows
+and figures that are not met yet are listed, with their best figure and the
+reason, in `signoff/pending`.
+
+`signoff run signoff/fujin.toml --release` was run once, in a fresh clone of
+commit a8c7c8f after `make deps logic extraction`. Its verdict is SIGNOFF OPEN
+(exit 0): 19 of the spec check's 20 items and the three planted faults pass,
+and the one item left open is decision_noise, unmet at 1.03, 0.95 and
+1.04 mV (tt, slow, fast) against 0.41 mV. signoff lets an unmet row stand at a
+release when it names the records of three attempts, as this one does
+(doc/attempts). It is not SIGNOFF PASS.
 
 ## Operating conditions
 
@@ -104,7 +123,8 @@ the reason, in `signoff/pending`.
 | reset hold | rst_n low for at least 2 us after the supply and the PTAT current are up |
 | calibration | transmitter muted from the rise of rst_n until done |
 
-The reset hold gives the DAC reference time to settle. It drives about 20 pF
+rst_n must also stay low over at least three rising clock edges. The reset
+hold gives the DAC reference time to settle. It drives about 20 pF
 of DAC unit gates from a 5 uA diode, and after a power-up it comes within
 0.3 mV of its final value only after about 1.5 us (design notes, DAC
 reference after a power-up).
@@ -114,9 +134,14 @@ reference after a power-up).
 Two commands do the whole set-up on a fresh machine, from the repository root:
 
 ```
-make channel        # installs what it needs, builds the logic, runs the whole-channel bench at tt (about 35 min)
+make channel        # installs what it needs, builds the logic, runs the whole-channel bench at tt
 make check          # the tests: pytest, then the whole signoff run (this is what CI runs)
 ```
+
+`make deps` installs Icarus and ngspice from Debian and the Python packages.
+OpenROAD, Yosys, KLayout and OpenROAD-flow-scripts must already be on the
+machine: openroad, yosys and klayout on PATH and FLOW_HOME set to the
+flow-scripts' `flow` folder. `make deps` stops and names whatever is missing.
 
 `make channel CORNER=slow` runs the same bench at another corner, and
 `make test` runs the pytest cases alone. One bench at one corner is run with
@@ -136,8 +161,9 @@ listed in `signoff/pending`.
 | cells/ | one SPICE subcircuit per block: fujin_detector, fujin_bias and fujin_dac in fujin_core, fujin_buffer, fujin_comparator, fujin_logic (the co-simulation bridge) and fujin_channel (wiring only) |
 | layout/ | the script that draws fujin_core (`make layout` writes build/layout/fujin_core.gds) and the one that makes its picture, doc/fujin_core.png |
 | rtl/ | fujin_sar.sv, the calibration logic |
-| benches/ | ngspice decks named as the signoff rows need, with their shared includes |
-| fujin/ | measurement code that the decks call after a run |
-| tests/ | pytest cases for the measurement code, the co-simulation and the folding of the extraction; tests/faults/ holds the planted faults |
+| benches/ | ngspice decks named as the signoff rows need, with their shared includes; benches/logic holds the logic's testbenches, benches/model the model's block decks, and benches/records.toml the by-hand records |
+| fujin/ | measurement code that the decks call after a run, the channel's model (model.py, blocks.py, records.py) and the logic bench's runner |
+| tests/ | pytest cases for the measurement code, the model, the logic bench's runner, the flow's report reading, the co-simulation and the folding of the extraction; tests/faults/ holds the planted faults |
 | signoff/ | the signoff configurations (fujin.toml for the whole design, core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| flow/ | the OpenROAD flow configuration of fujin_sar and its script (`make flow`) |
+| doc/ | the datasheet, the design review table, the design notes, the model records, the plots with their scripts, and in doc/attempts the records of the three attempts on the decision noise row |
