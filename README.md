@@ -98,10 +98,14 @@ doc/design_notes.md with their runs.
 
 The CI run took 24.4 minutes of wall time on 8 cores with nothing else
 running, and 143.3 CPU-minutes as .ci/run printed it, within the budget of
-150 CPU-minutes; on a machine with 2 cores that is at least 72 minutes of
-wall time. The margin is small, and the same run beside a second full signoff
-run on the same cores took 167.3 CPU-minutes (design notes, run time). Rows
-and figures that are not met yet are listed, with their best figure and the
+150 CPU-minutes. A later CI run of 1dc465b, the same code with only the docs
+and the pending list changed, also alone, gave the same figures in 28.7
+minutes and 157.6 CPU-minutes, and a run beside a second full signoff run
+took 167.3. So the budget is met in one run and missed in the other, and it
+stays listed as ci_cpu_time with
+its best figure and three attempts (design notes, run time). On a machine
+with 2 cores the run needs at least 72 to 79 minutes of wall time. Rows and
+figures that are not met yet are listed, with their best figure and the
 reason, in `signoff/pending`.
 
 `signoff run signoff/fujin.toml --release` was run once, in a fresh clone of
