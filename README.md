@@ -98,13 +98,13 @@ doc/design_notes.md with their runs.
 
 The CI run took 24.4 minutes of wall time on 8 cores with nothing else
 running, and 143.3 CPU-minutes as .ci/run printed it, within the budget of
-150 CPU-minutes. A later CI run of 1dc465b, the same code with only the docs
-and the pending list changed, also alone, gave the same figures in 28.7
-minutes and 157.6 CPU-minutes, and a run beside a second full signoff run
-took 167.3. So the budget is met in one run and missed in the other, and it
-stays listed as ci_cpu_time with
-its best figure and three attempts (design notes, run time). On a machine
-with 2 cores the run needs at least 72 to 79 minutes of wall time. Rows and
+150 CPU-minutes. Two later CI runs of the same code, with only the docs and
+the pending list changed and also alone, gave the same figures in 28.7 and
+28.3 minutes, but took 157.6 CPU-minutes (1dc465b) and 167.5 (81c1190), and
+a run beside a second full signoff run took 167.3. So the budget is met in
+one run and missed in the others, and it stays listed as ci_cpu_time with its
+best figure and three attempts (design notes, run time). On a machine
+with 2 cores the run needs at least 72 to 84 minutes of wall time. Rows and
 figures that are not met yet are listed, with their best figure and the
 reason, in `signoff/pending`.
 
