@@ -12,8 +12,7 @@ xnoise_pb xdut.xcmp.pb done pre_density fujin_noise_current
 
 .options method=gear reltol=1e-4
 
-* KLU solver, about a fifth off each step; ngspice's .noise can't use it, so the noise benches don't
-.options klu
+.include klu.inc
 .control
 set num_threads=1
 save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i(vdd) v(xdut.pre_en) v(xdut.strobe) v(xdut.xcmp.nb) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

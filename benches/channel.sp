@@ -7,8 +7,7 @@ venv env 0 pwl(0 0 1400n 0 1400.1n 0)
 * the calibration. With reltol 1e-4 it took 0.2 ps steps, three times the cost.
 .options method=trap reltol=1e-3
 
-* KLU solver, about a fifth off each step; ngspice's .noise can't use it, so the noise benches don't
-.options klu
+.include klu.inc
 .control
 set num_threads=1
 

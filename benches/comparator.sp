@@ -54,8 +54,7 @@ bstr strg 0 v = v(strp)*(time < {tstop})
 rstr strg strobe 200
 ven pre_en 0 pwl(0 {vdd} {toff} {vdd} {toff+100p} 0)
 
-* KLU solver, about a fifth off each step; ngspice's .noise can't use it, so the noise benches don't
-.options klu
+.include klu.inc
 .control
 set num_threads=1
 save v(cmp) v(xcmp.pa) v(xcmp.pb) i(vsup) v(vdd)

@@ -13,8 +13,7 @@ vtrack track 0 0
 .csparam law_step={law_step}
 venv env 0 pwl(0 0 2n 0 2.1n {a1} 26n {a1} 26.1n {a2} 50n {a2} 50.1n {a3} 74n {a3} 74.1n {a4} 100n {a4} 100.1n {a5})
 
-* KLU solver, about a fifth off each step; ngspice's .noise can't use it, so the noise benches don't
-.options klu
+.include klu.inc
 .control
 set num_threads=1
 

@@ -8,8 +8,7 @@ vtrack track 0 {vdd}
 .param a1=0 a2=0
 venv env 0 pwl(0 0 2n 0 2.1n {a1} 26n {a1} 26.1n {a2} 126n {a2} 126.1n {a1})
 
-* KLU solver, about a fifth off each step; ngspice's .noise can't use it, so the noise benches don't
-.options klu
+.include klu.inc
 .control
 set num_threads=1
 

@@ -10,8 +10,7 @@ vtrack track 0 0
 venv env 0 pwl(0 0 2n 0 2.1n {amp})
 iac 0 rf_in dc 0 ac 1
 
-* KLU solver, about a fifth off each step; ngspice's .noise can't use it, so the noise benches don't
-.options klu
+.include klu.inc
 .control
 set num_threads=1
 

@@ -7,8 +7,7 @@ vtrack track 0 0
 .param amp=0
 venv env 0 pwl(0 0 2n 0 2.1n {amp})
 
-* KLU solver, about a fifth off each step; ngspice's .noise can't use it, so the noise benches don't
-.options klu
+.include klu.inc
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,6 +9,7 @@ Each sample's code from one temperature is held in the other temperature's deck 
 with the logic's outputs replaced by fixed levels (done high), and the ADC's track end is read.
 """
 
+import os
 import re
 import subprocess
 import sys
@@ -73,7 +74,7 @@ def read(calibrated, target, out):
     (out / "run.sp").write_text(held_deck(deck, code, vdd))
     init = target.resolve().parent.parent.parent / "spice"
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True, text=True,
-                            env={"SPICE_USERINIT_DIR": str(init), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
     (out / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise SystemExit(f"{out}: ngspice failed")

@@ -155,17 +155,6 @@ def mismatch_header(header_text, seed):
     return text
 
 
-def without_klu(header_text):
-    lines = []
-    for line in header_text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in (".option", ".options"):
-            words = [word for word in words if word.lower() != "klu"]
-            line = " ".join(words) if len(words) > 1 else "*"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 # Running decks
 
 def fill(template, values):
@@ -296,10 +285,7 @@ def extract(run, temperatures=(), seeds=MISMATCH_SEEDS):
     parameters.junction_fraction = junction_fraction(rise / current, amplitude, current / transconductance)
 
     # Decision noise in the search state
-    (directory / "noise").mkdir(exist_ok=True)
-    quiet_header = directory / "noise" / "header_sparse.spice"
-    quiet_header.write_text(without_klu(header_text))
-    noise = run_deck(directory, "noise", "noise.sp", {**common, "header": quiet_header, "temp": f"{run.temp_c:g}"},
+    noise = run_deck(directory, "noise", "noise.sp", {**common, "temp": f"{run.temp_c:g}"},
                      "noise.txt")
     parameters.decision_noise_rms, parameters.preamp_gain = require(
         noise, ["input_noise_rms", "preamp_gain"], "noise run")

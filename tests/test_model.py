@@ -245,4 +245,3 @@ def test_mismatch_header():
     assert ".lib /kit/cornerHBT.lib hbt_typ_mismatch" in seeded
     assert ".lib /kit/cornerDIO.lib dio_tt\n" in seeded
     assert ".option seed=7 klu" in seeded
-    assert "klu" not in blocks.without_klu(header)

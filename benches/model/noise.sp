@@ -1,7 +1,6 @@
 * model noise: noise at the comparator's input during the search, from .noise
 * The settled search state as in the decision_noise bench: code 100000 with the half unit on, done
-* low, the preamp on and the latch in reset. KLU is left out of this run's options because it
-* breaks .noise.
+* low, the preamp on and the latch in reset. No klu.inc here: KLU breaks .noise.
 .include {{header}}
 .include {{netlist}}
 .include {{benches}}/detector_setup.inc

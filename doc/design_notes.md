@@ -867,6 +867,11 @@ RF level costs 23 s of CPU a nanosecond, so its 80 ns make 31 of the bench's
 | 1 ps step, default truncation tolerance | resp at tt, signoff sim | 288 s, no change | the error control still takes about 0.5 ps |
 | 1 ps step with trtol 40 | resp at tt, signoff sim | 288 s to 112 s | 1230.7 V/W against 1263.7 V/W (2.6% low), rejected |
 
+KLU in signoff's [spice] options reached every deck, and ngspice's .noise
+can't run with it: the noise benches failed at once in the CI run of
+8aad804. The transient decks now include benches/klu.inc, and the noise
+decks leave it out.
+
 A shorter channel level does not fit either, since the channel at slow
 settles in 55.8 ns of its 80 ns (CI run of 51eacec) and the measure needs the
 last 20% settled. Folding each HBT half into one instance with m would save
