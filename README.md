@@ -26,7 +26,7 @@ differential voltage that rises with RF power.
 The datasheet (doc/datasheet.md) gives the characteristics, curves, area and
 power. The figures below come from one full `.ci/run` (pytest, then
 `signoff run` of signoff/core.toml and signoff/fujin.toml) in a fresh clone of
-commit ac2d90c, with ../shared beside it and HOME empty, at the three locked
+commit 554c135, with ../shared beside it and HOME empty, at the three locked
 corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives and HBT) and
 fast (ff, 1.32 V, 85 C, bcs).
 
@@ -96,17 +96,16 @@ doc/model_records.md, made by `make records`. The by-hand records (overdrive,
 ADC phase, temperature move on the transistors, range crossings) are in
 doc/design_notes.md with their runs.
 
-The CI run took 24.4 minutes of wall time on 8 cores with nothing else
-running, and 143.3 CPU-minutes as .ci/run printed it, within the budget of
-150 CPU-minutes. Two later CI runs of the same code, with only the docs and
-the pending list changed and also alone, gave the same figures in 28.7 and
-28.3 minutes, but took 157.6 CPU-minutes (1dc465b) and 167.5 (81c1190), and
-a run beside a second full signoff run took 167.3. So the budget is met in
-one run and missed in the others, and it stays listed as ci_cpu_time with its
-best figure and three attempts (design notes, run time). On a machine
-with 2 cores the run needs at least 72 to 84 minutes of wall time. Rows and
-figures that are not met yet are listed, with their best figure and the
-reason, in `signoff/pending`.
+The CI run took 18.7 minutes of wall time on 8 cores with nothing else
+running, and 106.1 CPU-minutes as .ci/run printed it, within the budget of
+150 CPU-minutes. Earlier CI runs of the same work, also alone, gave the same
+figures but took 143.3 (ac2d90c), 157.6 (1dc465b) and 167.5 (81c1190)
+CPU-minutes, so the figure swings with the machine, and the budget is met in
+two runs and missed in two. It stays listed as ci_cpu_time, with its best
+figure and three attempts (design notes, run time). On a machine with 2
+cores the run needs at least 53 to 84 minutes of wall time by those figures.
+Rows and figures that are not met yet are listed, with their best figure and
+the reason, in `signoff/pending`.
 
 `signoff run signoff/fujin.toml --release` was run once, in a fresh clone of
 commit a8c7c8f after `make deps logic extraction`. Its verdict is SIGNOFF OPEN

@@ -56,7 +56,7 @@ and the register clock is gated.
 | reset hold after power-up | rst_n low for at least 2 us after the supply and the PTAT current are up |
 | reset length | rst_n low over at least three rising clock edges |
 | calibration | transmitter muted from the rise of rst_n until done |
-| input power | -22 to -12 dBm in the square-law range; an overdrive to -6 dBm for 100 ns recovers within 78 ns |
+| input power | -22 to -12 dBm in the square-law range; an overdrive to -6 dBm for 100 ns recovers within 78 ns (overdrive bench, by hand, tt, extracted core) |
 
 The 2 us hold lets the DAC reference settle. It drives about 20 pF of DAC
 unit gates from a 5 uA diode and comes within 0.3 mV of its final value
@@ -72,7 +72,7 @@ the parallel MOS units folded into m), fujin_buffer, fujin_comparator and the
 logic's kit cells from their schematics, and the search logic runs in Icarus
 inside ngspice. Offsets are the largest magnitude over 16 fixed-seed mismatch
 samples a corner. Unless a row names another run, its figures come from the
-CI run of commit ac2d90c.
+CI run of commit 554c135.
 
 | Parameter | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ mV, decision_noise bench, an estimate from .noise), over the 0.41 mV that the
 offset budget allowed for it. The cal bench injects seeded noise of that
 density at the collectors and the preamp outputs until done, so the offset
 row above carries it. What one ADC sample sees, integrated from 1 kHz to
-10 GHz, is about 0.35 mV rms at tt (noise bench).
+10 GHz, is about 0.35 mV rms at tt (noise bench, extracted core, the same CI run).
 
 ## Curves
 
@@ -131,7 +131,7 @@ The drawn core:
 | Block | Area | Source |
 |---|---|---|
 | fujin_core (HBT pair, loads, RF network, bias mirror, DAC array) | 53698 um^2 | signoff, fujin_core.area_um2 |
-| fujin_sar, routed with fill | 237.1 um x 237.1 um | OpenROAD flow at 10% utilization |
+| fujin_sar, routed with fill | 237.1 um x 237.1 um | OpenROAD flow at 10% utilization (flow bench, the same CI run) |
 
 The logic block is mostly empty. The kit's global density rules need 35% on
 every metal, which the block reaches only with the kit's fill and a wide
@@ -152,7 +152,7 @@ extraction):
 | fujin_comparator (off after done) | 0.02 uW |
 | logic interface cells (kit buffers) | 0.11 uW |
 | total, the power row | 111.7 uW |
-| fujin_sar, routed, clock gated after done | 7.9 uW at slow, 12.1 uW at fast (the flow's power report) |
+| fujin_sar, routed, clock gated after done | 7.9 uW at slow, 12.1 uW at fast (the flow bench's power report, the same CI run) |
 | PTAT reference, from the transceiver | 5 uA at 27 C |
 
 The routed logic's power is not in the power row, because the logic runs in
@@ -167,7 +167,7 @@ each, and done rises 0.92 us after rst_n at every corner. The search rounds
 to the nearest code: the half unit feeds the RF collector until done and is
 then removed, so the residue after calibration is at most half an LSB plus
 the DAC's step errors and the comparator's offset and noise. One LSB at the outputs is 0.98 mV at tt,
-0.82 mV at slow and 1.07 mV at fast (model bench).
+0.82 mV at slow and 1.07 mV at fast (model bench, the same CI run).
 
 The trim holds at the temperature where it was found. Calibrated at -40 C and
 read at 85 C, the 16 seeds at the typical process showed up to 1.91 mV (rms

@@ -880,9 +880,9 @@ so the cal bench's mismatch would be wrong. The figure therefore stays listed
 with its best value.
 
 **CPU time varies from run to run.** The CPU figures above were taken on a
-machine shared with other runs. Four later CI runs in fresh clones, on code
+machine shared with other runs. Five later CI runs in fresh clones, on code
 that differs only in the decision noise row's records, the pending list's
-text and the docs, read:
+text, the docs and where the decks take their KLU option from, read:
 
 | Run | Beside it | .ci/run CPU | Wall time |
 |---|---|---|---|
@@ -890,18 +890,20 @@ text and the docs, read:
 | CI run of ac2d90c | nothing | 143.3 CPU-minutes (143.2 from the kernel's CPU accounting of a control group holding the run) | 24.4 min |
 | CI run of 1dc465b | nothing | 157.6 CPU-minutes | 28.7 min |
 | CI run of 81c1190 | nothing | 167.5 CPU-minutes | 28.3 min |
+| CI run of 554c135 | nothing | 106.1 CPU-minutes | 18.7 min |
 
-All four gave the same values.csv. The same work costs about a sixth more
+All five gave the same values.csv, and every transient deck used KLU in each. The same work costs about a sixth more
 CPU when two runs share the cores: the resp bench at tt alone took 127.5 s,
 against 158 s a corner on average when every bench ran at once (signoff sim,
-commit 75e20b1). Even alone, three runs of the same code range from 143.3 to
-167.5 CPU-minutes, which is the machine and not the benches. Split by bench from that loaded
+commit 75e20b1). Even alone, four runs of the same work range from 106.1 to
+167.5 CPU-minutes, and short steps such as drc moved with them (5 s to 10 s),
+so the spread is the machine and not the benches. Split by bench from that loaded
 run, in CPU-minutes over the three corners: channel 41.5, law 36.5, cal 35.5
 (51 runs), tempco 14.3, model 10.8, resp 7.9, core_resp 7.9, comparator 2.0,
 flow 2.0, logic 1.1, and the three noise benches about 0.5 together. So the
-budget of 150 CPU-minutes is met in one run and missed in two, and it
-stays listed with its best figure, 143.3. Holding it with a margin needs
-about a fifth off, which the RF levels can't give without shortening what
+budget of 150 CPU-minutes is met in two runs and missed in two, and it
+stays listed with its best figure, 106.1, as not held. Holding it on the
+slowest of these runs needs about a tenth off, and with a margin about a fifth, which the RF levels can't give without shortening what
 the settled measure reads (the resp bench settles in 13.8 to 16.6 ns of its
 24 ns level, and the measure averages the last fifth). The earlier figures,
 293.7 CPU-minutes (CI run of 51eacec, before KLU, on a machine shared with
