@@ -140,6 +140,7 @@ def stub(x, y_from, y_bus, up):
 # Nets of the DAC's current paths stay local: each row's bus runs only to a Metal3 strap, and the straps
 # meet on Metal4 lines, because every femtofarad on them slows the collectors through the on switches.
 LOCAL = ["srcf", "src5", "src4", "src3", "src2", "src1", "src0", "srch", "col_rf", "col_ref"]
+INNER = ["srch_mid"]
 strap_spans = {}
 risers = {}
 
@@ -184,7 +185,7 @@ def channels(ups, downs, y_up, y_down, x_end, strap_of, riser=False):
 def mos_row(items, y0, well, x0=0.0, strap_of=None, riser=False):
     """items: (kind, w, l, nets) with nets (d, g, s) for a MOS, (net,) for a tap, or ("gap", width)."""
     x = x0
-    ups, downs = [], []
+    ups, downs, inner = [], [], []
     height = max((item[1] for item in items if item[0] in ("pmos", "nmos")), default=1)
     previous = None
     for item in items:
@@ -208,8 +209,11 @@ def mos_row(items, y0, well, x0=0.0, strap_of=None, riser=False):
                 drain, source = source, drain
             place(device(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}), x, y0)
             length = l + 0.68
-            ups.append((x + 0.15, y0, source))
-            ups.append((x + length - 0.15, y0, drain))
+            for x_terminal, net in ((x + 0.15, source), (x + length - 0.15, drain)):
+                if net in INNER:
+                    inner.append(x_terminal)
+                else:
+                    ups.append((x_terminal, y0, net))
             # gate head: the PCell draws no gate contact
             centre = x + 0.34 + l / 2
             box("poly", x + 0.34, y0 - 0.63, x + 0.34 + l, y0)
@@ -218,6 +222,9 @@ def mos_row(items, y0, well, x0=0.0, strap_of=None, riser=False):
             downs.append((centre, y0 - 0.35, gate))
             x += length
         previous = kind
+    if inner:
+        # the node inside the series half unit joins its two neighbouring strips on Metal1
+        box("m1", min(inner) - 0.15, y0 + height / 2 - 0.25, max(inner) + 0.15, y0 + height / 2 + 0.25)
     if well:
         box("nwell", x0 - 0.31, y0 - 0.31, x + 0.31, y0 + height + 0.31)
     return channels(ups, downs, y0 + height + 0.5, y0 - 0.9, x, strap_of, riser)
@@ -246,15 +253,17 @@ def inverter_row(pairs, y0):
 
 
 # DAC units in common centroid: each place and its point reflection carry the same group
-UNITS = {"vbp_dac": 55, "srcf": 32, "src5": 32, "src4": 16, "src3": 8, "src2": 4, "src1": 2, "src0": 1}
-ROWS, COLUMNS = 8, 19
+UNITS = {"vbp_dac": 110, "srcf": 32, "src5": 32, "src4": 16, "src3": 8, "src2": 4, "src1": 2, "src0": 1}
+ROWS, COLUMNS = 9, 23
+CENTRE = (ROWS // 2, COLUMNS // 2)
 grid = [[None] * COLUMNS for _ in range(ROWS)]
-grid[3][9], grid[4][9] = "src0", "vbp_dac"
-grid[3][7] = grid[3][8] = "srch"
-grid[4][10] = grid[4][11] = "vbp_dac"
+grid[CENTRE[0]][CENTRE[1]] = "src0"
+# the half unit is two units in series beside the LSB, and the diode takes their reflections
+grid[CENTRE[0]][CENTRE[1] - 2], grid[CENTRE[0]][CENTRE[1] - 1] = "srch_top", "srch"
+grid[CENTRE[0]][CENTRE[1] + 1] = grid[CENTRE[0]][CENTRE[1] + 2] = "vbp_dac"
 # each group fills whole columns from the centre outwards on the left, and its reflection on the right, so
 # its units sit in two compact blocks next to the switches and its wiring stays short
-half = [(r, COLUMNS // 2) for r in range(ROWS // 2)] + [(r, c) for c in reversed(range(COLUMNS // 2)) for r in range(ROWS)]
+half = [(r, CENTRE[1]) for r in range(CENTRE[0])] + [(r, c) for c in reversed(range(CENTRE[1])) for r in range(ROWS)]
 free = [place for place in half if grid[place[0]][place[1]] is None]
 sequence = []
 for net in ("srcf", "src5", "src4", "src3", "src2", "src1", "vbp_dac"):
@@ -265,32 +274,32 @@ for (r, c), net in zip(free, sequence):
 for net, count in UNITS.items():
     assert sum(row.count(net) for row in grid) == count, net
 
-UNIT = ("pmos", 1, 8)
+UNIT_W, UNIT_L = 6, 6
+UNIT_LENGTH = UNIT_L + 0.68
+UNIT = ("pmos", UNIT_W, UNIT_L)
 # The ring is gate poly on field: dummy transistors would triple the extracted netlist's run time
 # for no change in what it simulates.
-DUMMY = ("dummy", 1, 8, None)
-TAP_AFTER = {2, 6, 10, 14, 18}
+DUMMY = ("dummy", UNIT_W, UNIT_L, None)
+# taps placed symmetrically about the centre, and never between the two halves of the half unit
+TAP_AFTER = {1, 5, 9, 14, 18, 22}
 
 
 def dac_items(row):
-    """One row of the ringed array: a dummy at each end, taps every four places."""
+    """One row of the ringed array: a dummy at each end, taps every four or five places."""
     places = [None] + row + [None]
     items = [("ntap", "vdd")]
-    column = 0
-    while column < len(places):
-        net = places[column]
+    for column, net in enumerate(places):
         if net is None:
             items.append(DUMMY)
+        elif net == "srch_top":
+            items.append(UNIT + (("srch_mid", "vbp_dac", "vdd"), False))
         elif net == "srch":
-            items.append(("pmos", 1, 16, ("srch", "vbp_dac", "vdd")))
-            items.append(("gap", 0.68))
-            column += 1
+            items.append(UNIT + (("srch", "vbp_dac", "srch_mid"), False))
         else:
             # even columns face their drains onto the odd column on their left, to share one strap
             items.append(UNIT + ((net, "vbp_dac", "vdd"), column % 2 == 0))
         if column in TAP_AFTER or column == len(places) - 1:
             items.append(("ntap", "vdd"))
-        column += 1
     return items
 
 
@@ -307,25 +316,28 @@ def with_taps(items, tap, every):
     return out
 
 
-mirror = interleave("ABCDDCBAABCDDCBAABCD", {
+mirror = interleave("ABCDCCDCBAABCDCCDCBAABCDC", {
     "A": ("nmos", 2, 4, ("vbn", "vbn", "vss")),
     "B": ("nmos", 2, 4, ("hbt_x", "vbn", "vss")),
     "C": ("nmos", 2, 4, ("dac_x", "vbn", "vss")),
     "D": ("nmos", 2, 4, ("ibias_cmp", "vbn", "vss"))})
-cascodes = interleave("ABCCBAABCCBAABC", {
+cascodes = interleave("ACBCCBCAACBCCBCAACBC", {
     "A": ("nmos", 2, 1, ("iptat", "iptat", "vbn")),
     "B": ("nmos", 2, 1, ("hbt_d", "iptat", "hbt_x")),
     "C": ("nmos", 2, 1, ("vbp_dac", "iptat", "dac_x"))})
 hbt_mirror = interleave("BAAB", {
     "A": ("pmos", 4, 2, ("hbt_d", "hbt_d", "vdd")),
     "B": ("pmos", 4, 2, ("vb_hbt", "hbt_d", "vdd"))})
+# each bit's switches are as wide as its units, so every unit sees the same drain voltage
+SWITCH_W, SWITCH_L = 0.5, 0.5
 switches = []
 for bit in range(6):
-    switches.append(("pmos", 1, 0.5, ("col_ref", f"code{bit}_b", f"src{bit}")))
-    switches.append(("pmos", 1, 0.5, ("vss", f"code{bit}", f"src{bit}")))
-switches.append(("pmos", 1, 0.5, ("col_rf", "vss", "srcf")))
-switches.append(("pmos", 1, 0.5, ("col_rf", "done", "srch")))
-switches.append(("pmos", 1, 0.5, ("vss", "done_b", "srch")))
+    width = SWITCH_W * 2 ** bit
+    switches.append(("pmos", width, SWITCH_L, ("col_ref", f"code{bit}_b", f"src{bit}")))
+    switches.append(("pmos", width, SWITCH_L, ("vss", f"code{bit}", f"src{bit}")))
+switches.append(("pmos", SWITCH_W * 32, SWITCH_L, ("col_rf", "vss", "srcf")))
+switches.append(("pmos", SWITCH_W, SWITCH_L, ("col_rf", "done", "srch")))
+switches.append(("pmos", SWITCH_W, SWITCH_L, ("vss", "done_b", "srch")))
 
 
 def gate_nets(items):
@@ -348,14 +360,14 @@ def positions(items, x0=0.0):
 ring = dac_items([None] * COLUMNS)
 starts, DAC_RIGHT = positions(ring)
 COLUMN_X = [x for x, item in zip(starts, ring) if item[0] == "dummy"]
-DAC_MID = (COLUMN_X[0] + COLUMN_X[-1] + 8.68) / 2
+DAC_MID = (COLUMN_X[0] + COLUMN_X[-1] + UNIT_LENGTH) / 2
 AX = DAC_MID - 1.5 * 6.7
 
 
 def dac_strap(net, x):
     column = max(index for index, c in enumerate(COLUMN_X) if c <= x + 0.3)
     pair = column if column % 2 else column - 1
-    between = (COLUMN_X[pair] + 8.68 + COLUMN_X[pair + 1]) / 2
+    between = (COLUMN_X[pair] + UNIT_LENGTH + COLUMN_X[pair + 1]) / 2
     index = LOCAL.index(net)
     return between + 0.85 * ((index + 1) // 2) * (1 if index % 2 else -1)
 
