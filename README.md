@@ -56,9 +56,11 @@ until done. Limits are the specification's.
 | routing and design-rule violations | flow | 0 | 0 | | |
 
 signoff/core.toml judges the drawn core alone: drc, lvs and pex pass, and
-its responsivity into the buffer and ADC load (core_resp bench, extracted) is
-1264, 1788, 934 V/W at tt, slow and fast against at least 800 V/W. Its area is
-53698 um^2 (fujin_core.area_um2). The picture is doc/fujin_core.png.
+the DAC's MSB step (dac bench, extracted, done high, no RF) is 1.0001, 1.0009
+and 0.9979 LSB at tt, slow and fast against 0.95 to 1.05 LSB. The responsivity
+on the same extraction is judged by the resp row of signoff/fujin.toml. Its
+area is 64617 um^2 (fujin_core.area_um2, with the 6 um DAC units, after the
+CI run above). The picture is doc/fujin_core.png.
 
 The project adds rows of its own for the comparator, the noise and the
 review's cases (the same run):
@@ -127,10 +129,10 @@ release when it names the records of three attempts, as this one does
 | calibration | transmitter muted from the rise of rst_n until done |
 
 rst_n must also stay low over at least three rising clock edges. The reset
-hold gives the DAC reference time to settle. It drives about 20 pF
-of DAC unit gates from a 5 uA diode, and after a power-up it comes within
-0.3 mV of its final value only after about 1.5 us (design notes, DAC
-reference after a power-up).
+hold gives the DAC reference time to settle. It drives about 35 pF
+of DAC unit gates from a 10 uA diode, and after a power-up it comes within
+0.3 mV of its final value after about 1.6 us (slow, schematic; design notes,
+DAC reference after a power-up).
 
 ## Getting started
 

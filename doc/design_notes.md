@@ -28,11 +28,85 @@ The drawn core must keep the array's base feed and emitter return short and
 put R_T next to the array. The outcome for the drawn core is under "Feed
 inductance" below.
 
+## Trim DAC
+
+The DAC steers unit currents into the replica collector, so a code N moves it
+by R_C N I_unit, with I_unit = 10 uA (T / 300.15 K) / 110 = 91 nA at 27 C from
+the DAC diode in fujin_bias. The 32 fixed units on the RF collector balance
+code 100000, and the half unit on the RF collector during the search rounds
+the result. One LSB at the outputs is A_F R_C I_unit (0.98 mV at tt). Every
+unit feeds its collector through a switch, and the switches of a bit are as
+wide as its units, so all units of all bits see the same drain voltage at
+every code. The first cell had one 1 um switch a bit, and the MSB's switch
+dropped 20 mV where the LSB's dropped almost nothing, which made the MSB step
+0.93 LSB (review, DC run, extracted core, slow).
+
+| Device | Size | Why |
+|---|---|---|
+| unit (and the diode's units) | W 6 um, L 6 um | W/L of 1 keeps V_DSsat under the headroom at -40 C, and 36 um^2 sets the match |
+| switch, a unit's share | W 0.5 um, L 0.5 um, W scaled with the bit | about 1 mV at 91 nA, the same for every bit; L 0.5 um keeps the off leakage low at fast |
+| half unit | two units in series | half a unit at every corner, with the unit's own match and headroom |
+| DAC diode | 110 units at 10 uA | twice the former current, so the reference settles after a power-up as before (below) |
+
+**Inversion level.** The unit runs at gm/I_D of 24 /V at 27 C and 31 /V at
+-40 C, about 0.8 of the weak-inversion limit, an inversion coefficient near
+0.3 (moderate inversion at its weak end). The kit's V_DSsat for it is 0.111 V
+at 27 C and 0.087 V at -40 C (PSP's vdss, schematic, one unit at the DAC's
+current). The former 1 um by 8 um unit was in moderate to strong inversion
+(13.4 /V, V_DSsat 0.152 V at 27 C and 0.117 V at -40 C), so it needed more
+than the 0.10 V it had. A narrower unit with the same area goes deeper into
+strong inversion, and a wider one adds drain capacitance on the collectors.
+
+**Headroom at -40 C.** The least drop across R_C comes with bcs resistors and
+the fast process when cold. The dac bench reads it at each corner and again at
+-40 C in the same run (extracted core, done high, no RF):
+
+| Corner | MSB step (LSB) | least unit V_SD, least drop (V) | the same at -40 C (V) |
+|---|---|---|---|
+| tt | 1.0001 | 0.1744, 0.1762 | 0.1349, 0.1360 |
+| slow | 1.0009 | 0.1429, 0.1444 | 0.1429, 0.1444 |
+| fast | 0.9979 | 0.1942, 0.1962 | 0.1249, 0.1258 |
+
+With the collectors held at 0.09 V below the supply at -40 C, the unit keeps
+a V_SD of 0.0890 V at the slow process and 0.0893 V at the fast process, over
+its V_DSsat of 0.087 V (DC run of fujin_dac alone, schematic). That covers the
+0.096 V expected at code 63 under the later T^2 bias, with 2 mV to spare.
+
+**Area and match.** The kit draws a threshold error of 2.2 mV um over the
+square root of the area, 0.37 mV for 36 um^2, which gives 0.9% of current at
+27 C and 1.1% at -40 C. The kit also draws a width error of 4 nm for every
+instance, and a bit is one instance with m, so the whole bit moves together.
+On the 1 um unit that was 0.4% of every bit and the largest part of the MSB
+step error. At 6 um it is 0.07%. DC runs of fujin_dac with the diode, 200
+seeds a corner, read:
+
+| Corner | unit sigma | MSB step error, 3.2 sigma | the same at the outputs |
+|---|---|---|---|
+| tt | 0.93% | 0.237 LSB | 0.23 mV |
+| slow | 1.19% | 0.302 LSB | 0.25 mV |
+| fast | 0.79% | 0.201 LSB | 0.21 mV |
+
+The half unit reads 0.4996 to 0.5030 LSB over the corners, with a sigma of
+0.003 LSB.
+
+**Collector load.** The units' drain junctions reach the collectors through
+the on switches, and a 6 um unit carries about 4.6 fF there against 1 fF for
+the former unit. An AC run at 1 MHz of the extracted core at tt puts col_ref
+at 0.30, 0.66 and 1.00 pF at codes 0, 32 and 63 (0.26 and 0.37 pF at codes 0
+and 32 before) and col_rf at 0.58 pF. With 12.5 kohm that is a time constant
+of 7 to 8 ns at mid code, twice the former one. The model's core run at tt
+(the resp bench's 24 ns level) no longer settles in its window, and the
+model's mismatch run, which reads the MSB step 60 ns after a code change,
+reads it 15% high on average, because the source nodes that switch from the
+dump (about 0.4 V) to the collector share their charge with it and the
+collector has not recovered. This is open (see the pending list).
+
 ## Drawn core
 
 The layout is written by `layout/fujin_core.py` (`make layout`), and
-doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 53698
-(`signoff run signoff/core.toml --only drc,lvs,pex`, final layout).
+doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 64617
+(`signoff run signoff/core.toml --only drc,lvs,pex`, with the 6 um DAC units;
+53698 with the former array).
 
 **Floorplan.** The HBT pair sits at the top. Its 32 units are ten rows of four
 (PITCH 6.7 um): a dummy row, then REF REF RF RF RF RF REF REF, then the four
@@ -51,14 +125,17 @@ HBT reference, the local inverters and the two NMOS rows of the bias (mirror
 and cascodes, interleaved). Bias and logic nets run on Metal3 trunks at the
 left edge, with one Metal2 bus a net in each row.
 
-**DAC array.** The 150 units, the half unit and the 55 units of the reference
-diode fill eight rows of 19 places, ringed by gate poly on field. Each group
-fills whole columns from the middle outwards on the left, and the point
-reflection of every place about the array's centre carries the same group, so
-each group is two compact blocks with a common centroid. The half unit takes
-two places in the middle, beside the LSB. Neighbouring columns turn their
-drains towards each other and share one Metal3 strap, and the straps of a
-group meet on a Metal4 line under the switch row.
+**DAC array.** The 95 units, the two units of the half unit and the 110 units
+of the reference diode fill nine rows of 23 places, ringed by gate poly on
+field. The LSB sits in the centre place. Each other group fills whole columns
+from the middle outwards on the left, and the point reflection of every place
+about the centre carries the same group, so each group is two compact blocks
+with a common centroid. The half unit takes the two places left of the LSB,
+its two units joined on Metal1, and two diode units take their reflections.
+The taps sit at the same distances either side of the centre. Neighbouring
+columns turn their drains towards each other and share one Metal3 strap, and
+the straps of a group meet on a Metal4 line under the switch row. The switch
+row holds one switch pair a bit, each as wide as its units.
 
 **DAC source nodes loaded the collectors.** The first extraction ran every
 source net on a Metal2 bus the length of every DAC row, and srcf and src5
@@ -460,6 +537,14 @@ shifted by 1.7 us so the clock and the ADC's track windows keep their phase).
 It ends at code 41 with 0.143 mV after calibration and done 0.921 us after the
 release, against code 41, 0.134 mV and 0.921 us from the bench's optran start.
 
+With the 6 um units the gates hold about 35 pF. A power-up of fujin_core
+alone (supply, PTAT current and code ramped over 20 ns, slow, schematic, by
+hand) brings vbp_dac within 0.3 mV of its final value after 1.06 us with the
+former units, 2.29 us with the new units on the former 5 uA diode of 55
+units, and 1.56 us with the 10 uA diode of 110 units that is now drawn. The
+extraction adds wiring, so the margin to the 2 us hold is smaller than on the
+schematic.
+
 **Offset before trim counted the half unit.** The offset before trim is read
 at code 100000 before the first strobe, while done is low and the half unit
 still feeds col_rf. The printed figure therefore carried half an LSB, which
@@ -681,8 +766,12 @@ code instead.
 
 **Offset budget against the model.** The budget lines of the plan do not all
 hold: the follower part of the replica offset is 1.2 to 1.36 mV sigma (0.5 mV
-planned), the MSB step error 0.35 to 0.40 mV at 3.2 sigma (0.26 mV) and the
-decision noise 0.95 to 1.04 mV (0.41 mV). Their plain sum is 2.5 to 2.8 mV.
+planned) and the decision noise 0.95 to 1.04 mV (0.41 mV). The MSB step
+error was 0.35 to 0.40 mV at 3.2 sigma with the 1 um unit (model bench, seeds
+1 to 16, commit adb7801), and is 0.21 to 0.25 mV with the 6 um unit (DC runs
+of fujin_dac, 200 seeds a corner, section Trim DAC), within its 0.26 mV. The
+plain sum of the lines was 2.5 to 2.8 mV and falls by 0.10 to 0.19 mV with
+it, so it still exceeds 2 mV on the follower and noise lines.
 The budget is a worst-case sum, though, and 20000 model draws a corner with
 every term drawn at once all stay within the 2 mV of the offset row (largest
 1.94 mV, model records). The cal bench's 48 transistor-level samples agree,
