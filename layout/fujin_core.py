@@ -186,7 +186,7 @@ def mos_row(items, y0, well, x0=0.0, strap_of=None, riser=False):
     """items: (kind, w, l, nets) with nets (d, g, s) for a MOS, (net,) for a tap, or ("gap", width)."""
     x = x0
     ups, downs, inner = [], [], []
-    height = max((item[1] for item in items if item[0] in ("pmos", "nmos")), default=1)
+    height = max((item[1] for item in items if item[0] in ("pmos", "nmos", "pair", "dummy")), default=1)
     previous = None
     for item in items:
         kind = item[0]
@@ -207,19 +207,28 @@ def mos_row(items, y0, well, x0=0.0, strap_of=None, riser=False):
             _, w, l, (drain, gate, source) = item[:4]
             if len(item) > 4 and item[4]:
                 drain, source = source, drain
-            place(device(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}), x, y0)
-            length = l + 0.68
-            for x_terminal, net in ((x + 0.15, source), (x + length - 0.15, drain)):
+            if kind == "pair":
+                place(device("pmos", {"w": f"{2 * w}u", "l": f"{l}u", "ng": 2}), x, y0)
+                length = 2 * l + 1.06
+                terminals = ((x + 0.15, source), (x + l + 0.53, drain), (x + length - 0.15, source))
+                fingers = (x + 0.34, x + l + 0.72)
+            else:
+                place(device(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}), x, y0)
+                length = l + 0.68
+                terminals = ((x + 0.15, source), (x + length - 0.15, drain))
+                fingers = (x + 0.34,)
+            for x_terminal, net in terminals:
                 if net in INNER:
                     inner.append(x_terminal)
                 else:
                     ups.append((x_terminal, y0, net))
-            # gate head: the PCell draws no gate contact
-            centre = x + 0.34 + l / 2
-            box("poly", x + 0.34, y0 - 0.63, x + 0.34 + l, y0)
-            box("cont", centre - 0.08, y0 - 0.56, centre + 0.08, y0 - 0.40)
-            box("m1", centre - 0.15, y0 - 0.61, centre + 0.15, y0 - 0.35)
-            downs.append((centre, y0 - 0.35, gate))
+            # gate heads: the PCell draws no gate contact
+            for left in fingers:
+                centre = left + l / 2
+                box("poly", left, y0 - 0.63, left + l, y0)
+                box("cont", centre - 0.08, y0 - 0.56, centre + 0.08, y0 - 0.40)
+                box("m1", centre - 0.15, y0 - 0.61, centre + 0.15, y0 - 0.35)
+                downs.append((centre, y0 - 0.35, gate))
             x += length
         previous = kind
     if inner:
@@ -288,8 +297,18 @@ def dac_items(row):
     """One row of the ringed array: a dummy at each end, taps every four or five places."""
     places = [None] + row + [None]
     items = [("ntap", "vdd")]
-    for column, net in enumerate(places):
-        if net is None:
+    column = 0
+    while column < len(places):
+        net = places[column]
+        shared = (column % 2 == 1 and column + 1 < len(places) and column not in TAP_AFTER
+                  and net in UNITS and places[column + 1] == net)
+        if shared:
+            # Two units of one group share their drain as the fingers of one device, which halves the
+            # drain junction that loads the collector; the gap keeps the columns of every row aligned.
+            items.append(("pair", UNIT_W, UNIT_L, (net, "vbp_dac", "vdd")))
+            items.append(("gap", 0.3))
+            column += 1
+        elif net is None:
             items.append(DUMMY)
         elif net == "srch_top":
             items.append(UNIT + (("srch_mid", "vbp_dac", "vdd"), False))
@@ -300,6 +319,7 @@ def dac_items(row):
             items.append(UNIT + ((net, "vbp_dac", "vdd"), column % 2 == 0))
         if column in TAP_AFTER or column == len(places) - 1:
             items.append(("ntap", "vdd"))
+        column += 1
     return items
 
 
@@ -341,7 +361,7 @@ switches.append(("pmos", SWITCH_W, SWITCH_L, ("vss", "done_b", "srch")))
 
 
 def gate_nets(items):
-    return len(set(item[3][1] for item in items if item[0] in ("pmos", "nmos")))
+    return len(set(item[3][1] for item in items if item[0] in ("pmos", "nmos", "pair")))
 
 
 def positions(items, x0=0.0):
@@ -351,8 +371,10 @@ def positions(items, x0=0.0):
         if previous is not None:
             x += 0.6 if "tap" in (item[0] + previous) else 0.3
         out.append(x)
-        x += {"gap": item[1] if item[0] == "gap" else 0, "ntap": 1.0, "ptap": 1.0}.get(item[0], 0) \
-            if item[0] in ("gap", "ntap", "ptap") else item[2] + 0.68
+        if item[0] in ("gap", "ntap", "ptap"):
+            x += item[1] if item[0] == "gap" else 1.0
+        else:
+            x += 2 * item[2] + 1.06 if item[0] == "pair" else item[2] + 0.68
         previous = item[0]
     return out, x
 
