@@ -59,7 +59,7 @@ signoff/core.toml judges the drawn core alone: drc, lvs and pex pass, and
 the DAC's MSB step (dac bench, extracted, done high, no RF) is 1.0001, 1.0009
 and 0.9979 LSB at tt, slow and fast against 0.95 to 1.05 LSB. The responsivity
 on the same extraction is judged by the resp row of signoff/fujin.toml. Its
-area is 64617 um^2 (fujin_core.area_um2, with the 6 um DAC units, after the
+area is 66712 um^2 (fujin_core.area_um2, with the 6 um DAC units, after the
 CI run above). The picture is doc/fujin_core.png.
 
 The project adds rows of its own for the comparator, the noise and the
@@ -131,7 +131,7 @@ release when it names the records of three attempts, as this one does
 rst_n must also stay low over at least three rising clock edges. The reset
 hold gives the DAC reference time to settle. It drives about 35 pF
 of DAC unit gates from a 10 uA diode, and after a power-up it comes within
-0.3 mV of its final value after about 1.6 us (slow, schematic; design notes,
+0.3 mV of its final value after about 1.6 us (slow, extracted; design notes,
 DAC reference after a power-up).
 
 ## Getting started

@@ -60,8 +60,8 @@ and the register clock is gated.
 
 The 2 us hold lets the DAC reference settle. It drives about 35 pF of DAC
 unit gates from a 10 uA diode and comes within 0.3 mV of its final value
-about 1.6 us after a power-up (slow, schematic). A calibration with the RF on drives the code to
-one end of its range, so the transmitter must be muted.
+about 1.6 us after a power-up (slow, extracted). A calibration with the RF on
+drives the code to one end of its range, so the transmitter must be muted.
 
 ## Characteristics
 
@@ -130,7 +130,7 @@ The drawn core:
 
 | Block | Area | Source |
 |---|---|---|
-| fujin_core (HBT pair, loads, RF network, bias mirror, DAC array) | 64617 um^2 | signoff, fujin_core.area_um2 |
+| fujin_core (HBT pair, loads, RF network, bias mirror, DAC array) | 66712 um^2 | signoff, fujin_core.area_um2 |
 | fujin_sar, routed with fill | 237.1 um x 237.1 um | OpenROAD flow at 10% utilization (flow bench, the same CI run) |
 
 The logic block is mostly empty. The kit's global density rules need 35% on

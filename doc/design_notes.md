@@ -46,7 +46,7 @@ dropped 20 mV where the LSB's dropped almost nothing, which made the MSB step
 | unit (and the diode's units) | W 6 um, L 6 um | W/L of 1 keeps V_DSsat under the headroom at -40 C, and 36 um^2 sets the match |
 | switch, a unit's share | W 0.5 um, L 0.5 um, W scaled with the bit | about 1 mV at 91 nA, the same for every bit; L 0.5 um keeps the off leakage low at fast |
 | half unit | two units in series | half a unit at every corner, with the unit's own match and headroom |
-| DAC diode | 110 units at 10 uA | twice the former current, so the reference settles after a power-up as before (below) |
+| DAC diode | 110 units at 10 uA | twice the former current, so the reference still settles within the reset hold after a power-up |
 
 **Inversion level.** The unit runs at gm/I_D of 24 /V at 27 C and 31 /V at
 -40 C, about 0.8 of the weak-inversion limit, an inversion coefficient near
@@ -89,24 +89,47 @@ seeds a corner, read:
 The half unit reads 0.4996 to 0.5030 LSB over the corners, with a sigma of
 0.003 LSB.
 
-**Collector load.** The units' drain junctions reach the collectors through
-the on switches, and a 6 um unit carries about 4.6 fF there against 1 fF for
-the former unit. An AC run at 1 MHz of the extracted core at tt puts col_ref
-at 0.30, 0.66 and 1.00 pF at codes 0, 32 and 63 (0.26 and 0.37 pF at codes 0
-and 32 before) and col_rf at 0.58 pF. With 12.5 kohm that is a time constant
-of 7 to 8 ns at mid code, twice the former one. The model's core run at tt
-(the resp bench's 24 ns level) no longer settles in its window, and the
-model's mismatch run, which reads the MSB step 60 ns after a code change,
-reads it 15% high on average, because the source nodes that switch from the
-dump (about 0.4 V) to the collector share their charge with it and the
-collector has not recovered. This is open (see the pending list).
+**Collector load.** The units' drain junction and gate overlap grow with the
+width, and they reach the collectors through the on switches. An AC run at
+1 MHz of the extracted core (tt, by hand) reads:
+
+| Node | 1 um by 8 um units | 6 um by 6 um units |
+|---|---|---|
+| col_ref, codes 0, 32 and 63 | 0.26, 0.37, 0.61 pF | 0.30, 0.65, 1.00 pF |
+| col_rf | 0.34 pF | 0.56 pF |
+
+Neighbouring units of one group share their drain in the drawn array, which
+took only 24 fF off col_rf, so most of the rise is the width itself (about
+5.5 fF a unit) and the longer source wiring of the larger array (srcf 71 fF
+and src5 112 fF, against 43 and 61 fF). With R_C of 12.5 kohm the collector's
+time constant at mid code goes from about 4.5 ns to about 7.5 ns. We measured
+what that costs:
+
+| Run | Result |
+|---|---|
+| resp bench, tt, extracted (signoff sim) | not settled in its 24 ns level, so the responsivity row has no value |
+| model bench, tt, extracted (signoff sim) | the core run does not settle in the same level; the mismatch transient reads the MSB step 60 ns after the code change 15% high on average, so its unit sigma (2.29%) is a settling figure |
+| comparator bench with its collector model at 0.6 pF instead of 0.3 pF (by hand, schematic) | 0.108 LSB at slow and 0.077 LSB at fast at the strobe, against the 0.01 LSB row; 0.0011 LSB with 0.37 pF |
+
+The source nodes add a second effect. A dumped bit's source node sits near
+0.4 V, where its dump switch conducts, and it shares its charge with the
+collector when the bit turns on. The 6 um units put about four times the
+charge there.
+
+The dac bench and its row judge the DAC alone, and they hold. The collector
+settling is not met with these units, so the RF levels, the search timing or
+the headroom target must change (pending list, dac_collector_load). A
+narrower unit brings the load back only in strong inversion, where the
+headroom is lost again: at the same 36 um^2, 4 um by 9 um has a V_DSsat of
+0.095 V at -40 C and 3 um by 9 um (27 um^2) 0.099 V, against 0.087 V for
+6 um by 6 um (schematic, one unit).
 
 ## Drawn core
 
 The layout is written by `layout/fujin_core.py` (`make layout`), and
-doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 64617
-(`signoff run signoff/core.toml --only drc,lvs,pex`, with the 6 um DAC units;
-53698 with the former array).
+doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 66712
+(`signoff run signoff/core.toml`, with the 6 um DAC units; 53698 with the
+former array).
 
 **Floorplan.** The HBT pair sits at the top. Its 32 units are ten rows of four
 (PITCH 6.7 um): a dummy row, then REF REF RF RF RF RF REF REF, then the four
@@ -134,7 +157,11 @@ with a common centroid. The half unit takes the two places left of the LSB,
 its two units joined on Metal1, and two diode units take their reflections.
 The taps sit at the same distances either side of the centre. Neighbouring
 columns turn their drains towards each other and share one Metal3 strap, and
-the straps of a group meet on a Metal4 line under the switch row. The switch
+where both places hold the same group the two units are drawn as the two
+fingers of one device with a shared drain. The straps of a group meet on a
+Metal4 line under the switch row. The ring rows are as tall as the units:
+with the former 1 um rows their gate poly reached into the first row of 6 um
+units. The switch
 row holds one switch pair a bit, each as wide as its units.
 
 **DAC source nodes loaded the collectors.** The first extraction ran every
@@ -538,12 +565,18 @@ It ends at code 41 with 0.143 mV after calibration and done 0.921 us after the
 release, against code 41, 0.134 mV and 0.921 us from the bench's optran start.
 
 With the 6 um units the gates hold about 35 pF. A power-up of fujin_core
-alone (supply, PTAT current and code ramped over 20 ns, slow, schematic, by
-hand) brings vbp_dac within 0.3 mV of its final value after 1.06 us with the
-former units, 2.29 us with the new units on the former 5 uA diode of 55
-units, and 1.56 us with the 10 uA diode of 110 units that is now drawn. The
-extraction adds wiring, so the margin to the 2 us hold is smaller than on the
-schematic.
+alone (supply, PTAT current and code ramped over 20 ns, then 6 us, by hand)
+brings vbp_dac within 0.3 mV of its final value after these times. On the
+schematic at slow, the new units on the former 5 uA diode of 55 units took
+2.29 us, so the DAC reference now runs 10 uA into 110 units.
+
+| Extraction | tt | slow | fast |
+|---|---|---|---|
+| 1 um by 8 um units, 5 uA diode | 1.06 us | 1.15 us | 1.00 us |
+| 6 um by 6 um units, 10 uA diode | 1.32 us | 1.61 us | 1.14 us |
+
+That stays within the 2 us hold, and the extra 5 uA raises the supply power
+after calibration from 111.7 to 117.5 uW at tt (cal, tt, without samples).
 
 **Offset before trim counted the half unit.** The offset before trim is read
 at code 100000 before the first strobe, while done is low and the half unit
