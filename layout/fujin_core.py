@@ -183,7 +183,8 @@ def channels(ups, downs, y_up, y_down, x_end, strap_of, riser=False):
 
 
 def mos_row(items, y0, well, x0=0.0, strap_of=None, riser=False):
-    """items: (kind, w, l, nets) with nets (d, g, s) for a MOS, (net,) for a tap, or ("gap", width)."""
+    """items: (kind, w, l, nets) with nets (d, g, s) for a MOS or a pair of fingers with one drain, (net,) for
+    a tap, ("dummy", w, l, None) for gate poly on field, or ("gap", width)."""
     x = x0
     ups, downs, inner = [], [], []
     height = max((item[1] for item in items if item[0] in ("pmos", "nmos", "pair", "dummy")), default=1)
@@ -303,7 +304,7 @@ def dac_items(row):
         shared = (column % 2 == 1 and column + 1 < len(places) and column not in TAP_AFTER
                   and net in UNITS and places[column + 1] == net)
         if shared:
-            # Two units of one group share their drain as the fingers of one device, which halves the
+            # Two units of one group share their drain as the fingers of one device, which shrinks the
             # drain junction that loads the collector; the gap keeps the columns of every row aligned.
             items.append(("pair", UNIT_W, UNIT_L, (net, "vbp_dac", "vdd")))
             items.append(("gap", 0.3))
