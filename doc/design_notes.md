@@ -39,7 +39,7 @@ unit feeds its collector through a switch, and the switches of a bit are as
 wide as its units, so all units of all bits see the same drain voltage at
 every code. The first cell had one 1 um switch a bit, and the MSB's switch
 dropped 20 mV where the LSB's dropped almost nothing, which made the MSB step
-0.93 LSB (review, DC run, extracted core, slow).
+0.93 LSB (DC run, extracted core, slow).
 
 | Device | Size | Why |
 |---|---|---|
@@ -113,8 +113,9 @@ what that costs:
 
 The source nodes add a second effect. A dumped bit's source node sits near
 0.4 V, where its dump switch conducts, and it shares its charge with the
-collector when the bit turns on. The 6 um units put about four times the
-charge there.
+collector when the bit turns on. The wider units and the longer wiring put
+more charge there (src5 carries 112 fF of wiring against 61 fF, before the
+units' own drains).
 
 The dac bench and its row judge the DAC alone, and they hold. The collector
 settling is not met with these units, so the RF levels, the search timing or
