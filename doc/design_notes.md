@@ -958,7 +958,8 @@ process times of the CI run below:
 | channel | 3 | 80 ns, step from the error control | 31 to 35 min (CI run of 51eacec) |
 | law | 3 | 126 ns at 0.5 ps | 20 to 22 min |
 | tempco | 3 | twice 24 ns at 0.5 ps | 10 min |
-| core_resp (core.toml), resp | 3 each | 24 ns at 0.5 ps | 5 min |
+| resp | 3 | 24 ns at 0.5 ps | 5 min |
+| dac (core.toml), in place of core_resp | 3 | none | a few seconds |
 | cal | 3 plain and 48 mismatch | none | 1.2 to 1.8 min with its noise sources (1.8 on 8 busy cores, signoff sim of all 51) |
 | noise, decision_noise, noise_injection, comparator | 3 each | none | under 1 min |
 
