@@ -19,8 +19,10 @@ save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i
 * operating point from an unpowered start
 * A plain operating point at -40 C can fail: gmin stepping overdrives an HBT, its self-heating
 * turns to NaN and every later step starts from there. optran skips Newton, gmin and source
-* stepping, and lets the circuit settle for 1 us after the supplies step on, as at a power-up.
-optran 0 0 0 10n 1u 0
+* stepping, and lets the circuit settle for 2 us after the supplies step on, as at a power-up.
+* The DAC reference needs about 1.6 us at slow to settle, and with 1 us half the slow samples
+* still failed the operating point that follows.
+optran 0 0 0 10n 2u 0
 tran 1n 1.6u 0 2n
 
 * done time
