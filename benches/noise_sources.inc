@@ -6,8 +6,8 @@
 * The noise_injection bench holds them to that .noise run; resize a corner by editing its two values.
 .param noise_step=2n
 .csparam noise_step={noise_step}
-.param col_tt=4.45 col_slow=3.8 col_fast=4.95
-.param pre_tt=2.7 pre_slow=2.3 pre_fast=3.05
+.param col_tt=5.1 col_slow=4.35 col_fast=5.7
+.param pre_tt=3.1 pre_slow=2.65 pre_fast=3.5
 
 * this corner's densities, picked by temperature, as nodes in pA/rtHz
 bcol_density col_density 0 v=temper < -10 ? {col_slow} : (temper > 50 ? {col_fast} : {col_tt})

@@ -630,6 +630,22 @@ the bench prints a new ratio at each corner. Multiplying both densities of a
 corner by the square root of one over that ratio, and a little more, restores
 the row.
 
+The 6 um DAC units run at almost twice the gm/I_D of the former units, so
+their current noise into the collectors rose, and the ratio fell to 0.80 at
+tt, 0.81 at slow and 0.81 at fast (noise_injection, extracted). Every density
+was multiplied by 1.15:
+
+| Corner | Collector, a half | Preamp output, a side | Least ratio to .noise |
+|---|---|---|---|
+| tt | 5.1 pA/rtHz | 3.1 pA/rtHz | 1.055 |
+| slow | 4.35 pA/rtHz | 2.65 pA/rtHz | 1.064 |
+| fast | 5.7 pA/rtHz | 3.5 pA/rtHz | 1.067 |
+
+The noise at the decisions fell at the same time, to 0.98 mV at tt, 0.89 mV
+at slow and 1.00 mV at fast (decision_noise, extracted, 1.03, 0.95 and
+1.04 mV before), because the larger collector capacitance narrows the band
+that the higher density fills.
+
 The sources stop when done rises, so the offset after trim is the calibrated
 output without noise, and the output's noise stays with the output noise row.
 They start with the reset release, since no decision comes earlier, and the
