@@ -643,8 +643,8 @@ was multiplied by 1.15:
 
 The noise at the decisions fell at the same time, to 0.98 mV at tt, 0.89 mV
 at slow and 1.00 mV at fast (decision_noise, extracted, 1.03, 0.95 and
-1.04 mV before), because the larger collector capacitance narrows the band
-that the higher density fills.
+1.04 mV before). We take this to be the larger collector capacitance
+narrowing the band, since the density at the collectors rose.
 
 The sources stop when done rises, so the offset after trim is the calibrated
 output without noise, and the output's noise stays with the output noise row.
