@@ -110,6 +110,8 @@ what that costs:
 | resp bench, tt, extracted (signoff sim) | not settled in its 24 ns level, so the responsivity row has no value |
 | model bench, tt, extracted (signoff sim) | the core run does not settle in the same level; the mismatch transient reads the MSB step 60 ns after the code change 15% high on average, so its unit sigma (2.29%) is a settling figure |
 | comparator bench with its collector model at 0.6 pF instead of 0.3 pF (by hand, schematic) | 0.108 LSB at slow and 0.077 LSB at fast at the strobe, against the 0.01 LSB row; 0.0011 LSB with 0.37 pF |
+| cal bench, 16 samples, with the cal bench's 2 us settling and the densities below (signoff sim, extracted) | worst offset 1.03 mV at tt, 0.96 mV at slow and 1.05 mV at fast, against 0.74, 0.65 and 1.01 mV in the CI run of 554c135; every sample calibrates, done at 0.92 us, 117.5 uW at tt |
+| comparator bench as it stands (signoff sim, schematic) | unchanged, since it models the collector: 0.0081 LSB at slow and 0.0040 LSB at fast |
 
 The source nodes add a second effect. A dumped bit's source node sits near
 0.4 V, where its dump switch conducts, and it shares its charge with the
