@@ -18,9 +18,9 @@ xq_ref3 vb_hbt vb_hbt vss vss npn13G2 Nx=1
 xc_hbt vb_hbt vss cap_cmim w=20u l=20u ; 0.6 pF, holds vb_hbt against RF through R_B
 
 * DAC reference, 10 uA into 110 units
-xn_dac dac_x vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the other branches, for the 35 pF of unit gates after a power-up
+xn_dac dac_x vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the other branches, for the 15 pF of unit gates after a power-up
 xn_daccas vbp_dac iptat dac_x vss sg13_lv_nmos w=2u l=1u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp_dacd vbp_dac vbp_dac vdd vdd sg13_lv_pmos w=6u l=6u ng=1 m=110 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; the DAC unit, so one unit carries 10 uA / 110 = 91 nA
+xp_dacd vbp_dac vbp_dac vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=110 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; the DAC unit, so one unit carries 10 uA / 110 = 91 nA
 xc_dac vbp_dac vdd cap_cmim w=10u l=10u
 
 * comparator bias, 5 uA sunk from its diode

@@ -227,6 +227,9 @@ def mos_row(items, y0, well, x0=0.0, strap_of=None, riser=False):
             for left in fingers:
                 centre = left + l / 2
                 box("poly", left, y0 - 0.63, left + l, y0)
+                if l < 0.3:
+                    # a short gate widens below the Activ to enclose its contact
+                    box("poly", centre - 0.15, y0 - 0.63, centre + 0.15, y0 - 0.33)
                 box("cont", centre - 0.08, y0 - 0.56, centre + 0.08, y0 - 0.40)
                 box("m1", centre - 0.15, y0 - 0.61, centre + 0.15, y0 - 0.35)
                 downs.append((centre, y0 - 0.35, gate))
@@ -284,7 +287,7 @@ for (r, c), net in zip(free, sequence):
 for net, count in UNITS.items():
     assert sum(row.count(net) for row in grid) == count, net
 
-UNIT_W, UNIT_L = 6, 6
+UNIT_W, UNIT_L = 4, 4
 UNIT_LENGTH = UNIT_L + 0.68
 UNIT = ("pmos", UNIT_W, UNIT_L)
 # The ring is gate poly on field: dummy transistors would triple the extracted netlist's run time
@@ -350,15 +353,16 @@ hbt_mirror = interleave("BAAB", {
     "A": ("pmos", 4, 2, ("hbt_d", "hbt_d", "vdd")),
     "B": ("pmos", 4, 2, ("vb_hbt", "hbt_d", "vdd"))})
 # each bit's switches are as wide as its units, so every unit sees the same drain voltage
-SWITCH_W, SWITCH_L = 0.5, 0.5
+# The LSB's and the half unit's switches stay at the narrowest contacted width instead.
+SWITCH_W, SWITCH_L, SWITCH_MIN_W = 0.15, 0.13, 0.3
 switches = []
 for bit in range(6):
-    width = SWITCH_W * 2 ** bit
+    width = max(SWITCH_W * 2 ** bit, SWITCH_MIN_W)
     switches.append(("pmos", width, SWITCH_L, ("col_ref", f"code{bit}_b", f"src{bit}")))
     switches.append(("pmos", width, SWITCH_L, ("vss", f"code{bit}", f"src{bit}")))
 switches.append(("pmos", SWITCH_W * 32, SWITCH_L, ("col_rf", "vss", "srcf")))
-switches.append(("pmos", SWITCH_W, SWITCH_L, ("col_rf", "done", "srch")))
-switches.append(("pmos", SWITCH_W, SWITCH_L, ("vss", "done_b", "srch")))
+switches.append(("pmos", SWITCH_MIN_W, SWITCH_L, ("col_rf", "done", "srch")))
+switches.append(("pmos", SWITCH_MIN_W, SWITCH_L, ("vss", "done_b", "srch")))
 
 
 def gate_nets(items):
