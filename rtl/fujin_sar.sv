@@ -1,8 +1,10 @@
 // This block trims the detector offset at start-up with a 6-bit binary search
 // on the DAC code. Each trial bit is set on a rising edge, the comparator is
 // strobed on the falling edge, and the next rising edge clears the bit if cmp
-// reports a positive output. done rises one edge after the last bit, and the
-// register clock is then gated off, so the code stays frozen until the next reset.
+// reports a positive output. If cal_en is low at the release or falls before
+// the last decision, the search is abandoned and the code returns to 100000.
+// Either way done rises one edge after the last code change, and the register
+// clock is then gated off, so the code stays frozen until the next reset.
 
 // ngspice's Icarus bridge counts time in units of the precision, so keep it at 1 ps.
 `timescale 1ns / 1ps
@@ -52,16 +54,22 @@ module fujin_sar (
             code     <= 6'b100000;
             trial    <= 6'b100000;
             deciding <= 1'b0;
+        end else if (!enable_sync && trial != 6'b0) begin
+            code     <= 6'b100000;
+            trial    <= 6'b0;
+            deciding <= 1'b0;
         end else if (deciding) begin
             code     <= (code & ~(trial & {6{cmp}})) | (trial >> 1);
             trial    <= trial >> 1;
-            deciding <= enable_sync && (trial[5:1] != 5'b0);
+            deciding <= trial[5:1] != 5'b0;
         end else begin
-            deciding <= enable_sync && (trial != 6'b0);
+            deciding <= trial != 6'b0;
         end
     end
 
     // Done flag
+    // trial reaches 0 on the edge of the last code change, whether the search
+    // ended or was abandoned, so done never rises on an edge that moves the code.
     // done clears at once on rst_n so that a controller sees the reset before
     // the code starts to move. The release of that clear needs no recovery
     // check, because the synchronous reset holds done low for two more edges.
@@ -70,7 +78,7 @@ module fujin_sar (
             done <= 1'b0;
         else if (!reset_sync)
             done <= 1'b0;
-        else if (trial == 6'b0 && enable_sync)
+        else if (trial == 6'b0)
             done <= 1'b1;
     end
 

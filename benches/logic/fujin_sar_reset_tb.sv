@@ -10,35 +10,57 @@ module fujin_sar_reset_tb;
     // the register. Every input is driven from time 0 and every register starts at x.
     localparam int RESET_EDGES = 3;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       cal_en = 1'b1;
-    logic       cmp = 1'b0;
-    logic [5:0] code;
-    logic       done, pre_en, strobe;
+    // One channel each with cal_en high, low, and falling 20 ns before the fourth rising
+    // edge after the release, which abandons the search on the sixth.
+    localparam int CHANNELS = 3;
+    string channel_names [CHANNELS] = '{"cal_en high", "cal_en low", "cal_en falling"};
 
-    fujin_sar dut (.*);
+    logic                clk = 1'b0;
+    logic                rst_n = 1'b0;
+    logic [CHANNELS-1:0] cal_en = 3'b101;
+    logic [CHANNELS-1:0] cmp = '0;
+    logic [5:0]          code [CHANNELS];
+    logic [CHANNELS-1:0] done, pre_en, strobe;
 
     always #(PERIOD / 2) clk = ~clk;
 
     // Any cmp will do: the test is about unknown levels, not codes.
-    always @(posedge strobe)
-        #1 cmp = ~cmp;
+    for (genvar channel = 0; channel < CHANNELS; channel++) begin : channels
+        fujin_sar dut (
+            .clk   (clk),
+            .rst_n (rst_n),
+            .cal_en(cal_en[channel]),
+            .cmp   (cmp[channel]),
+            .code  (code[channel]),
+            .done  (done[channel]),
+            .pre_en(pre_en[channel]),
+            .strobe(strobe[channel])
+        );
 
-    // Unknown outputs, each bit counted once
-    logic [8:0] unknown = '0;
+        always @(posedge strobe[channel])
+            #1 cmp[channel] = ~cmp[channel];
+    end
+
+    // Unknown outputs, each bit of each channel counted once
+    logic [8:0] unknown [CHANNELS];
     string names [9] = '{"strobe", "pre_en", "done", "code[0]", "code[1]", "code[2]", "code[3]",
                          "code[4]", "code[5]"};
 
     task automatic sample();
         logic [8:0] outputs;
-        outputs = {code, done, pre_en, strobe};
-        for (int index = 0; index < 9; index++)
-            if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
-                unknown[index] = 1'b1;
+        for (int channel = 0; channel < CHANNELS; channel++) begin
+            outputs = {code[channel], done[channel], pre_en[channel], strobe[channel]};
+            for (int index = 0; index < 9; index++)
+                if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
+                    unknown[channel][index] = 1'b1;
+        end
     endtask
 
     initial begin
+        int count;
+        for (int channel = 0; channel < CHANNELS; channel++)
+            unknown[channel] = '0;
+
         // both clk phases at the end of the reset
         repeat (RESET_EDGES) @(posedge clk);
         #1 sample();
@@ -47,15 +69,23 @@ module fujin_sar_reset_tb;
 
         // release 20 ns before a rising edge, then the search and done in both phases
         #29 rst_n = 1'b1;
-        repeat (40) begin
+        for (int half = 0; half < 40; half++) begin
+            if (half == 6)
+                #29 cal_en[2] = 1'b0;
             @(clk);
             #1 sample();
         end
 
-        for (int index = 0; index < 9; index++)
-            if (unknown[index])
-                $display("%s still unknown after reset", names[index]);
-        $display("unknown_outputs = %0d", $countones(unknown));
+        count = 0;
+        for (int channel = 0; channel < CHANNELS; channel++) begin
+            for (int index = 0; index < 9; index++)
+                if (unknown[channel][index]) begin
+                    $display("%s: %s still unknown after reset", channel_names[channel],
+                             names[index]);
+                    count++;
+                end
+        end
+        $display("unknown_outputs = %0d", count);
         $finish;
     end
 

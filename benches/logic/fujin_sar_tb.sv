@@ -7,6 +7,7 @@ module fujin_sar_tb;
     localparam real PERIOD = 100.0;
     localparam int DONE_EDGE = 10;
     localparam int SAMPLES = 200;
+    localparam real DONE_LIMIT = 1500.0;
 
     // Model figures, in mV at the comparator input
     real lsb_mv, comparator_sigma_mv, noise_rms_mv, replica_sigma_mv;
@@ -25,6 +26,8 @@ module fujin_sar_tb;
     // Checks
     int checks, failures;
     int noisy_searches, off_rounded;
+    realtime latest_delay;
+    string latest_case = "none";
 
     task automatic check(input bit ok, input string what);
         checks++;
@@ -37,6 +40,8 @@ module fujin_sar_tb;
     task automatic finish();
         $display("%0d of %0d searches with noise ended off the rounded code", off_rounded,
                  noisy_searches);
+        $display("latest done %0.1f ns after the reset release, in case %s", latest_delay,
+                 latest_case);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
@@ -87,6 +92,18 @@ module fujin_sar_tb;
         #1 if (monitoring)
             check(last_code_change <= rise - PERIOD / 2,
                   $sformatf("code moved %0.1f ns before done rose", rise - last_code_change));
+    end
+
+    // Rising clk edges from the reset release to done
+    int clock_edges, release_edge, done_edge;
+    realtime released, done_rise;
+
+    always @(posedge clk)
+        clock_edges++;
+
+    always @(posedge done) begin
+        done_rise = $realtime;
+        done_edge = clock_edges - release_edge;
     end
 
     // Register clock pulses
@@ -170,12 +187,19 @@ module fujin_sar_tb;
         #1;
     endtask
 
-    task automatic hold_reset(input int edges);
+    // Reset over a number of rising edges, released a given time after the last
+    task automatic hold_reset_until(input int edges, input real after_rise);
         before_edge();
         rst_n = 1'b0;
         repeat (edges) @(posedge clk);
-        before_edge();
+        #(after_rise);
         rst_n = 1'b1;
+        released = $realtime;
+        release_edge = clock_edges;
+    endtask
+
+    task automatic hold_reset(input int edges);
+        hold_reset_until(edges, PERIOD - 20.0);
     endtask
 
     // Rising edges after a release until done, 0 if done never rose
@@ -198,6 +222,7 @@ module fujin_sar_tb;
         strobes_before = strobes;
         for (int cycle = 0; cycle < 20; cycle++) begin
             #(PERIOD / 2) cmp = ~cmp;
+            check(strobe === 1'b0, $sformatf("%s: strobe in the low clk phase after done", name));
             after_edge();
             check(code === final_code[5:0] && done === 1'b1 && pre_en === 1'b0,
                   $sformatf("%s: code %0d done %b pre_en %b after done", name, code, done, pre_en));
@@ -243,6 +268,72 @@ module fujin_sar_tb;
             check(final_code == expected,
                   $sformatf("%s: code %0d, expected %0d", name, final_code, expected));
         check_frozen(name, final_code);
+    endtask
+
+    // Calibration with cal_en falling
+    // cal_en falls 20 ns before the given rising edge after the release (0: low through the
+    // reset, below 0: never). The synchroniser takes two edges, so the register sees the fall on
+    // edge fall_edge + 2. While a trial is left, up to edge 9, the search is abandoned there and
+    // the code returns to 100000, and done rises one edge later. A later fall leaves the result.
+    real release_phases [14] = '{0.5, 1.0, 5.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0, 80.0,
+                                 90.0, 95.0, 99.5};
+    task automatic calibrate(input string name, input int fall_edge, input real after_rise,
+                             input int target);
+        bit abandoned;
+        int expected_edge, expected_code, expected_strobes;
+        realtime delay;
+        abandoned = fall_edge >= 0 && fall_edge <= DONE_EDGE - 3;
+        expected_edge = abandoned ? (fall_edge > 1 ? fall_edge : 1) + 3 : DONE_EDGE;
+        expected_code = abandoned ? 32 : target;
+        expected_strobes = abandoned ? (fall_edge > 1 ? fall_edge - 1 : 0) : 6;
+
+        place(target);
+        strobes = 0;
+        unpowered_strobes = 0;
+        unknown_strobes = 0;
+        if (fall_edge == 0) begin
+            before_edge();
+            cal_en = 1'b0;
+        end
+        hold_reset_until(4, after_rise);
+        if (fall_edge == 1) begin
+            if (after_rise < PERIOD - 20.0)
+                #(PERIOD - 20.0 - after_rise);
+            cal_en = 1'b0;
+        end else if (fall_edge > 1) begin
+            repeat (fall_edge - 1) @(posedge clk);
+            #(PERIOD - 20.0);
+            cal_en = 1'b0;
+        end
+
+        for (int cycle = 0; cycle < 3 * DONE_EDGE && done !== 1'b1; cycle++)
+            after_edge();
+        check(done === 1'b1 && done_edge == expected_edge,
+              $sformatf("%s: done %b on edge %0d, expected edge %0d", name, done, done_edge,
+                        expected_edge));
+        check(code === expected_code[5:0],
+              $sformatf("%s: code %0d, expected %0d", name, code, expected_code));
+        check(pre_en === 1'b0 && strobe === 1'b0,
+              $sformatf("%s: pre_en %b strobe %b after done", name, pre_en, strobe));
+        check(strobes == expected_strobes && unpowered_strobes == 0 && unknown_strobes == 0,
+              $sformatf("%s: %0d strobes (%0d expected), %0d without pre_en, %0d with unknown inputs",
+                        name, strobes, expected_strobes, unpowered_strobes, unknown_strobes));
+
+        delay = done_rise - released;
+        check(delay <= DONE_LIMIT,
+              $sformatf("%s: done %0.1f ns after the reset release", name, delay));
+        if (delay > latest_delay) begin
+            latest_delay = delay;
+            latest_case = name;
+        end
+
+        // cal_en moving after done changes nothing.
+        check_frozen(name, expected_code);
+        before_edge();
+        cal_en = ~cal_en;
+        check_frozen({name, ", cal_en toggled after done"}, expected_code);
+        before_edge();
+        cal_en = 1'b1;
     endtask
 
     // Figures
@@ -368,57 +459,21 @@ module fujin_sar_tb;
             search({name, ", search after"}, edge_count + 5);
         end
 
-        // cal_en low at reset release
-        // Nothing is searched, the reset code holds, done stays low and the preamp stays enabled.
-        begin
-            int strobes_before, edges;
-            place(20);
-            before_edge();
-            cal_en = 1'b0;
-            hold_reset(4);
-            strobes_before = strobes;
-            for (int cycle = 0; cycle < 30; cycle++) begin
-                after_edge();
-                check(code === 6'd32 && done === 1'b0 && pre_en === (cycle >= 1),
-                      $sformatf("cal_en low: code %0d done %b pre_en %b on edge %0d", code, done,
-                                pre_en, cycle + 1));
-            end
-            check(strobes == strobes_before,
-                  $sformatf("cal_en low: %0d strobes", strobes - strobes_before));
+        // cal_en low through the reset, and falling before each edge of the search
+        for (int fall_edge = 0; fall_edge <= 10; fall_edge++)
+            calibrate($sformatf("cal_en falling before edge %0d", fall_edge), fall_edge,
+                      PERIOD - 20.0, 20 + fall_edge);
 
-            // A later cal_en starts the search.
-            strobes = 0;
-            before_edge();
-            cal_en = 1'b1;
-            await_done(edges);
-            check(edges == DONE_EDGE && strobes == 6 && code === 6'd20,
-                  $sformatf("cal_en raised late: done on edge %0d, %0d strobes, code %0d", edges,
-                            strobes, code));
-
-            // cal_en falling after done changes nothing.
-            before_edge();
-            cal_en = 1'b0;
-            check_frozen("cal_en low after done", 20);
-            before_edge();
-            cal_en = 1'b1;
-            check_frozen("cal_en high again after done", 20);
-        end
-
-        // cal_en low during the search pauses it.
-        begin
-            int edges;
-            place(45);
-            strobes = 0;
-            hold_reset(4);
-            repeat (5) @(posedge clk);
-            before_edge();
-            cal_en = 1'b0;
-            repeat (4) @(posedge clk);
-            before_edge();
-            cal_en = 1'b1;
-            await_done(edges);
-            check(edges > 0 && strobes == 6 && code === 6'd45,
-                  $sformatf("paused: done on edge %0d, %0d strobes, code %0d", edges, strobes, code));
+        // Reset release at every clk phase, for the latest done
+        foreach (release_phases[index]) begin
+            real phase;
+            phase = release_phases[index];
+            calibrate($sformatf("cal_en high, released %0.1f ns after a rising edge", phase), -1,
+                      phase, 45);
+            calibrate($sformatf("cal_en low, released %0.1f ns after a rising edge", phase), 0,
+                      phase, 45);
+            calibrate($sformatf("cal_en falling before edge 7, released %0.1f ns after a rising edge",
+                                phase), 7, phase, 45);
         end
 
         finish();
