@@ -68,9 +68,13 @@ CASES = [
     Case("inverse", [0, 1, 0, 1, 0, 1], 0b101010, reset=1575 * NS),
     Case("stuck_high", [1] * 6, 0),
     Case("stuck_low", [0] * 6, 63),
-    Case("paused", [0] * 6, 63,
-         cal_en=[(0.0, 0), (700 * NS, 1), (1130 * NS, 0), (1530 * NS, 1)], stop=2200 * NS),
+    Case("idle", [0] * 6, 0b100000, cal_en=[(0.0, 0), (1000 * NS, 1)]),
+    Case("abandoned", [0] * 6, 0b100000,
+         cal_en=[(0.0, 0), (100 * NS, 1), (edge_after_release(5) - 20 * NS, 0), (1400 * NS, 1)]),
 ]
+
+# cal_en falls 20 ns before this rising edge after the release (0: low through the reset)
+CAL_EN_FALLS = {"idle": 0, "abandoned": 5}
 
 
 def write_deck(folder, case):
@@ -225,7 +229,8 @@ def check_sequence(waves, case):
     return done_rise
 
 
-@pytest.mark.parametrize("case", [case for case in CASES if case.name != "paused"], ids=lambda case: case.name)
+@pytest.mark.parametrize("case", [case for case in CASES if case.name not in CAL_EN_FALLS],
+                         ids=lambda case: case.name)
 def test_search(runs, case):
     waves = runs[case.name]
     done_rise = check_sequence(waves, case)
@@ -258,23 +263,31 @@ def test_every_output_moves_both_ways(runs):
         assert any(up and down for _, up, down in moves), f"{pin} does not move both ways: {moves}"
 
 
-def test_cal_en_pauses_the_search(runs):
-    waves = runs["paused"]
-    strobes = crossings(waves, "strobe", True)
+@pytest.mark.parametrize("name", list(CAL_EN_FALLS))
+def test_cal_en_low_abandons_the_search(runs, name):
+    waves = runs[name]
+    fall_edge = CAL_EN_FALLS[name]
     release = crossings(waves, "rst_n", True)[0]
+    edges = [when for when in crossings(waves, "clk", True) if when > release]
 
-    # waiting for cal_en with the preamp on
-    assert level_at(waves, "pre_en", 650 * NS) == 1
-    assert not [when for when in strobes if when < 900 * NS]
-    assert not code_changes(waves, release + 300 * NS, 900 * NS)
+    # The register sees the fall two edges later and returns the code to 100000 there,
+    # and done rises on the next edge.
+    done_edge = max(fall_edge, 1) + 3
+    done_rises = crossings(waves, "done", True)
+    assert len(done_rises) == 1
+    done_rise = done_rises[0]
+    assert 0 < done_rise - edges[done_edge - 1] < 2 * NS, "done not on the edge after the abandon"
+    assert code_at(waves, done_rise + 1 * NS) == 0b100000
+    assert not code_changes(waves, edges[done_edge - 2] + 2 * NS, waves["time"][-1])
 
-    # paused in the middle
-    assert len([when for when in strobes if when < 1360 * NS]) == 4
-    assert not [when for when in strobes if 1360 * NS < when < 1740 * NS]
-    assert not code_changes(waves, 1360 * NS, 1740 * NS)
-    assert level_at(waves, "done", 1700 * NS) == 0
+    # strobes only for the trials before the abandon, preamp off from done
+    strobes = crossings(waves, "strobe", True)
+    assert len(strobes) == max(fall_edge - 1, 0)
+    assert all(when < done_rise for when in strobes)
+    pre_falls = crossings(waves, "pre_en", False)
+    assert len(pre_falls) == 1 and abs(pre_falls[0] - done_rise) < 1 * NS
+    assert not [when for when in crossings(waves, "pre_en", True) if when > done_rise]
 
-    assert len(strobes) == 6
-    done_rise = crossings(waves, "done", True)[0]
-    assert done_rise > strobes[-1]
-    assert code_at(waves, done_rise + 1 * NS) == 63
+    # cal_en rising again after done changes nothing
+    assert level_at(waves, "cal_en", waves["time"][-1]) == 1
+    assert level_at(waves, "done", waves["time"][-1]) == 1
