@@ -277,6 +277,7 @@ module fujin_sar_tb;
     // the code returns to 100000, and done rises one edge later. A later fall leaves the result.
     real release_phases [14] = '{0.5, 1.0, 5.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0, 80.0,
                                  90.0, 95.0, 99.5};
+
     task automatic calibrate(input string name, input int fall_edge, input real after_rise,
                              input int target);
         bit abandoned;

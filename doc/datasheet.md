@@ -40,10 +40,10 @@ and the register clock is gated.
 | iptat | input | PTAT reference current, 5 uA at 27 C |
 | clk | input | 10 MHz clock |
 | rst_n | input | active-low reset; its rising edge starts a calibration |
-| cal_en | input | calibration enable; with cal_en low the reset code 100000 is kept |
+| cal_en | input | calibration enable, held high from the rise of rst_n until done; low at that rise or falling during the search, it ends the search at the reset code 100000 |
 | out_p, out_n | output | differential output into the ADC's 1 pF; out_p - out_n rises with power |
-| done | output | high once calibration has finished; the code never changes while done is high |
-| code[5:0] | output | trim code found by the search |
+| done | output | high once the code is frozen, the outputs are connected and the comparator is off; the code never changes while done is high |
+| code[5:0] | output | trim code found by the search, or 100000 if the search was ended by cal_en |
 
 ## Operating conditions
 
@@ -163,11 +163,20 @@ driving the synchronisers and the clock tree.
 ## Calibration
 
 After the reset release, the search takes six decisions of one clock period
-each, and done rises 0.92 us after rst_n at every corner. The search rounds
-to the nearest code: the half unit feeds the RF collector until done and is
-then removed, so the residue after calibration is at most half an LSB plus
-the DAC's step errors and the comparator's offset and noise. One LSB at the outputs is 0.98 mV at tt,
-0.82 mV at slow and 1.07 mV at fast (model bench, the same CI run).
+each, and done rises 0.92 us after rst_n at every corner. That is for a
+release 20 ns before a clock edge, and a release just after an edge gives
+up to 1.0 us (logic bench). The search rounds to the nearest code: the
+half unit feeds the RF collector until done and is then removed, so the
+residue after calibration is at most half an LSB plus the DAC's step
+errors and the comparator's offset and noise. One LSB at the outputs is
+0.98 mV at tt, 0.82 mV at slow and 1.07 mV at fast (model bench, the same CI
+run).
+
+cal_en must stay high from the release until done for a calibration. If it
+is low at the release, done rises after four clock edges with the code at
+100000 (0.32 us in the cal bench by hand at tt, schematic), and a fall during
+the search ends it the same way. The channel is then in its normal state
+after done, with the outputs connected and the comparator off, but untrimmed.
 
 The trim holds at the temperature where it was found. Calibrated at -40 C and
 read at 85 C, the 16 seeds at the typical process showed up to 1.91 mV (rms

@@ -771,51 +771,55 @@ every output known after them. The 2 us hold after a power-up covers it many
 times over.
 
 **Calibration enable.** cal_en passes a two-flop synchroniser and is used
-only while done is low. If it is low at the reset release, or falls before the
-last decision, the search is abandoned. The code returns to 100000 (mid-scale,
-no trim) on the edge where the register first sees the low level, and done
-rises one edge later, just as it follows the last decision of a full search.
-A fall of cal_en before rising edge k after the release reaches the register
-on edge k + 2. While a trial bit is left (k up to 7) the search stops there and
-done rises on edge k + 3, or on edge 4 when cal_en was already low at the
-release. A fall before edge 8 or later comes too late and the full result is
-kept. Once done is high the register clock is gated and cal_en is ignored
-until the next reset. Before this change a low cal_en paused the search with
-done low, which left the output gates open, the half unit in col_rf and the
-preamp tail on indefinitely, with a partial code in the DAC.
+only while done is low. If it is low at the reset release, or falls before
+the last decision, the search is abandoned. The code returns to 100000
+(mid-scale, no trim) on the edge where the register first sees the low level,
+and done rises one edge later, as it does after the last decision of a full
+search. A fall before rising edge k after the release reaches the register on
+edge k + 2. While a trial bit is left (k up to 7) the search stops there and
+done rises on edge k + 3, or on edge 4 if cal_en was already low at the
+release. A later fall is not seen before done and the full result is kept.
+Once done is high the register clock is gated and cal_en is ignored until the
+next reset. The RTL used to pause the search instead, which left done low, the
+output gates open, the half unit in col_rf and the preamp on indefinitely,
+with a partial code in the DAC.
 
-We chose the reset code over keeping the partial code because a partial code
-is neither a trim nor a known value. The abandoned case therefore ends like
-a completed search, with the code never moving while done is high and done
-never rising on an edge that changes the code, so a controller that latches
-the code on done stays safe. done means that the code is frozen, the outputs
-are connected and the comparator is off. The code is a calibration result
-only if cal_en stayed high from the reset release until done. With cal_en low
-at the release the preamp is enabled for two clock periods (edges 2 to 4)
-with no strobe.
+We return to the reset code rather than keep the partial code because a
+partial code is neither a trim nor a known value. The abandoned search then
+ends like a full one. The code never moves while done is high and done never
+rises on an edge that changes the code, so a controller that latches the code
+on done is safe. done means that the code is frozen, the outputs are
+connected and the comparator is off. The code is a calibration result only if
+cal_en stayed high from the reset release until done.
 
 The latest done comes with cal_en high, on the tenth rising edge after the
-release, because the latest abandon is on edge 9 and its done also on edge 10.
-The delay then depends only on the release phase:
+release, because the latest abandon is on edge 9 and its done is on edge 10
+as well. The delay then depends only on the release phase:
 
 | Release | done after the release |
 |---|---|
-| 20 ns before a rising edge (whole-channel benches) | 920 ns |
+| 20 ns before a rising edge, as in the whole-channel benches | 920 ns |
 | 0.5 ns after a rising edge | 999.5 ns |
 
-The logic bench sweeps the release over 14 phases of the clock with cal_en
-high, low and falling before edge 7, and the latest done is 999.5 ns, for
-the release 0.5 ns after a rising edge. A release inside the synchroniser's
-setup window just before an edge may be seen one edge later, which gives the
-same bound of about 1.0 us against the 1.5 us limit.
+A release inside the synchroniser's setup window just before an edge may be
+seen one edge later, which gives the same 1.0 us.
 
-These runs show the behaviour. The logic bench has a case for a fall before
-each rising edge from 0 to 10 and the phase sweep, and every case checks the
-done edge, the code, pre_en and strobe low after done, the strobe count, the
-code frozen while cal_en toggles, and done within 1.5 us of the release. The
-reset test runs three channels from power-up (cal_en high, low, and falling
-before edge 4) and finds no unknown output. The co-simulation tests run cal_en
-low through the release and falling before edge 5 with the logic in ngspice.
+The logic bench has a case for a fall before every rising edge from 0 to 10,
+and it releases the reset at 14 phases of the clock with cal_en high, low and
+falling before edge 7. Each case checks the done edge, the code, pre_en and
+strobe low after done, the strobe count, the code held while cal_en toggles,
+and done within 1.5 us of the release. Its latest done is 999.5 ns, for the
+release 0.5 ns after a rising edge (logic bench, typical figures). The reset
+test runs three channels from power-up (cal_en high, low, and falling before
+edge 4) and finds no unknown output, and the co-simulation tests run cal_en
+low through the release and falling before edge 5.
+
+The cal bench at tt was also run by hand with cal_en held at 0 (schematic,
+samples off). done rose 0.320 us after the release with the code at 100000,
+pre_en was high only from edge 2 to edge 4, no strobe came, and the outputs
+settled at the sense nodes' 0.641 V. The supply power after done was 112.0 uW
+against 145.0 uW with the earlier RTL, where done never rose. With cal_en high
+the run gives the same figures with either RTL (done 0.920 us, code 31).
 
 **Icarus and $isunknown.** In Icarus 13, `if ($isunknown(v))` takes its
 branch even when `$isunknown` returns 0. The benches test `(^v) === 1'bx` or
