@@ -10,7 +10,9 @@ xnoise_ref xdut.col_ref done col_density fujin_noise_current
 xnoise_pa xdut.xcmp.pa done pre_density fujin_noise_current
 xnoise_pb xdut.xcmp.pb done pre_density fujin_noise_current
 
-.options method=gear reltol=1e-4
+* reltol 1e-3 gave the same codes and offsets within 0.1 uV as 1e-4 over 16 samples at slow, in two
+* thirds of the CPU (design notes, run time)
+.options method=gear reltol=1e-3
 
 .include klu.inc
 .control
