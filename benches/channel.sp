@@ -3,6 +3,10 @@
 
 venv env 0 pwl(0 0 1400n 0 1400.1n 0)
 
+* RF level from 1400 ns
+.param level=30n
+.csparam level={level}
+
 * The truncation error control takes about 0.5 ps steps while the RF is on and long ones during
 * the calibration. With reltol 1e-4 it took 0.2 ps steps, three times the cost.
 .options method=trap reltol=1e-3
@@ -10,6 +14,8 @@ venv env 0 pwl(0 0 1400n 0 1400.1n 0)
 .include klu.inc
 .control
 set num_threads=1
+let stop = 1400e-9 + level
+set stop = "$&stop"
 
 * available power at 94 GHz, from a copy of the source network in a circuit of its own:
 * an analysis of this circuit before the transient would spend the logic's one co-simulation run
@@ -28,14 +34,14 @@ alter @venv[pwl] = [ 0 0 1400n 0 1400.1n $amp ]
 save v(out_p) v(out_n) v(done)
 * operating point from an unpowered start, as in the cal bench
 optran 0 0 0 10n 4u 0
-tran 0.1n 1480n 0 1n
+tran 0.1n $stop 0 1n
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vdiff
 echo "# start_s end_s power_w" > levels.txt
 echo "1350e-9 1400e-9 0" >> levels.txt
-echo "1400e-9 1480e-9 $pav" >> levels.txt
+echo "1400e-9 $stop $pav" >> levels.txt
 meas tran t_done when v(done)=0.6 rise=1
 .endc
 .end

@@ -11,7 +11,14 @@ vtrack track 0 0
 * time step, checked once against 0.25 ps with --at law_step=0.25e-12
 .param law_step=0.5p
 .csparam law_step={law_step}
-venv env 0 pwl(0 0 2n 0 2.1n {a1} 26n {a1} 26.1n {a2} 50n {a2} 50.1n {a3} 74n {a3} 74.1n {a4} 100n {a4} 100.1n {a5})
+* RF levels after the 2 ns reference: level each, with stretch added to the fourth and twice
+* stretch to the fifth, whose collector settles more slowly
+.param level=8n stretch=0
+.csparam level={level}
+.csparam stretch={stretch}
+.param t1={2n+level} t2={t1+level} t3={t2+level} t4={t3+level+stretch} t5={t4+level+2*stretch}
+venv env 0 pwl(0 0 2n 0 2.1n {a1} {t1} {a1} {t1+0.1n} {a2} {t2} {a2} {t2+0.1n} {a3} {t3} {a3} {t3+0.1n} {a4}
++ {t4} {a4} {t4+0.1n} {a5})
 
 .include klu.inc
 .control
@@ -37,9 +44,20 @@ set p3 = "$&p3"
 set p4 = "$&p4"
 set p5 = "$&p5"
 
-* 2 ns reference, then five levels of 24 to 28 ns: the extracted core's collector settles with a
-* time constant near 4 ns, slower at the top levels as the base-collector junction nears forward bias
+* 2 ns reference, then the five levels
 set step = "$&law_step"
+let t1 = 2e-9 + level
+let t2 = t1 + level
+let t3 = t2 + level
+let t4 = t3 + level + stretch
+let t5 = t4 + level + 2*stretch
+let headroom = t5 - 4e-9
+set t1 = "$&t1"
+set t2 = "$&t2"
+set t3 = "$&t3"
+set t4 = "$&t4"
+set t5 = "$&t5"
+set headroom = "$&headroom"
 alterparam a1 = $&a1
 alterparam a2 = $&a2
 alterparam a3 = $&a3
@@ -47,23 +65,23 @@ alterparam a4 = $&a4
 alterparam a5 = $&a5
 reset
 save v(out_p) v(out_n) v(col_rf) v(sense_n) v(xcore.xdet.base_rf)
-tran $step 128n 0 $step
+tran $step $t5 0 $step
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vdiff
 echo "# start_s end_s power_w" > levels.txt
 echo "0 2e-9 0" >> levels.txt
-echo "2e-9 26e-9 $p1" >> levels.txt
-echo "26e-9 50e-9 $p2" >> levels.txt
-echo "50e-9 74e-9 $p3" >> levels.txt
-echo "74e-9 100e-9 $p4" >> levels.txt
-echo "100e-9 128e-9 $p5" >> levels.txt
+echo "2e-9 $t1 $p1" >> levels.txt
+echo "$t1 $t2 $p2" >> levels.txt
+echo "$t2 $t3 $p3" >> levels.txt
+echo "$t3 $t4 $p4" >> levels.txt
+echo "$t4 $t5 $p5" >> levels.txt
 
 * headroom at -12 dBm
-meas tran col_rf_v avg v(col_rf) from=124n to=128n
-meas tran sink_vds_v avg v(sense_n) from=124n to=128n
+meas tran col_rf_v avg v(col_rf) from=$headroom to=$t5
+meas tran sink_vds_v avg v(sense_n) from=$headroom to=$t5
 let vbc = v(xcore.xdet.base_rf) - v(col_rf)
-meas tran vbc_v avg vbc from=124n to=128n
+meas tran vbc_v avg vbc from=$headroom to=$t5
 .endc
 .end

@@ -6,6 +6,9 @@
 * The ADC holds through the levels: its 1 pF only slows the settling, which the channel bench covers.
 vtrack track 0 0
 
+* RF level after the 2 ns reference: the measure fits its approach, so it need not settle
+.param level=8n
+.csparam level={level}
 .param amp=0
 venv env 0 pwl(0 0 2n 0 2.1n {amp})
 iac 0 rf_in dc 0 ac 1
@@ -35,16 +38,18 @@ let pav = gain*a^2
 set pav = "$&pav"
 
 * 2 ns reference, then -22 dBm
+let stop = 2e-9 + level
+set stop = "$&stop"
 alterparam amp = $&a
 reset
 save v(out_p) v(out_n)
-tran 0.5p 26n 0 0.5p
+tran 0.5p $stop 0 0.5p
 let vdiff = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vdiff
 echo "# start_s end_s power_w" > levels.txt
 echo "0 2e-9 0" >> levels.txt
-echo "2e-9 26e-9 $pav" >> levels.txt
+echo "2e-9 $stop $pav" >> levels.txt
 .endc
 .end

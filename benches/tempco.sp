@@ -4,6 +4,9 @@
 .include cmp_bias_load.inc
 
 vtrack track 0 0
+* RF level after the 2 ns reference, as in the resp bench
+.param level=8n
+.csparam level={level}
 .param amp=0
 venv env 0 pwl(0 0 2n 0 2.1n {amp})
 
@@ -21,24 +24,26 @@ let gain = mag(v(oc))^2/(8*real(zth))
 let a = sqrt(10^((-22-30)/10)/gain)
 let pav = gain*a^2
 set pav = "$&pav"
+let stop = 2e-9 + level
+set stop = "$&stop"
 alterparam amp = $&a
 reset
 save v(out_p) v(out_n)
 
 option temp=-40
-tran 0.5p 26n 0 0.5p
+tran 0.5p $stop 0 0.5p
 let vdiff = v(out_p) - v(out_n)
 wrdata cold/wave.txt vdiff
 echo "# start_s end_s power_w" > cold/levels.txt
 echo "0 2e-9 0" >> cold/levels.txt
-echo "2e-9 26e-9 $pav" >> cold/levels.txt
+echo "2e-9 $stop $pav" >> cold/levels.txt
 
 option temp=85
-tran 0.5p 26n 0 0.5p
+tran 0.5p $stop 0 0.5p
 let vdiff = v(out_p) - v(out_n)
 wrdata hot/wave.txt vdiff
 echo "# start_s end_s power_w" > hot/levels.txt
 echo "0 2e-9 0" >> hot/levels.txt
-echo "2e-9 26e-9 $pav" >> hot/levels.txt
+echo "2e-9 $stop $pav" >> hot/levels.txt
 .endc
 .end

@@ -18,6 +18,26 @@ LAW_MIN_POWERS = 5
 # point can miss it by a rounding step.
 EDGE_TOLERANCE = 1e-8
 
+# Fitted approach of a powered level
+BLANKING = 1e-9
+FIT_POINTS = 400
+FIT_MIN_SPAN = 2e-9
+FIT_TAU_GRID = 24
+FIT_ITERATIONS = 400
+FIT_CHECK_SPAN = 0.8
+
+# Quality limits, relative to the level's change from the reference, with a floor for a
+# change near zero
+FIT_RESIDUAL = 1e-3
+FIT_AGREEMENT = 1e-3
+FIT_FLOOR = 1e-6
+FIT_TAU_SPAN = 0.5
+FIT_AMPLITUDE = 10.0
+
+# A term whose amplitude is below this share of the change moves the final value by less
+# than the agreement limit over any window, so its time constant is not judged.
+FIT_NEGLIGIBLE = 1e-3
+
 
 class MeasureError(Exception):
     pass
@@ -35,15 +55,30 @@ class Level:
 
 
 @dataclass(frozen=True)
+class Approach:
+    """Constant plus exponentials, time counted from the fit window's start."""
+    final: float
+    amplitudes: tuple
+    taus: tuple
+    start: float
+    end: float
+    residual: float
+
+    def __call__(self, time):
+        elapsed = np.asarray(time, dtype=float) - self.start
+        value = np.full_like(elapsed, self.final)
+        for amplitude, tau in zip(self.amplitudes, self.taus):
+            value += amplitude * np.exp(-elapsed / tau)
+        return value
+
+
+@dataclass(frozen=True)
 class LevelResult:
     level: Level
     settled: float
     settling: float
     band: float
-
-    @property
-    def is_settled(self):
-        return self.settling <= (1 - SETTLED_FRACTION) * self.level.length
+    approach: Approach | None = None
 
 
 # Reading
@@ -217,25 +252,161 @@ def period_average(time, signal, period):
     return average
 
 
-def measure_levels(time, signal, levels, require_settled=True):
-    """Settled value and settling time of every level window."""
+# Fitted approach
+
+def _project(elapsed, signal, taus):
+    """Least-squares constant and amplitudes for fixed time constants, and the rms residual."""
+    basis = np.column_stack([np.ones_like(elapsed), *(np.exp(-elapsed / tau) for tau in taus)])
+    coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    residual = signal - basis @ coefficients
+    return coefficients, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def _simplex(cost, start, size=0.3, iterations=FIT_ITERATIONS):
+    """Nelder-Mead minimum of cost, from start."""
+    points = [np.asarray(start, dtype=float)]
+    points += [points[0] + size * row for row in np.eye(len(start))]
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        if values[-1] - values[0] <= 1e-12 * abs(values[0]):
+            break
+        centre = np.mean(points[:-1], axis=0)
+        reflected = 2 * centre - points[-1]
+        reflected_value = cost(reflected)
+        if reflected_value < values[0]:
+            expanded = 3 * centre - 2 * points[-1]
+            expanded_value = cost(expanded)
+            if expanded_value < reflected_value:
+                points[-1], values[-1] = expanded, expanded_value
+            else:
+                points[-1], values[-1] = reflected, reflected_value
+        elif reflected_value < values[-2]:
+            points[-1], values[-1] = reflected, reflected_value
+        else:
+            contracted = 0.5 * (centre + points[-1])
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                points = [points[0]] + [0.5 * (points[0] + point) for point in points[1:]]
+                values = [values[0]] + [cost(point) for point in points[1:]]
+    best = int(np.argmin(values))
+    return points[best]
+
+
+def _fit_terms(elapsed, signal, count, span):
+    """Best fit with count exponentials: a grid of time constants, then a simplex on their logs."""
+    grid = np.geomspace(0.01 * span, 4 * span, FIT_TAU_GRID)
+    if count == 1:
+        candidates = [(tau,) for tau in grid]
+    else:
+        candidates = [(fast, slow) for index, fast in enumerate(grid) for slow in grid[index + 1:]]
+    best = min(candidates, key=lambda taus: _project(elapsed, signal, taus)[1])
+
+    def cost(logs):
+        if np.any(np.abs(logs - math.log(span)) > 12):
+            return math.inf
+        return _project(elapsed, signal, np.exp(logs))[1]
+
+    taus = np.sort(np.exp(_simplex(cost, np.log(best))))
+    coefficients, residual = _project(elapsed, signal, taus)
+    return coefficients, taus, residual
+
+
+def fit_approach(time, signal, start, end):
+    """Constant plus one or two exponentials fitted to the signal from start to end.
+
+    The second exponential is kept only where it halves the residual. A single exponential
+    fits a one-pole approach as well, and two would then share it between near-equal time
+    constants with large amplitudes of opposite sign.
+    """
+    if end - start < FIT_MIN_SPAN * (1 - EDGE_TOLERANCE):
+        raise MeasureError(f"{(end - start) * 1e9:.3g} ns is too short to fit, at least "
+                           f"{FIT_MIN_SPAN * 1e9:.3g} ns are needed after the blanking")
+    start, end = _check_window(time, start, end)
+    span = end - start
+    grid = np.linspace(start, end, FIT_POINTS)
+    sampled = np.interp(grid, time, signal)
+    elapsed = grid - start
+
+    single = _fit_terms(elapsed, sampled, 1, span)
+    double = _fit_terms(elapsed, sampled, 2, span)
+    distinct = double[1][1] > 1.2 * double[1][0]
+    chosen = double if distinct and double[2] < 0.5 * single[2] else single
+    coefficients, taus, residual = chosen
+    return Approach(float(coefficients[0]), tuple(float(value) for value in coefficients[1:]),
+                    tuple(float(tau) for tau in taus), start, end, residual)
+
+
+def judge_approach(approach, reference, time, signal):
+    """Fail an approach whose final value the data do not support."""
+    change = abs(approach.final - reference)
+    span = approach.end - approach.start
+    if approach.residual > FIT_RESIDUAL * change + FIT_FLOOR:
+        raise MeasureError(f"the fit leaves {approach.residual * 1e6:.3g} uV rms, over "
+                           f"{FIT_RESIDUAL * 100:g}% of the change")
+    for amplitude, tau in zip(approach.amplitudes, approach.taus):
+        if abs(amplitude) > FIT_AMPLITUDE * change + FIT_FLOOR:
+            raise MeasureError(f"a fitted amplitude of {amplitude * 1e3:.3g} mV is over "
+                               f"{FIT_AMPLITUDE:g} times the change")
+        if abs(amplitude) > FIT_NEGLIGIBLE * change + FIT_FLOOR and tau > FIT_TAU_SPAN * span:
+            raise MeasureError(f"a fitted time constant of {tau * 1e9:.3g} ns is over "
+                               f"{FIT_TAU_SPAN:g} of the {span * 1e9:.3g} ns fit window")
+
+    # The same fit over the window's first part must give the same final value
+    check_end = approach.start + FIT_CHECK_SPAN * span
+    early = fit_approach(time, signal, approach.start, check_end)
+    if abs(early.final - approach.final) > FIT_AGREEMENT * change + FIT_FLOOR:
+        raise MeasureError(
+            f"the final value moves by {(approach.final - early.final) * 1e6:.3g} uV between fits "
+            f"over the first {FIT_CHECK_SPAN * 100:g}% and the whole window, over "
+            f"{FIT_AGREEMENT * 100:g}% of the change")
+
+
+def fitted_settling(approach, level, band):
+    """Time from the level's start after which the fitted approach stays within final +- band."""
+    slowest = max(approach.taus, default=0.0)
+    stop = approach.start + 20 * slowest
+    if stop <= approach.start:
+        return approach.start - level.start
+    grid = np.linspace(approach.start, stop, 20001)
+    outside = np.flatnonzero(np.abs(approach(grid) - approach.final) > band)
+    if outside.size == 0:
+        return approach.start - level.start
+    last = outside[-1]
+    if last == grid.size - 1:
+        return stop - level.start
+    return float(grid[last + 1] - level.start)
+
+
+def measure_levels(time, signal, levels):
+    """Settled value and settling time of every level.
+
+    The reference (level 0) is settled, and its value is the mean over its last part. Every
+    powered level is fitted after its blanking, and its settled value is the fit's final value.
+    """
     check_levels(levels)
     results = []
     for index, level in enumerate(levels):
         try:
-            settled = settled_value(time, signal, level.start, level.end)
-            band = BAND_ABSOLUTE
-            if index:
-                band += BAND_RELATIVE * abs(settled - results[-1].settled)
-            settling = settling_time(time, signal, level.start, level.end, settled, band)
+            if index == 0:
+                settled = settled_value(time, signal, level.start, level.end)
+                settling = settling_time(time, signal, level.start, level.end, settled, BAND_ABSOLUTE)
+                if settling > (1 - SETTLED_FRACTION) * level.length:
+                    raise MeasureError(f"the reference has not settled: {settling * 1e9:.3g} ns of a "
+                                       f"{level.length * 1e9:.3g} ns window")
+                results.append(LevelResult(level, settled, settling, BAND_ABSOLUTE))
+                continue
+            approach = fit_approach(time, signal, level.start + BLANKING, level.end)
+            judge_approach(approach, results[0].settled, time, signal)
         except MeasureError as error:
             raise MeasureError(f"level {index}: {error}") from None
-        result = LevelResult(level, settled, settling, band)
-        if require_settled and not result.is_settled:
-            raise MeasureError(
-                f"level {index} ({level.power:g} W) has not settled: "
-                f"{settling * 1e9:.3g} ns of a {level.length * 1e9:.3g} ns window")
-        results.append(result)
+        band = BAND_ABSOLUTE + BAND_RELATIVE * abs(approach.final - results[-1].settled)
+        settling = fitted_settling(approach, level, band)
+        results.append(LevelResult(level, approach.final, settling, band, approach))
     return results
 
 

@@ -35,8 +35,10 @@ def contiguous_levels(powers, window):
 def make_wave(levels, targets, tau, ripple=0.0, seed=7, step=FINE_STEP):
     """Exponential settling to each target, with a 94 GHz ripple scaled to the change from level 0.
 
-    The time grid is random, so window edges rarely fall on a sample.
+    tau is one time constant, or a list of (share, time constant) terms whose shares of the
+    step add up to one. The time grid is random, so window edges rarely fall on a sample.
     """
+    terms = [(1.0, tau)] if np.isscalar(tau) else tau
     rng = np.random.default_rng(seed)
     stop = levels[-1].end
     count = int(stop / step[0]) + 2
@@ -49,10 +51,25 @@ def make_wave(levels, targets, tau, ripple=0.0, seed=7, step=FINE_STEP):
         inside = (time >= level.start) & (time <= level.end)
         elapsed = time[inside] - level.start
         amplitude = ripple * abs(target - targets[0])
-        signal[inside] = (target + (value - target) * np.exp(-elapsed / tau)
+        approach = sum(share * np.exp(-elapsed / constant) for share, constant in terms)
+        signal[inside] = (target + (value - target) * approach
                           + amplitude * np.sin(2 * np.pi * RIPPLE_HZ * time[inside] + 0.3))
-        value = target + (value - target) * math.exp(-level.length / tau)
+        value = target + (value - target) * sum(share * math.exp(-level.length / constant)
+                                                for share, constant in terms)
     return time, signal
+
+
+def fitted_settling(levels, targets, tau):
+    """Settling time of each powered level of a one-pole make_wave, as the fit finds it."""
+    settling = []
+    value = targets[0]
+    for index, (level, target) in enumerate(zip(levels, targets)):
+        step = value - target
+        if index:
+            band = measure.BAND_ABSOLUTE + measure.BAND_RELATIVE * abs(target - targets[index - 1])
+            settling.append(max(tau * math.log(abs(step) / band), measure.BLANKING))
+        value = target + step * math.exp(-level.length / tau)
+    return settling
 
 
 def expected_settling(levels, targets, tau, ripple=0.0):
@@ -146,8 +163,8 @@ def test_responsivity_known(resp_case, capsys):
     assert set(values) == {"responsivity_vpw", "settle_ns"}
     assert values["responsivity_vpw"] == pytest.approx(K_VPW, rel=5e-3)
 
-    _, settling = expected_settling(levels, targets, 3e-9, 1e-3)
-    assert values["settle_ns"] == pytest.approx(max(settling) * 1e9, rel=0.03)
+    settling = fitted_settling(levels, targets, 3e-9)
+    assert values["settle_ns"] == pytest.approx(max(settling) * 1e9, rel=0.01)
 
 
 def test_responsivity_subtracts_reference(tmp_path, capsys):
@@ -285,8 +302,8 @@ def test_law_from_wave(tmp_path, capsys, name):
     assert values["deviation_db"] == pytest.approx(expected, abs=1e-3)
     assert values["responsivity_vpw"] == pytest.approx(K_VPW * 10 ** (pattern[0] / 10), rel=5e-3)
 
-    _, settling = expected_settling(levels, targets, 3e-9, 1e-3)
-    assert values["settle_ns"] == pytest.approx(max(settling) * 1e9, rel=0.03)
+    settling = fitted_settling(levels, targets, 3e-9)
+    assert values["settle_ns"] == pytest.approx(max(settling) * 1e9, rel=0.01)
 
 
 def test_law_inverted_output_fails(tmp_path, capsys):
@@ -313,14 +330,16 @@ def test_settling_time_known(tau, change):
     levels = contiguous_levels([0.0, P_22DBM], 30e-9)
     targets = [OFFSET_V, OFFSET_V + change]
     time, signal = make_wave(levels, targets, tau)
-    settled, settling = expected_settling(levels, targets, tau)
     results = measure.measure_levels(time, signal, levels)
-    assert results[1].settled == pytest.approx(settled[1], abs=1e-8)
-    assert results[1].settling == pytest.approx(settling[1], rel=0.01)
+    assert results[1].settled == pytest.approx(targets[1], abs=1e-6 * abs(change))
+    assert results[1].settling == pytest.approx(fitted_settling(levels, targets, tau)[0], rel=0.01)
     assert results[0].settling == 0.0
 
     band = measure.BAND_ABSOLUTE + measure.BAND_RELATIVE * abs(change)
     assert results[1].band == pytest.approx(band, rel=1e-3)
+
+    # the plain settling time of the reference, on the same wave
+    settled, settling = expected_settling(levels, targets, tau)
     direct = measure.settling_time(time, signal, levels[1].start, levels[1].end, settled[1], band)
     assert direct == pytest.approx(settling[1], rel=0.01)
 
@@ -333,42 +352,35 @@ def test_settling_time_interpolates_between_samples():
     assert measure.settling_time(time, signal, 0.0, 4e-9, 1.0, 0.25) == pytest.approx(4e-9)
 
 
-def test_settling_time_with_ripple(resp_case):
+def test_settling_time_ignores_ripple(resp_case):
+    # the fitted approach leaves the ripple out, so its settling time is the ripple-free one
     directory, levels, targets = resp_case
     time, signal = measure.read_wave(directory / "wave.txt")
     results = measure.measure_levels(time, signal, levels)
-    _, settling = expected_settling(levels, targets, 3e-9, 1e-3)
-    assert results[1].settling == pytest.approx(settling[1], rel=0.03)
-
-    # the ripple-free figure differs by about 1%, so the check is meaningful
-    _, plain = expected_settling(levels, targets, 3e-9)
-    assert results[1].settling > plain[1]
+    assert results[1].settling == pytest.approx(fitted_settling(levels, targets, 3e-9)[0], rel=0.01)
 
 
-@pytest.mark.parametrize("tau, settles", [(3.6e-9, True), (5.2e-9, False), (6e-9, False)])
-def test_settling_limit_at_eighty_percent(tau, settles):
-    # a slow tail also pulls the settled value, so these taus give 14.2 ns, 16.2 ns and
-    # the whole window (the signal leaves the band again before the end), against the
-    # 16 ns limit of a 20 ns window
+@pytest.mark.parametrize("tau, holds", [(3.6e-9, True), (9e-9, True), (10e-9, False), (14e-9, False)])
+def test_time_constant_against_window(tau, holds):
+    # a 20 ns level is fitted over 19 ns, so the limit is 9.5 ns
     levels = contiguous_levels([0.0, P_22DBM], 20e-9)
     targets = [OFFSET_V, OFFSET_V + 9.3e-3]
-    time, signal = make_wave(levels, targets, tau)
-    _, settling = expected_settling(levels, targets, tau)
-    results = measure.measure_levels(time, signal, levels, require_settled=False)
-    assert results[1].settling == pytest.approx(settling[1], rel=0.01)
-    assert results[1].is_settled == settles
-    if not settles:
-        with pytest.raises(MeasureError, match="not settled"):
+    time, signal = make_wave(levels, targets, tau, step=COARSE_STEP)
+    if holds:
+        results = measure.measure_levels(time, signal, levels)
+        assert results[1].settled == pytest.approx(targets[1], abs=1e-6 * 9.3e-3)
+    else:
+        with pytest.raises(MeasureError, match="time constant"):
             measure.measure_levels(time, signal, levels)
 
 
-def test_unsettled_window_fails_cli(tmp_path, capsys):
+def test_slow_window_fails_cli(tmp_path, capsys):
     levels = contiguous_levels([0.0, P_22DBM], 20e-9)
     write_case(tmp_path, levels, [OFFSET_V, OFFSET_V + K_VPW * P_22DBM], tau=10e-9, step=COARSE_STEP)
     code, out, err = run("resp", tmp_path, capsys)
     assert code == 1
     assert out == ""
-    assert "not settled" in err
+    assert "level 1: a fitted time constant" in err
 
 
 def test_unsettled_reference_fails(tmp_path, capsys):
@@ -380,6 +392,127 @@ def test_unsettled_reference_fails(tmp_path, capsys):
     code, _, err = run("resp", tmp_path, capsys)
     assert code == 1
     assert "level 0" in err
+
+
+# Fitted approach over a short level
+
+# Shares of the step and time constants. The larger share sits on the slower or the faster
+# term, and one term of each shape has the other sign, as the extracted core's fast term does.
+APPROACHES = {
+    "slow_larger": [(0.85, 3.3e-9), (0.15, 1.1e-9)],
+    "fast_larger": [(0.3, 3.3e-9), (0.7, 1.1e-9)],
+    "fast_opposite": [(1.25, 3.3e-9), (-0.25, 1.1e-9)],
+    "slow_opposite": [(-0.2, 3.6e-9), (1.2, 1.2e-9)],
+}
+SHORT_LEVEL = 9e-9
+
+
+def short_case(directory, terms, change=K_VPW * P_22DBM, power=P_22DBM, ripple=1e-3, **options):
+    levels = [Level(0.0, 2e-9, 0.0), Level(2e-9, 2e-9 + SHORT_LEVEL, power)]
+    targets = [OFFSET_V, OFFSET_V + change]
+    return write_case(directory, levels, targets, tau=terms, ripple=ripple, **options)
+
+
+def run_period(kind, directory, capsys):
+    code = measure.main([kind, "--dir", str(directory), "--period", str(1 / RIPPLE_HZ)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+@pytest.mark.parametrize("name", sorted(APPROACHES))
+def test_two_exponentials_final_value(tmp_path, capsys, name):
+    terms = APPROACHES[name]
+    time, signal = short_case(tmp_path, terms)
+
+    # the level ends 1.5 to 8% short of its final value, so reading its end would miss by far
+    remaining = sum(share * math.exp(-SHORT_LEVEL / tau) for share, tau in terms)
+    assert 0.015 < abs(remaining) < 0.09
+
+    code, out, err = run_period("resp", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["responsivity_vpw"] == pytest.approx(K_VPW, rel=2e-4)
+
+
+@pytest.mark.parametrize("name", sorted(APPROACHES))
+def test_fitted_terms(name):
+    terms = APPROACHES[name]
+    levels = [Level(0.0, 2e-9, 0.0), Level(2e-9, 2e-9 + SHORT_LEVEL, P_22DBM)]
+    change = K_VPW * P_22DBM
+    time, signal = make_wave(levels, [OFFSET_V, OFFSET_V + change], terms)
+    start = levels[1].start + measure.BLANKING
+    approach = measure.fit_approach(time, signal, start, levels[1].end)
+    assert approach.final == pytest.approx(OFFSET_V + change, abs=1e-5 * change)
+
+    # amplitudes at the fit's start, fastest first
+    expected = sorted(terms, key=lambda term: term[1])
+    for (share, tau), amplitude, fitted in zip(expected, approach.amplitudes, approach.taus):
+        assert fitted == pytest.approx(tau, rel=1e-3)
+        assert amplitude == pytest.approx(-change * share * math.exp(-measure.BLANKING / tau), rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["slow_larger", "fast_opposite"])
+def test_short_level_factor_two_in_power(tmp_path, capsys, name):
+    short_case(tmp_path, APPROACHES[name], power=2 * P_22DBM)
+    code, out, err = run_period("resp", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["responsivity_vpw"] == pytest.approx(K_VPW / 2, rel=2e-4)
+
+
+@pytest.mark.parametrize("name", ["slow_larger", "fast_opposite"])
+def test_short_level_inverted_output(tmp_path, capsys, name):
+    short_case(tmp_path, APPROACHES[name], change=-K_VPW * P_22DBM)
+    code, out, err = run_period("resp", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out)["responsivity_vpw"] == pytest.approx(-K_VPW, rel=2e-4)
+
+
+def test_short_law(tmp_path, capsys):
+    pattern, expected = LAW_PATTERNS["expansion_top"]
+    powers, changes = law_changes(pattern)
+    levels = [Level(0.0, 2e-9, 0.0)]
+    for power in powers:
+        levels.append(Level(levels[-1].end, levels[-1].end + SHORT_LEVEL, power))
+    write_case(tmp_path, levels, [OFFSET_V, *(OFFSET_V + changes)], tau=APPROACHES["fast_opposite"],
+               ripple=1e-3)
+    code, out, err = run_period("law", tmp_path, capsys)
+    assert code == 0, err
+    values = figures(out)
+    assert values["deviation_db"] == pytest.approx(expected, abs=1e-3)
+    assert values["responsivity_vpw"] == pytest.approx(K_VPW * 10 ** (pattern[0] / 10), rel=2e-4)
+
+
+def test_level_too_short_to_fit(tmp_path, capsys):
+    levels = [Level(0.0, 2e-9, 0.0), Level(2e-9, 4.5e-9, P_22DBM)]
+    write_case(tmp_path, levels, [OFFSET_V, OFFSET_V + K_VPW * P_22DBM], tau=APPROACHES["slow_larger"])
+    code, out, err = run_period("resp", tmp_path, capsys)
+    assert code == 1 and out == ""
+    assert "too short" in err
+
+
+def test_level_short_against_time_constant(tmp_path, capsys):
+    levels = [Level(0.0, 2e-9, 0.0), Level(2e-9, 7e-9, P_22DBM)]
+    write_case(tmp_path, levels, [OFFSET_V, OFFSET_V + K_VPW * P_22DBM], tau=APPROACHES["slow_larger"])
+    code, out, err = run_period("resp", tmp_path, capsys)
+    assert code == 1 and out == ""
+    assert "time constant" in err
+
+
+def test_third_term_fails(tmp_path, capsys):
+    # a tenth of the step on a 10 ns term bends the approach more than two terms can follow
+    terms = [(0.75, 3.3e-9), (0.15, 1.1e-9), (0.1, 10e-9)]
+    short_case(tmp_path, terms)
+    code, out, err = run_period("resp", tmp_path, capsys)
+    assert code == 1 and out == ""
+    assert "final value moves" in err
+
+
+def test_glitch_fails(tmp_path, capsys):
+    time, signal = short_case(tmp_path, APPROACHES["slow_larger"])
+    signal = signal + 0.02 * K_VPW * P_22DBM * (time > 7e-9)
+    write_wave(tmp_path / "wave.txt", time, signal)
+    code, out, err = run_period("resp", tmp_path, capsys)
+    assert code == 1 and out == ""
+    assert "rms" in err
 
 
 # Bad inputs
@@ -511,10 +644,11 @@ def test_module_entry_point(resp_case):
 def test_period_average_removes_ripple(tmp_path, capsys):
     levels = contiguous_levels([0.0, P_22DBM], 30e-9)
     targets = [OFFSET_V, OFFSET_V + K_VPW * P_22DBM]
-    write_case(tmp_path, levels, targets, tau=3e-9, ripple=0.05)
+    # samples as dense as the benches' 0.5 ps step, so the average's own error stays small
+    write_case(tmp_path, levels, targets, tau=3e-9, ripple=0.05, step=(0.5e-12, 1.5e-12))
 
     code, _, err = run("resp", tmp_path, capsys)
-    assert code != 0 and "has not settled" in err
+    assert code != 0 and "rms" in err
 
     code = measure.main(["resp", "--dir", str(tmp_path), "--period", str(1 / RIPPLE_HZ)])
     values = figures(capsys.readouterr().out)
