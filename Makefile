@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: all deps logic logic-bench layout extraction picture test signoff check channel flow records clean
+.PHONY: all deps logic logic-bench layout extraction picture test signoff check channel flow records levels clean
 
 all: logic
 
@@ -76,6 +76,13 @@ flow:
 records: extraction
 	$(PYTHON) -m pip install -q -e '.[records]'
 	$(PYTHON) -m fujin.records
+
+# doc/level_comparison.md, committed: the RF benches at each corner with the long levels and the
+# short ones, four runs at a time (cached under build/levels, about 4 CPU-hours in all)
+LEVEL_RUNS ?= build/levels
+
+levels: deps logic extraction
+	$(PYTHON) -m fujin.levels --runs $(LEVEL_RUNS)
 
 clean:
 	rm -rf build
