@@ -3,8 +3,8 @@
 
 venv env 0 pwl(0 0 1400n 0 1400.1n 0)
 
-* RF level from 1400 ns
-.param level=30n
+* RF level from 1400 ns, read as the mean of its settled last fifth
+.param level=80n
 .csparam level={level}
 
 * The truncation error control takes about 0.5 ps steps while the RF is on and long ones during

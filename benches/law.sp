@@ -11,12 +11,13 @@ vtrack track 0 0
 * time step, checked once against 0.25 ps with --at law_step=0.25e-12
 .param law_step=0.5p
 .csparam law_step={law_step}
-* RF levels after the 2 ns reference: level each, with stretch added to the fourth and twice
-* stretch to the fifth, whose collector settles more slowly
-.param level=8n stretch=0
+* RF levels after the 2 ns reference, fitted by the measure before they settle. The top two
+* approach with a third, slower term, which takes a longer window to fit.
+.param level=10n level4=16n level5=16n
 .csparam level={level}
-.csparam stretch={stretch}
-.param t1={2n+level} t2={t1+level} t3={t2+level} t4={t3+level+stretch} t5={t4+level+2*stretch}
+.csparam level4={level4}
+.csparam level5={level5}
+.param t1={2n+level} t2={t1+level} t3={t2+level} t4={t3+level4} t5={t4+level5}
 venv env 0 pwl(0 0 2n 0 2.1n {a1} {t1} {a1} {t1+0.1n} {a2} {t2} {a2} {t2+0.1n} {a3} {t3} {a3} {t3+0.1n} {a4}
 + {t4} {a4} {t4+0.1n} {a5})
 
@@ -49,8 +50,8 @@ set step = "$&law_step"
 let t1 = 2e-9 + level
 let t2 = t1 + level
 let t3 = t2 + level
-let t4 = t3 + level + stretch
-let t5 = t4 + level + 2*stretch
+let t4 = t3 + level4
+let t5 = t4 + level5
 let headroom = t5 - 4e-9
 set t1 = "$&t1"
 set t2 = "$&t2"

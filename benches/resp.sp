@@ -6,8 +6,8 @@
 * The ADC holds through the levels: its 1 pF only slows the settling, which the channel bench covers.
 vtrack track 0 0
 
-* RF level after the 2 ns reference: the measure fits its approach, so it need not settle
-.param level=8n
+* RF level after the 2 ns reference, fitted by the measure before it has settled
+.param level=10n
 .csparam level={level}
 .param amp=0
 venv env 0 pwl(0 0 2n 0 2.1n {amp})

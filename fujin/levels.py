@@ -37,13 +37,13 @@ class Bench:
     prefix: bool
 
 
-# The short run of resp, tempco and channel is a prefix of the long one, so the long wave
-# measured over the short length must give the short run's figure.
+# The short run of resp and tempco is a prefix of the long one, so the long wave measured over
+# the short length must give the short run's figure.
 BENCHES = (
     Bench("resp", "resp", "responsivity_vpw", ("level=24e-9",), "24 ns", True),
     Bench("tempco", "tempco", "variation_db", ("level=24e-9",), "24 ns, cold and hot", True),
-    Bench("law", "law", "deviation_db", ("level=24e-9", "stretch=2e-9"), "24, 24, 24, 26 and 28 ns", False),
-    Bench("channel", "resp", "responsivity_vpw", ("level=80e-9",), "80 ns", True),
+    Bench("law", "law", "deviation_db", ("level=24e-9", "level4=26e-9", "level5=28e-9"),
+          "24, 24, 24, 26 and 28 ns", False),
 )
 
 
@@ -88,35 +88,14 @@ def simulate(runs, bench, corner, length):
 
 # Measures
 
-def long_levels(directory):
-    """Settled values as the benches read them before the fit: the last fifth's mean, settled."""
-    time, signal = measure.read_wave(directory / "wave.txt")
-    levels = measure.read_levels(directory / "levels.txt")
-    signal = measure.period_average(time, signal, RF_PERIOD)
-    settled = []
-    for index, level in enumerate(levels):
-        value = measure.settled_value(time, signal, level.start, level.end)
-        band = measure.BAND_ABSOLUTE
-        if index:
-            band += measure.BAND_RELATIVE * abs(value - settled[-1])
-        settling = measure.settling_time(time, signal, level.start, level.end, value, band)
-        if settling > (1 - measure.SETTLED_FRACTION) * level.length:
-            raise MeasureError(f"{directory}: level {index} has not settled in its long window")
-        settled.append(value)
-    return levels, settled
-
-
 def long_figure(kind, directory):
+    """The figure as the benches read it before the fit: each level's settled last fifth."""
     if kind == "tempco":
         cold = long_figure("resp", directory / "cold")
         hot = long_figure("resp", directory / "hot")
         return abs(10 * math.log10(hot / cold))
-    levels, settled = long_levels(directory)
-    if kind == "resp":
-        return (settled[1] - settled[0]) / levels[1].power
-    powers = np.array([level.power for level in levels[1:]])
-    changes = np.array(settled[1:]) - settled[0]
-    return measure.square_law_deviation(powers, changes)
+    figures = measure.KINDS[kind](directory, RF_PERIOD, fitted=False)
+    return figures["responsivity_vpw" if kind == "resp" else "deviation_db"]
 
 
 def prefix_figure(kind, directory, length):
@@ -153,7 +132,7 @@ def difference_db(bench, long, short):
 def compare(runs, jobs):
     work = [(bench, corner, length) for length in ("long", "short") for bench in BENCHES for corner in CORNERS]
     # longest runs first, so the pool ends together
-    order = {"channel": 0, "law": 1, "tempco": 2, "resp": 3}
+    order = {"law": 0, "tempco": 1, "resp": 2}
     work.sort(key=lambda item: (order[item[0].name], item[2] != "long"))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         done = dict(zip(work, pool.map(lambda item: simulate(runs, *item), work)))

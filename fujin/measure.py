@@ -1,6 +1,7 @@
 """Settled levels, settling time, responsivity and square-law deviation from the detector benches."""
 
 import argparse
+import itertools
 import math
 import os
 import sys
@@ -22,8 +23,15 @@ EDGE_TOLERANCE = 1e-8
 BLANKING = 1e-9
 FIT_POINTS = 400
 FIT_MIN_SPAN = 2e-9
-FIT_TAU_GRID = 24
-FIT_ITERATIONS = 400
+FIT_TAU_GRID = 20
+FIT_TAU_RANGE = (0.01, 4.0)
+FIT_TAU_SEPARATION = 1.2
+FIT_ITERATIONS = 300
+
+# Multiplicities of the time constants, fastest first, in the order of their parameter count.
+# Double poles, (2,), (1, 2) and (2, 1), fit the whole channel's approach better but made its
+# final value jump between windows, so only plain exponentials are tried.
+FIT_SHAPES = ((1,), (1, 1), (1, 1, 1))
 FIT_CHECK_SPAN = 0.8
 
 # Quality limits, relative to the level's change from the reference, with a floor for a
@@ -56,20 +64,25 @@ class Level:
 
 @dataclass(frozen=True)
 class Approach:
-    """Constant plus exponentials, time counted from the fit window's start."""
+    """Constant plus decaying terms, time counted from the fit window's start.
+
+    Each term is a time constant and a power of the elapsed time over it, 0 for a plain
+    exponential and 1 for the second term of a double pole.
+    """
     final: float
     amplitudes: tuple
-    taus: tuple
+    terms: tuple
     start: float
     end: float
     residual: float
 
+    @property
+    def taus(self):
+        return tuple(sorted({tau for tau, _ in self.terms}))
+
     def __call__(self, time):
         elapsed = np.asarray(time, dtype=float) - self.start
-        value = np.full_like(elapsed, self.final)
-        for amplitude, tau in zip(self.amplitudes, self.taus):
-            value += amplitude * np.exp(-elapsed / tau)
-        return value
+        return self.final + _basis(elapsed, self.terms)[:, 1:] @ np.array(self.amplitudes)
 
 
 @dataclass(frozen=True)
@@ -254,9 +267,20 @@ def period_average(time, signal, period):
 
 # Fitted approach
 
-def _project(elapsed, signal, taus):
+def _basis(elapsed, terms):
+    columns = [np.ones_like(elapsed)]
+    columns += [(elapsed / tau) ** power * np.exp(-elapsed / tau) for tau, power in terms]
+    return np.column_stack(columns)
+
+
+def _terms(shape, taus):
+    """Terms of a shape (the multiplicity of each time constant, fastest first)."""
+    return tuple((tau, power) for tau, multiplicity in zip(taus, shape) for power in range(multiplicity))
+
+
+def _project(elapsed, signal, terms):
     """Least-squares constant and amplitudes for fixed time constants, and the rms residual."""
-    basis = np.column_stack([np.ones_like(elapsed), *(np.exp(-elapsed / tau) for tau in taus)])
+    basis = _basis(elapsed, terms)
     coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
     residual = signal - basis @ coefficients
     return coefficients, float(np.sqrt(np.mean(residual ** 2)))
@@ -297,31 +321,32 @@ def _simplex(cost, start, size=0.3, iterations=FIT_ITERATIONS):
     return points[best]
 
 
-def _fit_terms(elapsed, signal, count, span):
-    """Best fit with count exponentials: a grid of time constants, then a simplex on their logs."""
-    grid = np.geomspace(0.01 * span, 4 * span, FIT_TAU_GRID)
-    if count == 1:
-        candidates = [(tau,) for tau in grid]
-    else:
-        candidates = [(fast, slow) for index, fast in enumerate(grid) for slow in grid[index + 1:]]
-    best = min(candidates, key=lambda taus: _project(elapsed, signal, taus)[1])
+def _fit_shape(elapsed, signal, shape, span):
+    """Best fit of one shape: a grid of time constants, then a simplex on their logs."""
+    grid = np.geomspace(FIT_TAU_RANGE[0] * span, FIT_TAU_RANGE[1] * span, FIT_TAU_GRID)
+    best = min(itertools.combinations(grid, len(shape)),
+               key=lambda taus: _project(elapsed, signal, _terms(shape, taus))[1])
+    lowest, highest = (math.log(bound * span) for bound in FIT_TAU_RANGE)
 
     def cost(logs):
-        if np.any(np.abs(logs - math.log(span)) > 12):
+        if np.any(logs < lowest) or np.any(logs > highest) or np.any(np.diff(logs) <= 0):
             return math.inf
-        return _project(elapsed, signal, np.exp(logs))[1]
+        return _project(elapsed, signal, _terms(shape, np.exp(logs)))[1]
 
-    taus = np.sort(np.exp(_simplex(cost, np.log(best))))
-    coefficients, residual = _project(elapsed, signal, taus)
-    return coefficients, taus, residual
+    taus = np.exp(_simplex(cost, np.log(best), iterations=FIT_ITERATIONS * len(shape)))
+    terms = _terms(shape, taus)
+    coefficients, residual = _project(elapsed, signal, terms)
+    return coefficients, terms, residual
 
 
-def fit_approach(time, signal, start, end):
-    """Constant plus one or two exponentials fitted to the signal from start to end.
+def fit_approach(time, signal, start, end, shape=None):
+    """Constant plus decaying terms fitted to the signal from start to end.
 
-    The second exponential is kept only where it halves the residual. A single exponential
-    fits a one-pole approach as well, and two would then share it between near-equal time
-    constants with large amplitudes of opposite sign.
+    The shapes are tried from the fewest parameters up, and the first whose residual is within
+    twice the best is kept, among fits whose time constants are distinct and short enough for
+    the window to show them. A term slower than the window is a drift, not an approach. A double
+    pole takes the place of two exponentials that would otherwise merge into one time constant
+    with large amplitudes of opposite sign. A shape fits that shape alone.
     """
     if end - start < FIT_MIN_SPAN * (1 - EDGE_TOLERANCE):
         raise MeasureError(f"{(end - start) * 1e9:.3g} ns is too short to fit, at least "
@@ -332,13 +357,23 @@ def fit_approach(time, signal, start, end):
     sampled = np.interp(grid, time, signal)
     elapsed = grid - start
 
-    single = _fit_terms(elapsed, sampled, 1, span)
-    double = _fit_terms(elapsed, sampled, 2, span)
-    distinct = double[1][1] > 1.2 * double[1][0]
-    chosen = double if distinct and double[2] < 0.5 * single[2] else single
-    coefficients, taus, residual = chosen
+    def resolved(fit):
+        taus = sorted({tau for tau, _ in fit[1]})
+        return (all(slower > FIT_TAU_SEPARATION * faster for faster, slower in zip(taus, taus[1:]))
+                and taus[-1] <= FIT_TAU_SPAN * span)
+
+    fits = [_fit_shape(elapsed, sampled, one, span) for one in ([shape] if shape else FIT_SHAPES)]
+    if not shape:
+        fits = [fit for fit in fits if resolved(fit)] or fits[:1]
+    lowest = min(fit[2] for fit in fits)
+    coefficients, terms, residual = next(fit for fit in fits if fit[2] <= 2 * lowest)
     return Approach(float(coefficients[0]), tuple(float(value) for value in coefficients[1:]),
-                    tuple(float(tau) for tau in taus), start, end, residual)
+                    tuple((float(tau), power) for tau, power in terms), start, end, residual)
+
+
+def shape_of(approach):
+    taus = approach.taus
+    return tuple(sum(1 for tau, _ in approach.terms if tau == one) for one in taus)
 
 
 def judge_approach(approach, reference, time, signal):
@@ -348,7 +383,7 @@ def judge_approach(approach, reference, time, signal):
     if approach.residual > FIT_RESIDUAL * change + FIT_FLOOR:
         raise MeasureError(f"the fit leaves {approach.residual * 1e6:.3g} uV rms, over "
                            f"{FIT_RESIDUAL * 100:g}% of the change")
-    for amplitude, tau in zip(approach.amplitudes, approach.taus):
+    for amplitude, (tau, _) in zip(approach.amplitudes, approach.terms):
         if abs(amplitude) > FIT_AMPLITUDE * change + FIT_FLOOR:
             raise MeasureError(f"a fitted amplitude of {amplitude * 1e3:.3g} mV is over "
                                f"{FIT_AMPLITUDE:g} times the change")
@@ -358,7 +393,7 @@ def judge_approach(approach, reference, time, signal):
 
     # The same fit over the window's first part must give the same final value
     check_end = approach.start + FIT_CHECK_SPAN * span
-    early = fit_approach(time, signal, approach.start, check_end)
+    early = fit_approach(time, signal, approach.start, check_end, shape_of(approach))
     if abs(early.final - approach.final) > FIT_AGREEMENT * change + FIT_FLOOR:
         raise MeasureError(
             f"the final value moves by {(approach.final - early.final) * 1e6:.3g} uV between fits "
@@ -382,23 +417,29 @@ def fitted_settling(approach, level, band):
     return float(grid[last + 1] - level.start)
 
 
-def measure_levels(time, signal, levels):
+def mean_level(time, signal, level, previous):
+    """Mean of the level's last fifth, which must have settled within its first 80%."""
+    settled = settled_value(time, signal, level.start, level.end)
+    band = BAND_ABSOLUTE if previous is None else BAND_ABSOLUTE + BAND_RELATIVE * abs(settled - previous)
+    settling = settling_time(time, signal, level.start, level.end, settled, band)
+    if settling > (1 - SETTLED_FRACTION) * level.length:
+        raise MeasureError(f"has not settled: {settling * 1e9:.3g} ns of a {level.length * 1e9:.3g} ns window")
+    return LevelResult(level, settled, settling, band)
+
+
+def measure_levels(time, signal, levels, fitted=True):
     """Settled value and settling time of every level.
 
-    The reference (level 0) is settled, and its value is the mean over its last part. Every
+    The reference (level 0) must settle, and its value is the mean of its last fifth. Every
     powered level is fitted after its blanking, and its settled value is the fit's final value.
+    Without fitted, each powered level is read as the reference is.
     """
     check_levels(levels)
     results = []
     for index, level in enumerate(levels):
         try:
-            if index == 0:
-                settled = settled_value(time, signal, level.start, level.end)
-                settling = settling_time(time, signal, level.start, level.end, settled, BAND_ABSOLUTE)
-                if settling > (1 - SETTLED_FRACTION) * level.length:
-                    raise MeasureError(f"the reference has not settled: {settling * 1e9:.3g} ns of a "
-                                       f"{level.length * 1e9:.3g} ns window")
-                results.append(LevelResult(level, settled, settling, BAND_ABSOLUTE))
+            if index == 0 or not fitted:
+                results.append(mean_level(time, signal, level, results[-1].settled if index else None))
                 continue
             approach = fit_approach(time, signal, level.start + BLANKING, level.end)
             judge_approach(approach, results[0].settled, time, signal)
@@ -463,17 +504,17 @@ def worst_settling_ns(results):
 
 # Bench kinds
 
-def _load(directory, period=None):
+def _load(directory, period=None, fitted=True):
     directory = Path(directory)
     time, signal = read_wave(directory / "wave.txt")
     levels = read_levels(directory / "levels.txt")
     if period is not None:
         signal = period_average(time, signal, period)
-    return measure_levels(time, signal, levels)
+    return measure_levels(time, signal, levels, fitted)
 
 
-def measure_resp(directory, period=None):
-    results = _load(directory, period)
+def measure_resp(directory, period=None, fitted=True):
+    results = _load(directory, period, fitted)
     if len(results) != 2:
         raise MeasureError(f"resp expects the 0 W level and one power, found {len(results)} levels")
     return {
@@ -482,8 +523,8 @@ def measure_resp(directory, period=None):
     }
 
 
-def measure_law(directory, period=None):
-    results = _load(directory, period)
+def measure_law(directory, period=None, fitted=True):
+    results = _load(directory, period, fitted)
     if len(results) < LAW_MIN_POWERS + 1:
         raise MeasureError(
             f"law expects the 0 W level and {LAW_MIN_POWERS} or more powers, found {len(results)} levels")
@@ -496,11 +537,11 @@ def measure_law(directory, period=None):
     }
 
 
-def measure_tempco(directory, period=None):
+def measure_tempco(directory, period=None, fitted=True):
     """Responsivity from the cold and hot runs, and their spread as an input-power error."""
     directory = Path(directory)
-    cold = measure_resp(directory / "cold", period)["responsivity_vpw"]
-    hot = measure_resp(directory / "hot", period)["responsivity_vpw"]
+    cold = measure_resp(directory / "cold", period, fitted)["responsivity_vpw"]
+    hot = measure_resp(directory / "hot", period, fitted)["responsivity_vpw"]
     if cold <= 0 or hot <= 0:
         raise MeasureError(f"responsivity must be positive, read {cold:.4g} V/W cold and {hot:.4g} V/W hot")
     return {
@@ -524,10 +565,12 @@ def main(argv=None):
                         help="run folder holding wave.txt and levels.txt")
     parser.add_argument("--period", type=float, default=None,
                         help="average the wave over this period in seconds first (one RF cycle)")
+    parser.add_argument("--mean", action="store_true",
+                        help="read each level as the mean of its last fifth, settled, instead of fitting it")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = KINDS[arguments.kind](arguments.dir, arguments.period)
+        figures = KINDS[arguments.kind](arguments.dir, arguments.period, not arguments.mean)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")

@@ -383,6 +383,39 @@ def test_slow_window_fails_cli(tmp_path, capsys):
     assert "level 1: a fitted time constant" in err
 
 
+@pytest.mark.parametrize("tau, settles", [(3.6e-9, True), (5.2e-9, False), (6e-9, False)])
+def test_mean_needs_settling_in_eighty_percent(tau, settles):
+    # a slow tail also pulls the settled value, so these taus give 14.2 ns, 16.2 ns and
+    # the whole window (the signal leaves the band again before the end), against the
+    # 16 ns limit of a 20 ns window
+    levels = contiguous_levels([0.0, P_22DBM], 20e-9)
+    targets = [OFFSET_V, OFFSET_V + 9.3e-3]
+    time, signal = make_wave(levels, targets, tau)
+    settled, settling = expected_settling(levels, targets, tau)
+    if settles:
+        results = measure.measure_levels(time, signal, levels, fitted=False)
+        assert results[1].settled == pytest.approx(settled[1], abs=1e-8)
+        assert results[1].settling == pytest.approx(settling[1], rel=0.01)
+    else:
+        with pytest.raises(MeasureError, match="level 1: has not settled"):
+            measure.measure_levels(time, signal, levels, fitted=False)
+
+
+def test_mean_from_cli(resp_case, capsys):
+    directory = resp_case[0]
+    code = measure.main(["resp", "--dir", str(directory), "--period", str(1 / RIPPLE_HZ), "--mean"])
+    values = figures(capsys.readouterr().out)
+    assert code == 0
+    assert values["responsivity_vpw"] == pytest.approx(K_VPW, rel=5e-3)
+
+    levels = contiguous_levels([0.0, P_22DBM], 20e-9)
+    write_case(directory, levels, [OFFSET_V, OFFSET_V + K_VPW * P_22DBM], tau=6e-9, step=COARSE_STEP)
+    code = measure.main(["resp", "--dir", str(directory), "--mean"])
+    captured = capsys.readouterr()
+    assert code == 1 and captured.out == ""
+    assert "has not settled" in captured.err
+
+
 def test_unsettled_reference_fails(tmp_path, capsys):
     levels = contiguous_levels([0.0, P_22DBM], 30e-9)
     time, signal = make_wave(levels, [OFFSET_V, OFFSET_V + K_VPW * P_22DBM], 3e-9, step=COARSE_STEP)
