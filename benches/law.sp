@@ -13,7 +13,7 @@ vtrack track 0 0
 .csparam law_step={law_step}
 * RF levels after the 2 ns reference, fitted by the measure before they settle. The top two
 * approach with a third, slower term, which takes a longer window to fit.
-.param level=10n level4=16n level5=16n
+.param level=12n level4=16n level5=16n
 .csparam level={level}
 .csparam level4={level4}
 .csparam level5={level5}

@@ -5,7 +5,7 @@
 
 vtrack track 0 0
 * RF level after the 2 ns reference, as in the resp bench
-.param level=10n
+.param level=12n
 .csparam level={level}
 .param amp=0
 venv env 0 pwl(0 0 2n 0 2.1n {amp})

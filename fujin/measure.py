@@ -35,9 +35,10 @@ FIT_SHAPES = ((1,), (1, 1), (1, 1, 1))
 FIT_CHECK_SPAN = 0.8
 
 # Quality limits, relative to the level's change from the reference, with a floor for a
-# change near zero
+# change near zero. The agreement limit is 0.013 dB, two thirds of the 0.02 dB that a figure
+# may move against the settled long levels.
 FIT_RESIDUAL = 1e-3
-FIT_AGREEMENT = 1e-3
+FIT_AGREEMENT = 3e-3
 FIT_FLOOR = 1e-6
 FIT_TAU_SPAN = 0.5
 FIT_AMPLITUDE = 10.0
@@ -321,11 +322,17 @@ def _simplex(cost, start, size=0.3, iterations=FIT_ITERATIONS):
     return points[best]
 
 
-def _fit_shape(elapsed, signal, shape, span):
-    """Best fit of one shape: a grid of time constants, then a simplex on their logs."""
-    grid = np.geomspace(FIT_TAU_RANGE[0] * span, FIT_TAU_RANGE[1] * span, FIT_TAU_GRID)
-    best = min(itertools.combinations(grid, len(shape)),
-               key=lambda taus: _project(elapsed, signal, _terms(shape, taus))[1])
+def _fit_shape(elapsed, signal, shape, span, start=None):
+    """Best fit of one shape: a grid of time constants, then a simplex on their logs.
+
+    Given start time constants, the simplex starts there and the grid is skipped.
+    """
+    if start is None:
+        grid = np.geomspace(FIT_TAU_RANGE[0] * span, FIT_TAU_RANGE[1] * span, FIT_TAU_GRID)
+        best = min(itertools.combinations(grid, len(shape)),
+                   key=lambda taus: _project(elapsed, signal, _terms(shape, taus))[1])
+    else:
+        best = start
     lowest, highest = (math.log(bound * span) for bound in FIT_TAU_RANGE)
 
     def cost(logs):
@@ -339,14 +346,14 @@ def _fit_shape(elapsed, signal, shape, span):
     return coefficients, terms, residual
 
 
-def fit_approach(time, signal, start, end, shape=None):
+def fit_approach(time, signal, start, end, shape=None, taus=None):
     """Constant plus decaying terms fitted to the signal from start to end.
 
     The shapes are tried from the fewest parameters up, and the first whose residual is within
     twice the best is kept, among fits whose time constants are distinct and short enough for
     the window to show them. A term slower than the window is a drift, not an approach. A double
     pole takes the place of two exponentials that would otherwise merge into one time constant
-    with large amplitudes of opposite sign. A shape fits that shape alone.
+    with large amplitudes of opposite sign. A shape fits that shape alone, from taus if given.
     """
     if end - start < FIT_MIN_SPAN * (1 - EDGE_TOLERANCE):
         raise MeasureError(f"{(end - start) * 1e9:.3g} ns is too short to fit, at least "
@@ -362,7 +369,7 @@ def fit_approach(time, signal, start, end, shape=None):
         return (all(slower > FIT_TAU_SEPARATION * faster for faster, slower in zip(taus, taus[1:]))
                 and taus[-1] <= FIT_TAU_SPAN * span)
 
-    fits = [_fit_shape(elapsed, sampled, one, span) for one in ([shape] if shape else FIT_SHAPES)]
+    fits = [_fit_shape(elapsed, sampled, one, span, taus) for one in ([shape] if shape else FIT_SHAPES)]
     if not shape:
         fits = [fit for fit in fits if resolved(fit)] or fits[:1]
     lowest = min(fit[2] for fit in fits)
@@ -391,9 +398,10 @@ def judge_approach(approach, reference, time, signal):
             raise MeasureError(f"a fitted time constant of {tau * 1e9:.3g} ns is over "
                                f"{FIT_TAU_SPAN:g} of the {span * 1e9:.3g} ns fit window")
 
-    # The same fit over the window's first part must give the same final value
+    # The same fit over the window's first part, from the same time constants, must give the
+    # same final value. A fresh search there can land in another minimum.
     check_end = approach.start + FIT_CHECK_SPAN * span
-    early = fit_approach(time, signal, approach.start, check_end, shape_of(approach))
+    early = fit_approach(time, signal, approach.start, check_end, shape_of(approach), approach.taus)
     if abs(early.final - approach.final) > FIT_AGREEMENT * change + FIT_FLOOR:
         raise MeasureError(
             f"the final value moves by {(approach.final - early.final) * 1e6:.3g} uV between fits "

@@ -530,13 +530,13 @@ def test_level_short_against_time_constant(tmp_path, capsys):
     assert "time constant" in err
 
 
-def test_third_term_fails(tmp_path, capsys):
-    # a tenth of the step on a 10 ns term bends the approach more than two terms can follow
-    terms = [(0.75, 3.3e-9), (0.15, 1.1e-9), (0.1, 10e-9)]
+def test_slow_third_term_fails(tmp_path, capsys):
+    # a fifth of the step on a 10 ns term, which the 8 ns fit window cannot resolve
+    terms = [(0.65, 3.3e-9), (0.15, 1.1e-9), (0.2, 10e-9)]
     short_case(tmp_path, terms)
     code, out, err = run_period("resp", tmp_path, capsys)
     assert code == 1 and out == ""
-    assert "final value moves" in err
+    assert "level 1: the fit leaves" in err
 
 
 def test_glitch_fails(tmp_path, capsys):
