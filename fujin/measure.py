@@ -351,9 +351,10 @@ def fit_approach(time, signal, start, end, shape=None, taus=None):
 
     The shapes are tried from the fewest parameters up, and the first whose residual is within
     twice the best is kept, among fits whose time constants are distinct and short enough for
-    the window to show them. A term slower than the window is a drift, not an approach. A double
-    pole takes the place of two exponentials that would otherwise merge into one time constant
-    with large amplitudes of opposite sign. A shape fits that shape alone, from taus if given.
+    the window to show them. A term slower than the window is a drift, not an approach. A shape
+    with a double pole stands for two exponentials that would otherwise merge into one time
+    constant with large amplitudes of opposite sign. A given shape is fitted alone, from taus if
+    given.
     """
     if end - start < FIT_MIN_SPAN * (1 - EDGE_TOLERANCE):
         raise MeasureError(f"{(end - start) * 1e9:.3g} ns is too short to fit, at least "
@@ -365,9 +366,9 @@ def fit_approach(time, signal, start, end, shape=None, taus=None):
     elapsed = grid - start
 
     def resolved(fit):
-        taus = sorted({tau for tau, _ in fit[1]})
-        return (all(slower > FIT_TAU_SEPARATION * faster for faster, slower in zip(taus, taus[1:]))
-                and taus[-1] <= FIT_TAU_SPAN * span)
+        constants = sorted({tau for tau, _ in fit[1]})
+        return (all(slower > FIT_TAU_SEPARATION * faster for faster, slower in zip(constants, constants[1:]))
+                and constants[-1] <= FIT_TAU_SPAN * span)
 
     fits = [_fit_shape(elapsed, sampled, one, span, taus) for one in ([shape] if shape else FIT_SHAPES)]
     if not shape:

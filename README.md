@@ -92,8 +92,11 @@ bench), and a cascode row of the core's layout with one unit of the wrong kind
 
 The model's records (responsivity from -40 to -6 dBm and over temperature,
 offset yield over 20000 draws, drift after a temperature move) are in
-doc/model_records.md, made by `make records`. The by-hand records (overdrive,
-ADC phase, temperature move on the transistors, range crossings) are in
+doc/model_records.md, made by `make records`. The RF benches read each power
+level from a fit of its approach over a short level, and
+doc/level_comparison.md, made by `make levels`, holds them against the long
+levels at every corner. The by-hand records (overdrive, ADC phase,
+temperature move on the transistors, range crossings) are in
 doc/design_notes.md with their runs.
 
 The CI run took 18.7 minutes of wall time on 8 cores with nothing else

@@ -572,6 +572,61 @@ shortened. At slow each level settles (measurement code, 1% of its step plus
 against the 80% of a level that the measurement allows (12.8, 12.8, 12.8,
 14.4 and 16 ns). A law run still costs about 13 min of CPU.
 
+**Fitted levels.** The resp, law and tempco benches (and core_resp and the
+model's core run, which include resp.sp) no longer wait for a level to
+settle. fujin/measure.py averages the output over one RF period, leaves out
+the first nanosecond after each step, and fits a constant plus one, two or
+three exponentials to the rest of the level by least squares. The time
+constants come from a grid and then a simplex on their logs, and the
+amplitudes are solved linearly for each try. We keep the fewest terms whose
+residual is within twice the best, among fits whose time constants are at
+least 1.2 times apart and at most half the fit window, and the constant is
+the level's settled value. The 0 W reference is read as before, as the mean
+of its last fifth, and must settle in its first 80%. A powered level fails
+when any of these checks fails:
+
+| Check | Limit |
+|---|---|
+| Residual, rms | 0.1% of the change from the reference, plus 1 uV |
+| Each amplitude | 10 times the change |
+| Each time constant whose amplitude is over 0.1% of the change | half the fit window |
+| Final value of the same fit over the first 80% of the window, from the same time constants | within 0.3% of the change (0.013 dB) |
+
+On the resp bench at tt the approach has two terms, 1.1 and 3.3 ns, and at
+slow 0.9 and 3.7 ns (fits of the 24 ns levels cut to 12 ns, extracted). The
+law bench's top two levels carry a third term near 5 to 6 ns, slower at slow,
+as the base-collector junction nears forward bias. Two exponentials over 8 ns
+of the -12 dBm level at tt read 0.04 dB under its 28 ns level and still pass
+every check, while three terms over 15 ns read 0.003 dB over. Over 12 ns the
+-14.5 dBm level at tt fails the 80% check. The lengths therefore come from
+fits of the long runs cut short at every corner, not from the checks alone.
+They are 12 ns for resp and tempco, 12 ns for the first three law levels and
+16 ns for the top two. Each deck takes its lengths as
+parameters (`level`, and `level4` and `level5` in law.sp), so the long levels
+still run by hand, for example `signoff sim signoff/fujin.toml law --corner
+slow --at level=24e-9 --at level4=26e-9 --at level5=28e-9`. `make levels` runs
+every one of these benches at each corner with the long and the short levels
+and writes doc/level_comparison.md. Every figure there is within 0.0085 dB of
+its long run.
+
+The checks only see what the window shows. A term much slower than the fit
+window looks like part of the constant: on a synthetic approach with a tenth
+of the step on a 10 ns term and a 9 ns level, the fit reads 2.0% low (0.09 dB)
+and passes every check, and with a 25 ns term it reads 5.5% low. A fifth of
+the step on the 10 ns term fails the residual check. So `make levels` has to
+be run again whenever the core, the buffer or a bench's load changes.
+
+The channel bench keeps its 80 ns level and the mean of its last fifth
+(`--mean` in its post line). Its approach adds the follower into the ADC's
+1 pF and the comparator's pair to the collector, at least four terms with the
+slowest near 12 ns at slow. Fits of one to three exponentials, and of double
+poles, over windows of 24 to 60 ns moved by 0.01 to 0.05 dB from window to
+window (channel, each corner, fits of the 80 ns level cut short). The 80 ns
+level itself has not quite settled at slow: the mean of its last 5 ns is
+0.0047 dB above that of the 5 ns before (0.0019 dB at tt and 0.0012 dB at
+fast), so a correct extrapolation would differ from today's figure by about
+as much as the 0.02 dB allowed.
+
 **Integration method moves the rectified current.** On the core alone at tt
 and -22 dBm, the average collector current rise of one unit came out between
 44 and 52 nA depending on the method (trap or gear), reltol (1e-3 or 1e-4) and
