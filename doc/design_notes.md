@@ -964,3 +964,26 @@ the settled measure reads (the resp bench settles in 13.8 to 16.6 ns of its
 293.7 CPU-minutes (CI run of 51eacec, before KLU, on a machine shared with
 other runs) and 256.3 (CI run of 8aad804, with KLU in every deck and the
 three noise benches failing at once), are not comparable with these.
+
+**CPU after the fitted levels.** Each RF bench was run at tt, slow and fast
+with its long levels and with its short ones, four runs at a time beside other
+work on the machine. The table gives the user plus system time of `signoff sim`
+with its ngspice and measure, in CPU-minutes over the three corners. The long
+runs are those of doc/level_comparison.md, and core_resp ran with `--at
+level=24e-9`. The channel ran twice with the same 80 ns level.
+
+| Bench | RF levels before | RF levels after | Before | After |
+|---|---|---|---|---|
+| resp | 24 ns | 12 ns | 6.6 | 3.7 |
+| core_resp (core.toml) | 24 ns | 12 ns | 7.3 | 4.1 |
+| tempco | twice 24 ns | twice 12 ns | 13.7 | 7.2 |
+| law | 24, 24, 24, 26 and 28 ns | 12, 12, 12, 16 and 16 ns | 34.6 | 19.3 |
+| channel | 80 ns | 80 ns | 43.4 | 47.7 |
+| model | 24 ns (core run) | 12 ns (core run) | not run | 7.8 |
+| all but the model | | | 105.6 | 81.9 |
+
+The two channel runs show the spread of the machine, 10% for the same work.
+Without the channel, the four benches that changed take 34.3 CPU-minutes
+against 62.2, 45% less, and the model's core run saves about as much as a resp
+run. The whole CI therefore falls by about 30 CPU-minutes, not by half,
+because the channel's 80 ns level stays (section Benches and measurement).
