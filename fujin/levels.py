@@ -16,8 +16,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from fujin import measure
 from fujin.measure import Level, MeasureError
 
@@ -74,7 +72,7 @@ def simulate(runs, bench, corner, length):
         log = runs / f"{out.name}.log"
         with open(log, "w") as output:
             process = subprocess.Popen(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
+            _, _, usage = os.wait4(process.pid, 0)
 
         # signoff sim exits non-zero when a row fails, which is judged here from the wave instead
         if not (out / "spec").is_dir():
