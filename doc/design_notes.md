@@ -599,15 +599,15 @@ as the base-collector junction nears forward bias. Two exponentials over 8 ns
 of the -12 dBm level at tt read 0.04 dB under its 28 ns level and still pass
 every check, while three terms over 15 ns read 0.003 dB over. Over 12 ns the
 -14.5 dBm level at tt fails the 80% check. The lengths therefore come from
-fits of the long runs cut short at every corner, not from the checks alone.
-They are 12 ns for resp and tempco, 12 ns for the first three law levels and
-16 ns for the top two. Each deck takes its lengths as
-parameters (`level`, and `level4` and `level5` in law.sp), so the long levels
-still run by hand, for example `signoff sim signoff/fujin.toml law --corner
-slow --at level=24e-9 --at level4=26e-9 --at level5=28e-9`. `make levels` runs
-every one of these benches at each corner with the long and the short levels
-and writes doc/level_comparison.md. Every figure there is within 0.0085 dB of
-its long run.
+fits of the long runs cut short at every corner (by hand), not from the checks
+alone. They are 12 ns for resp and tempco, 12 ns for the first three law
+levels and 16 ns for the top two. Each deck takes its lengths as parameters
+(`level`, and `level4` and `level5` in law.sp), so the long levels still run
+by hand, for example `signoff sim signoff/fujin.toml law --corner slow --at
+level=24e-9 --at level4=26e-9 --at level5=28e-9`. `make levels` runs every one
+of these benches at each corner with the long and the short levels and writes
+doc/level_comparison.md. Every figure there is within 0.0085 dB of its long
+run.
 
 The checks only see what the window shows. A term much slower than the fit
 window looks like part of the constant: on a synthetic approach with a tenth
@@ -620,12 +620,14 @@ The channel bench keeps its 80 ns level and the mean of its last fifth
 (`--mean` in its post line). Its approach adds the follower into the ADC's
 1 pF and the comparator's pair to the collector, at least four terms with the
 slowest near 12 ns at slow. Fits of one to three exponentials, and of double
-poles, over windows of 24 to 60 ns moved by 0.01 to 0.05 dB from window to
-window (channel, each corner, fits of the 80 ns level cut short). The 80 ns
-level itself has not quite settled at slow: the mean of its last 5 ns is
-0.0047 dB above that of the 5 ns before (0.0019 dB at tt and 0.0012 dB at
-fast), so a correct extrapolation would differ from today's figure by about
-as much as the 0.02 dB allowed.
+poles, over windows of 24 to 60 ns read from 0.12 dB under to 0.09 dB over the
+80 ns level, changing with the window, and where every check passed they still
+read 0.04 to 0.05 dB over at slow (channel, each corner, fits of the 80 ns
+level cut short, by hand). The 80 ns level itself has not quite settled at
+slow. The mean of its last 5 ns is 0.0047 dB above that of the 5 ns before
+(0.0019 dB at tt and 0.0012 dB at fast), which with a 12 ns term puts the
+final value some 0.01 to 0.02 dB above today's figure, about as much as a
+shorter level may move it.
 
 **Integration method moves the rectified current.** On the core alone at tt
 and -22 dBm, the average collector current rise of one unit came out between
