@@ -604,10 +604,12 @@ alone. They are 12 ns for resp and tempco, 12 ns for the first three law
 levels and 16 ns for the top two. Each deck takes its lengths as parameters
 (`level`, and `level4` and `level5` in law.sp), so the long levels still run
 by hand, for example `signoff sim signoff/fujin.toml law --corner slow --at
-level=24e-9 --at level4=26e-9 --at level5=28e-9`. `make levels` runs every one
-of these benches at each corner with the long and the short levels and writes
-doc/level_comparison.md. Every figure there is within 0.0085 dB of its long
-run.
+level=24e-9 --at level4=26e-9 --at level5=28e-9`. Such a run prints the fit
+over its long levels, and `python3 -m fujin.measure law --period 10.638e-12
+--mean --dir FOLDER` reads its deck's folder as before. `make levels` runs
+every one of these benches at each corner with the long and the short levels
+and writes doc/level_comparison.md. Every figure there is within 0.0085 dB of
+its long run.
 
 The checks only see what the window shows. A term much slower than the fit
 window looks like part of the constant: on a synthetic approach with a tenth
