@@ -1,6 +1,7 @@
 """Settled levels, settling time, responsivity and square-law deviation from the detector benches."""
 
 import argparse
+import itertools
 import math
 import os
 import sys
@@ -17,6 +18,34 @@ LAW_MIN_POWERS = 5
 # wrdata prints nine significant digits, so a window edge placed at the last time
 # point can miss it by a rounding step.
 EDGE_TOLERANCE = 1e-8
+
+# Fitted approach of a powered level
+BLANKING = 1e-9
+FIT_POINTS = 400
+FIT_MIN_SPAN = 2e-9
+FIT_TAU_GRID = 20
+FIT_TAU_RANGE = (0.01, 4.0)
+FIT_TAU_SEPARATION = 1.2
+FIT_ITERATIONS = 300
+
+# Multiplicities of the time constants, fastest first, in the order of their parameter count.
+# Double poles, (2,), (1, 2) and (2, 1), fit the whole channel's approach better but made its
+# final value jump between windows, so only plain exponentials are tried.
+FIT_SHAPES = ((1,), (1, 1), (1, 1, 1))
+FIT_CHECK_SPAN = 0.8
+
+# Quality limits, relative to the level's change from the reference, with a floor for a
+# change near zero. The agreement limit is 0.013 dB, two thirds of the 0.02 dB that a figure
+# may move against the settled long levels.
+FIT_RESIDUAL = 1e-3
+FIT_AGREEMENT = 3e-3
+FIT_FLOOR = 1e-6
+FIT_TAU_SPAN = 0.5
+FIT_AMPLITUDE = 10.0
+
+# A term whose amplitude is below this share of the change moves the final value by less
+# than the agreement limit over any window, so its time constant is not judged.
+FIT_NEGLIGIBLE = 1e-3
 
 
 class MeasureError(Exception):
@@ -35,15 +64,35 @@ class Level:
 
 
 @dataclass(frozen=True)
+class Approach:
+    """Constant plus decaying terms, time counted from the fit window's start.
+
+    Each term is a time constant and a power of the elapsed time over it, 0 for a plain
+    exponential and 1 for the second term of a double pole.
+    """
+    final: float
+    amplitudes: tuple
+    terms: tuple
+    start: float
+    end: float
+    residual: float
+
+    @property
+    def taus(self):
+        return tuple(sorted({tau for tau, _ in self.terms}))
+
+    def __call__(self, time):
+        elapsed = np.asarray(time, dtype=float) - self.start
+        return self.final + _basis(elapsed, self.terms)[:, 1:] @ np.array(self.amplitudes)
+
+
+@dataclass(frozen=True)
 class LevelResult:
     level: Level
     settled: float
     settling: float
     band: float
-
-    @property
-    def is_settled(self):
-        return self.settling <= (1 - SETTLED_FRACTION) * self.level.length
+    approach: Approach | None = None
 
 
 # Reading
@@ -217,25 +266,197 @@ def period_average(time, signal, period):
     return average
 
 
-def measure_levels(time, signal, levels, require_settled=True):
-    """Settled value and settling time of every level window."""
+# Fitted approach
+
+def _basis(elapsed, terms):
+    columns = [np.ones_like(elapsed)]
+    columns += [(elapsed / tau) ** power * np.exp(-elapsed / tau) for tau, power in terms]
+    return np.column_stack(columns)
+
+
+def _terms(shape, taus):
+    """Terms of a shape (the multiplicity of each time constant, fastest first)."""
+    return tuple((tau, power) for tau, multiplicity in zip(taus, shape) for power in range(multiplicity))
+
+
+def _project(elapsed, signal, terms):
+    """Least-squares constant and amplitudes for fixed time constants, and the rms residual."""
+    basis = _basis(elapsed, terms)
+    coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    residual = signal - basis @ coefficients
+    return coefficients, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def _simplex(cost, start, size=0.3, iterations=FIT_ITERATIONS):
+    """Nelder-Mead minimum of cost, from start."""
+    points = [np.asarray(start, dtype=float)]
+    points += [points[0] + size * row for row in np.eye(len(start))]
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        if values[-1] - values[0] <= 1e-12 * abs(values[0]):
+            break
+        centre = np.mean(points[:-1], axis=0)
+        reflected = 2 * centre - points[-1]
+        reflected_value = cost(reflected)
+        if reflected_value < values[0]:
+            expanded = 3 * centre - 2 * points[-1]
+            expanded_value = cost(expanded)
+            if expanded_value < reflected_value:
+                points[-1], values[-1] = expanded, expanded_value
+            else:
+                points[-1], values[-1] = reflected, reflected_value
+        elif reflected_value < values[-2]:
+            points[-1], values[-1] = reflected, reflected_value
+        else:
+            contracted = 0.5 * (centre + points[-1])
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                points = [points[0]] + [0.5 * (points[0] + point) for point in points[1:]]
+                values = [values[0]] + [cost(point) for point in points[1:]]
+    best = int(np.argmin(values))
+    return points[best]
+
+
+def _fit_shape(elapsed, signal, shape, span, start=None):
+    """Best fit of one shape: a grid of time constants, then a simplex on their logs.
+
+    Given start time constants, the simplex starts there and the grid is skipped.
+    """
+    if start is None:
+        grid = np.geomspace(FIT_TAU_RANGE[0] * span, FIT_TAU_RANGE[1] * span, FIT_TAU_GRID)
+        best = min(itertools.combinations(grid, len(shape)),
+                   key=lambda taus: _project(elapsed, signal, _terms(shape, taus))[1])
+    else:
+        best = start
+    lowest, highest = (math.log(bound * span) for bound in FIT_TAU_RANGE)
+
+    def cost(logs):
+        if np.any(logs < lowest) or np.any(logs > highest) or np.any(np.diff(logs) <= 0):
+            return math.inf
+        return _project(elapsed, signal, _terms(shape, np.exp(logs)))[1]
+
+    taus = np.exp(_simplex(cost, np.log(best), iterations=FIT_ITERATIONS * len(shape)))
+    terms = _terms(shape, taus)
+    coefficients, residual = _project(elapsed, signal, terms)
+    return coefficients, terms, residual
+
+
+def fit_approach(time, signal, start, end, shape=None, taus=None):
+    """Constant plus decaying terms fitted to the signal from start to end.
+
+    The shapes are tried from the fewest parameters up, and the first whose residual is within
+    twice the best is kept, among fits whose time constants are distinct and short enough for
+    the window to show them. A term slower than the window is a drift, not an approach. A shape
+    with a double pole stands for two exponentials that would otherwise merge into one time
+    constant with large amplitudes of opposite sign. A given shape is fitted alone, from taus if
+    given.
+    """
+    if end - start < FIT_MIN_SPAN * (1 - EDGE_TOLERANCE):
+        raise MeasureError(f"{(end - start) * 1e9:.3g} ns is too short to fit, at least "
+                           f"{FIT_MIN_SPAN * 1e9:.3g} ns are needed after the blanking")
+    start, end = _check_window(time, start, end)
+    span = end - start
+    grid = np.linspace(start, end, FIT_POINTS)
+    sampled = np.interp(grid, time, signal)
+    elapsed = grid - start
+
+    def resolved(fit):
+        constants = sorted({tau for tau, _ in fit[1]})
+        return (all(slower > FIT_TAU_SEPARATION * faster for faster, slower in zip(constants, constants[1:]))
+                and constants[-1] <= FIT_TAU_SPAN * span)
+
+    fits = [_fit_shape(elapsed, sampled, one, span, taus) for one in ([shape] if shape else FIT_SHAPES)]
+    if not shape:
+        fits = [fit for fit in fits if resolved(fit)] or fits[:1]
+    lowest = min(fit[2] for fit in fits)
+    coefficients, terms, residual = next(fit for fit in fits if fit[2] <= 2 * lowest)
+    return Approach(float(coefficients[0]), tuple(float(value) for value in coefficients[1:]),
+                    tuple((float(tau), power) for tau, power in terms), start, end, residual)
+
+
+def shape_of(approach):
+    taus = approach.taus
+    return tuple(sum(1 for tau, _ in approach.terms if tau == one) for one in taus)
+
+
+def judge_approach(approach, reference, time, signal):
+    """Fail an approach whose final value the data do not support."""
+    change = abs(approach.final - reference)
+    span = approach.end - approach.start
+    if approach.residual > FIT_RESIDUAL * change + FIT_FLOOR:
+        raise MeasureError(f"the fit leaves {approach.residual * 1e6:.3g} uV rms, over "
+                           f"{FIT_RESIDUAL * 100:g}% of the change")
+    for amplitude, (tau, _) in zip(approach.amplitudes, approach.terms):
+        if abs(amplitude) > FIT_AMPLITUDE * change + FIT_FLOOR:
+            raise MeasureError(f"a fitted amplitude of {amplitude * 1e3:.3g} mV is over "
+                               f"{FIT_AMPLITUDE:g} times the change")
+        if abs(amplitude) > FIT_NEGLIGIBLE * change + FIT_FLOOR and tau > FIT_TAU_SPAN * span:
+            raise MeasureError(f"a fitted time constant of {tau * 1e9:.3g} ns is over "
+                               f"{FIT_TAU_SPAN:g} of the {span * 1e9:.3g} ns fit window")
+
+    # The same fit over the window's first part, from the same time constants, must give the
+    # same final value. A fresh search there can land in another minimum.
+    check_end = approach.start + FIT_CHECK_SPAN * span
+    early = fit_approach(time, signal, approach.start, check_end, shape_of(approach), approach.taus)
+    if abs(early.final - approach.final) > FIT_AGREEMENT * change + FIT_FLOOR:
+        raise MeasureError(
+            f"the final value moves by {(approach.final - early.final) * 1e6:.3g} uV between fits "
+            f"over the first {FIT_CHECK_SPAN * 100:g}% and the whole window, over "
+            f"{FIT_AGREEMENT * 100:g}% of the change")
+
+
+def fitted_settling(approach, level, band):
+    """Time from the level's start after which the fitted approach stays within final +- band."""
+    slowest = max(approach.taus, default=0.0)
+    stop = approach.start + 20 * slowest
+    if stop <= approach.start:
+        return approach.start - level.start
+    grid = np.linspace(approach.start, stop, 20001)
+    outside = np.flatnonzero(np.abs(approach(grid) - approach.final) > band)
+    if outside.size == 0:
+        return approach.start - level.start
+    last = outside[-1]
+    if last == grid.size - 1:
+        return stop - level.start
+    return float(grid[last + 1] - level.start)
+
+
+def mean_level(time, signal, level, previous):
+    """Mean of the level's last fifth, which must have settled within its first 80%."""
+    settled = settled_value(time, signal, level.start, level.end)
+    band = BAND_ABSOLUTE if previous is None else BAND_ABSOLUTE + BAND_RELATIVE * abs(settled - previous)
+    settling = settling_time(time, signal, level.start, level.end, settled, band)
+    if settling > (1 - SETTLED_FRACTION) * level.length:
+        raise MeasureError(f"has not settled: {settling * 1e9:.3g} ns of a {level.length * 1e9:.3g} ns window")
+    return LevelResult(level, settled, settling, band)
+
+
+def measure_levels(time, signal, levels, fitted=True):
+    """Settled value and settling time of every level.
+
+    The reference (level 0) must settle, and its value is the mean of its last fifth. Every
+    powered level is fitted after its blanking, and its settled value is the fit's final value.
+    Without fitted, each powered level is read as the reference is.
+    """
     check_levels(levels)
     results = []
     for index, level in enumerate(levels):
         try:
-            settled = settled_value(time, signal, level.start, level.end)
-            band = BAND_ABSOLUTE
-            if index:
-                band += BAND_RELATIVE * abs(settled - results[-1].settled)
-            settling = settling_time(time, signal, level.start, level.end, settled, band)
+            if index == 0 or not fitted:
+                results.append(mean_level(time, signal, level, results[-1].settled if index else None))
+                continue
+            approach = fit_approach(time, signal, level.start + BLANKING, level.end)
+            judge_approach(approach, results[0].settled, time, signal)
         except MeasureError as error:
             raise MeasureError(f"level {index}: {error}") from None
-        result = LevelResult(level, settled, settling, band)
-        if require_settled and not result.is_settled:
-            raise MeasureError(
-                f"level {index} ({level.power:g} W) has not settled: "
-                f"{settling * 1e9:.3g} ns of a {level.length * 1e9:.3g} ns window")
-        results.append(result)
+        band = BAND_ABSOLUTE + BAND_RELATIVE * abs(approach.final - results[-1].settled)
+        settling = fitted_settling(approach, level, band)
+        results.append(LevelResult(level, approach.final, settling, band, approach))
     return results
 
 
@@ -292,17 +513,17 @@ def worst_settling_ns(results):
 
 # Bench kinds
 
-def _load(directory, period=None):
+def _load(directory, period=None, fitted=True):
     directory = Path(directory)
     time, signal = read_wave(directory / "wave.txt")
     levels = read_levels(directory / "levels.txt")
     if period is not None:
         signal = period_average(time, signal, period)
-    return measure_levels(time, signal, levels)
+    return measure_levels(time, signal, levels, fitted)
 
 
-def measure_resp(directory, period=None):
-    results = _load(directory, period)
+def measure_resp(directory, period=None, fitted=True):
+    results = _load(directory, period, fitted)
     if len(results) != 2:
         raise MeasureError(f"resp expects the 0 W level and one power, found {len(results)} levels")
     return {
@@ -311,8 +532,8 @@ def measure_resp(directory, period=None):
     }
 
 
-def measure_law(directory, period=None):
-    results = _load(directory, period)
+def measure_law(directory, period=None, fitted=True):
+    results = _load(directory, period, fitted)
     if len(results) < LAW_MIN_POWERS + 1:
         raise MeasureError(
             f"law expects the 0 W level and {LAW_MIN_POWERS} or more powers, found {len(results)} levels")
@@ -325,11 +546,11 @@ def measure_law(directory, period=None):
     }
 
 
-def measure_tempco(directory, period=None):
+def measure_tempco(directory, period=None, fitted=True):
     """Responsivity from the cold and hot runs, and their spread as an input-power error."""
     directory = Path(directory)
-    cold = measure_resp(directory / "cold", period)["responsivity_vpw"]
-    hot = measure_resp(directory / "hot", period)["responsivity_vpw"]
+    cold = measure_resp(directory / "cold", period, fitted)["responsivity_vpw"]
+    hot = measure_resp(directory / "hot", period, fitted)["responsivity_vpw"]
     if cold <= 0 or hot <= 0:
         raise MeasureError(f"responsivity must be positive, read {cold:.4g} V/W cold and {hot:.4g} V/W hot")
     return {
@@ -353,10 +574,12 @@ def main(argv=None):
                         help="run folder holding wave.txt and levels.txt")
     parser.add_argument("--period", type=float, default=None,
                         help="average the wave over this period in seconds first (one RF cycle)")
+    parser.add_argument("--mean", action="store_true",
+                        help="read each level as the mean of its last fifth, settled, instead of fitting it")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = KINDS[arguments.kind](arguments.dir, arguments.period)
+        figures = KINDS[arguments.kind](arguments.dir, arguments.period, not arguments.mean)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
