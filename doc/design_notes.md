@@ -712,6 +712,65 @@ shortened. At slow each level settles (measurement code, 1% of its step plus
 against the 80% of a level that the measurement allows (12.8, 12.8, 12.8,
 14.4 and 16 ns). A law run still costs about 13 min of CPU.
 
+**Fitted levels.** The resp, law and tempco benches (and core_resp and the
+model's core run, which include resp.sp) no longer wait for a level to
+settle. fujin/measure.py averages the output over one RF period, leaves out
+the first nanosecond after each step, and fits a constant plus one, two or
+three exponentials to the rest of the level by least squares. The time
+constants come from a grid and then a simplex on their logs, and the
+amplitudes are solved linearly for each try. We keep the fewest terms whose
+residual is within twice the best, among fits whose time constants are at
+least 1.2 times apart and at most half the fit window, and the constant is
+the level's settled value. The 0 W reference is read as before, as the mean
+of its last fifth, and must settle in its first 80%. A powered level fails
+when any of these checks fails:
+
+| Check | Limit |
+|---|---|
+| Residual, rms | 0.1% of the change from the reference, plus 1 uV |
+| Each amplitude | 10 times the change |
+| Each time constant whose amplitude is over 0.1% of the change | half the fit window |
+| Final value of the same fit over the first 80% of the window, from the same time constants | within 0.3% of the change (0.013 dB) |
+
+On the resp bench at tt the approach has two terms, 1.1 and 3.3 ns, and at
+slow 0.9 and 3.7 ns (fits of the 24 ns levels cut to 12 ns, extracted). The
+law bench's top two levels carry a third term near 5 to 6 ns, slower at slow,
+as the base-collector junction nears forward bias. Two exponentials over 8 ns
+of the -12 dBm level at tt read 0.04 dB under its 28 ns level and still pass
+every check, while three terms over 15 ns read 0.003 dB over. Over 12 ns the
+-14.5 dBm level at tt fails the 80% check. The lengths therefore come from
+fits of the long runs cut short at every corner (by hand), not from the checks
+alone. They are 12 ns for resp and tempco, 12 ns for the first three law
+levels and 16 ns for the top two. Each deck takes its lengths as parameters
+(`level`, and `level4` and `level5` in law.sp), so the long levels still run
+by hand, for example `signoff sim signoff/fujin.toml law --corner slow --at
+level=24e-9 --at level4=26e-9 --at level5=28e-9`. Such a run prints the fit
+over its long levels, and `python3 -m fujin.measure law --period 10.638e-12
+--mean --dir FOLDER` reads its deck's folder as before. `make levels` runs
+every one of these benches at each corner with the long and the short levels
+and writes doc/level_comparison.md. Every figure there is within 0.0085 dB of
+its long run.
+
+The checks only see what the window shows. A term much slower than the fit
+window looks like part of the constant: on a synthetic approach with a tenth
+of the step on a 10 ns term and a 9 ns level, the fit reads 2.0% low (0.09 dB)
+and passes every check, and with a 25 ns term it reads 5.5% low. A fifth of
+the step on the 10 ns term fails the residual check. So `make levels` has to
+be run again whenever the core, the buffer or a bench's load changes.
+
+The channel bench keeps its 80 ns level and the mean of its last fifth
+(`--mean` in its post line). Its approach adds the follower into the ADC's
+1 pF and the comparator's pair to the collector, at least four terms with the
+slowest near 12 ns at slow. Fits of one to three exponentials, and of double
+poles, over windows of 24 to 60 ns read from 0.12 dB under to 0.09 dB over the
+80 ns level, changing with the window, and where every check passed they still
+read 0.04 to 0.05 dB over at slow (channel, each corner, fits of the 80 ns
+level cut short, by hand). The 80 ns level itself has not quite settled at
+slow. The mean of its last 5 ns is 0.0047 dB above that of the 5 ns before
+(0.0019 dB at tt and 0.0012 dB at fast), which with a 12 ns term puts the
+final value some 0.01 to 0.02 dB above today's figure, about as much as a
+shorter level may move it.
+
 **Integration method moves the rectified current.** On the core alone at tt
 and -22 dBm, the average collector current rise of one unit came out between
 44 and 52 nA depending on the method (trap or gear), reltol (1e-3 or 1e-4) and
@@ -914,11 +973,56 @@ test (benches/logic/fujin_sar_reset_tb.sv) holds exactly three and finds
 every output known after them. The 2 us hold after a power-up covers it many
 times over.
 
-**Calibration enable low at reset release.** Nothing is searched then and the
-code stays at 100000. done stays low, so pre_en stays high and the preamp
-draws its 20 uA tail until cal_en rises. The search then runs, and done rises
-on the tenth rising edge after cal_en rises. This is what the RTL specifies,
-and the logic bench checks it.
+**Calibration enable.** cal_en passes a two-flop synchroniser and is used
+only while done is low. If it is low at the reset release, or falls before
+the last decision, the search is abandoned. The code returns to 100000
+(mid-scale, no trim) on the edge where the register first sees the low level,
+and done rises one edge later, as it does after the last decision of a full
+search. A fall before rising edge k after the release reaches the register on
+edge k + 2. While a trial bit is left (k up to 7) the search stops there and
+done rises on edge k + 3, or on edge 4 if cal_en was already low at the
+release. A later fall is not seen before done and the full result is kept.
+Once done is high the register clock is gated and cal_en is ignored until the
+next reset. The RTL used to pause the search instead, which left done low, the
+output gates open, the half unit in col_rf and the preamp on indefinitely,
+with a partial code in the DAC.
+
+We return to the reset code rather than keep the partial code because a
+partial code is neither a trim nor a known value. The abandoned search then
+ends like a full one. The code never moves while done is high and done never
+rises on an edge that changes the code, so a controller that latches the code
+on done is safe. done means that the code is frozen, the outputs are
+connected and the comparator is off. The code is a calibration result only if
+cal_en stayed high from the reset release until done.
+
+The latest done comes with cal_en high, on the tenth rising edge after the
+release, because the latest abandon is on edge 9 and its done is on edge 10
+as well. The delay then depends only on the release phase:
+
+| Release | done after the release |
+|---|---|
+| 20 ns before a rising edge, as in the whole-channel benches | 920 ns |
+| 0.5 ns after a rising edge | 999.5 ns |
+
+A release inside the synchroniser's setup window just before an edge may be
+seen one edge later, which gives the same 1.0 us.
+
+The logic bench has a case for a fall before every rising edge from 0 to 10,
+and it releases the reset at 14 phases of the clock with cal_en high, low and
+falling before edge 7. Each case checks the done edge, the code, pre_en and
+strobe low after done, the strobe count, the code held while cal_en toggles,
+and done within 1.5 us of the release. Its latest done is 999.5 ns, for the
+release 0.5 ns after a rising edge (logic bench, typical figures). The reset
+test runs three channels from power-up (cal_en high, low, and falling before
+edge 4) and finds no unknown output, and the co-simulation tests run cal_en
+low through the release and falling before edge 5.
+
+The cal bench at tt was also run by hand with cal_en held at 0 (schematic,
+samples off). done rose 0.320 us after the release with the code at 100000,
+pre_en was high only from edge 2 to edge 4, no strobe came, and the outputs
+settled at the sense nodes' 0.641 V. The supply power after done was 112.0 uW
+against 145.0 uW with the earlier RTL, where done never rose. With cal_en high
+the run gives the same figures with either RTL (done 0.920 us, code 31).
 
 **Icarus and $isunknown.** In Icarus 13, `if ($isunknown(v))` takes its
 branch even when `$isunknown` returns 0. The benches test `(^v) === 1'bx` or
@@ -1054,3 +1158,26 @@ the settled measure reads (the resp bench settles in 13.8 to 16.6 ns of its
 293.7 CPU-minutes (CI run of 51eacec, before KLU, on a machine shared with
 other runs) and 256.3 (CI run of 8aad804, with KLU in every deck and the
 three noise benches failing at once), are not comparable with these.
+
+**CPU after the fitted levels.** Each RF bench was run at tt, slow and fast
+with its long levels and with its short ones, four runs at a time beside other
+work on the machine. The table gives the user plus system time of `signoff sim`
+with its ngspice and measure, in CPU-minutes over the three corners. The long
+runs are those of doc/level_comparison.md, and core_resp ran with `--at
+level=24e-9`. The channel ran twice with the same 80 ns level.
+
+| Bench | RF levels before | RF levels after | Before | After |
+|---|---|---|---|---|
+| resp | 24 ns | 12 ns | 6.6 | 3.7 |
+| core_resp (core.toml) | 24 ns | 12 ns | 7.3 | 4.1 |
+| tempco | twice 24 ns | twice 12 ns | 13.7 | 7.2 |
+| law | 24, 24, 24, 26 and 28 ns | 12, 12, 12, 16 and 16 ns | 34.6 | 19.3 |
+| channel | 80 ns | 80 ns | 43.4 | 47.7 |
+| model | 24 ns (core run) | 12 ns (core run) | not run | 7.8 |
+| all but the model | | | 105.6 | 81.9 |
+
+The two channel runs show the spread of the machine, 10% for the same work.
+Without the channel, the four benches that changed take 34.3 CPU-minutes
+against 62.2, 45% less, and the model's core run saves about as much as a resp
+run. The whole CI therefore falls by about 30 CPU-minutes, not by half,
+because the channel's 80 ns level stays (section Benches and measurement).
