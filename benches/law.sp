@@ -25,6 +25,10 @@ venv env 0 pwl(0 0 2n 0 2.1n {a1} {t1} {a1} {t1+0.1n} {a2} {t2} {a2} {t2+0.1n} {
 .control
 set num_threads=1
 
+* operating point from an unpowered start, as in the cal bench: Newton at -40 C can send an HBT's
+* self-heating to NaN
+optran 0 0 0 10n 1u 0
+
 * available power at 94 GHz
 ac lin 1 94g 94g
 let zth = v(oc)/i(v.xprobe.vsc)

@@ -17,6 +17,10 @@ iac 0 rf_in dc 0 ac 1
 .control
 set num_threads=1
 
+* operating point from an unpowered start, as in the cal bench: Newton at -40 C can send an HBT's
+* self-heating to NaN
+optran 0 0 0 10n 1u 0
+
 * input impedance of the core, real part over 1 to 200 GHz
 ac dec 10 1g 200g
 let zth = v(oc)/i(v.xprobe.vsc)

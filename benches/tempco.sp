@@ -13,6 +13,10 @@ venv env 0 pwl(0 0 2n 0 2.1n {amp})
 .include klu.inc
 .control
 set num_threads=1
+
+* operating point from an unpowered start, as in the cal bench: Newton at -40 C can send an HBT's
+* self-heating to NaN
+optran 0 0 0 10n 1u 0
 set wr_singlescale
 set wr_vecnames
 shell mkdir -p cold hot
