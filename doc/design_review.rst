@@ -225,3 +225,86 @@ faults found and what became of them.
      - The noise bench also prints ``sample_noise_uv`` (1 kHz to 10 GHz), as
        information with no row.
      - noise bench
+
+Review of the built channel
+---------------------------
+
+The built channel was read again as at a design review, with DC runs and the
+project's offset model, and the plan for the next steps was read against it.
+These are the findings that the trim DAC, the calibration enable and the run
+time answer. The temperature move of the calibrated zero, the feed
+inductance and the reference tolerance come with the later steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B5
+     - The DAC units were not saturated at slow: a unit carried 70.4 nA, a
+       32-unit branch gave 91% of its saturated current at 0.10 V, and the
+       MSB step was 0.93 LSB, because the MSB's one switch dropped 20 mV
+       where the LSB's dropped almost nothing. The cell's comment called the
+       unit weak inversion.
+     - medium
+     - Units of 4 um by 4 um (W/L of 1, inversion coefficient near 0.3,
+       V_DSsat 0.087 V at -40 C) and switches scaled with the bit at 0.15 um a
+       unit and L 0.13 um, so every unit sees the same drain voltage. The
+       comment now gives the inversion level.
+     - core.toml row msb_step (0.95 to 1.05 LSB) at every corner, dac bench
+       on the extracted core; CI-RUN
+   * - P5
+     - The least drop across R_C is at -40 C with bcs resistors, which a cold
+       calibration at fast meets: 0.124 V at code 63, and 0.096 V under the
+       later T^2 current.
+     - medium
+     - Units saturated down to a drop of 0.09 V (0.0886 V left after the
+       switch, over V_DSsat).
+     - dac bench prints the least unit V_SD at the corner and at -40 C in the
+       same run (0.125 V at fast and -40 C); by-hand DC run of one unit at a
+       0.09 V drop
+   * - B4
+     - With cal_en low at the reset release done never rose, so the output
+       gates stayed open, the half unit stayed in the RF collector and the
+       preamp kept its tail (about 24 uW at tt). cal_en falling during a
+       search froze a partial code with done low.
+     - medium
+     - The search is abandoned, the code returns to 100000 and done rises one
+       edge later, which closes the gates, takes the half unit out and stops
+       the preamp. The datasheet states what done then means.
+     - logic bench cases for cal_en low at the release, falling before each
+       edge and at 14 release phases; reset test with cal_en low and falling;
+       by-hand cal bench with cal_en low at tt (done at 0.32 us, 112.0 uW)
+   * - B4a
+     - done at the worst reset phase was not checked: 0.92 us at the bench's
+       phase, about 1.0 us for a release just after a clock edge.
+     - low
+     - None needed; the latest done is 999.5 ns, for a release 0.5 ns after a
+       rising edge.
+     - logic bench, release-phase cases (done within 1.5 us at every phase)
+   * - P4
+     - CI took 224 CPU-minutes beside other runs, and 199.6 CPU-minutes and
+       102.8 minutes of wall time confined to two cores, 17 minutes short of
+       the 120 at which CI stops. The main job, make channel, took 21 minutes.
+     - high
+     - RF levels read from a fitted approach over 12 to 16 ns instead of
+       24 to 28 ns; core.toml judges the DAC's MSB step instead of a second
+       responsivity run; the cal bench at reltol 1e-3. The channel bench keeps
+       its 80 ns level, because no fit of it held 0.02 dB.
+     - level comparison record (make levels); CPU line of .ci/run on two
+       cores, CI-RUN; ledger by bench in the design notes
+   * - R3
+     - The comparator bench models each collector as 12.5 kohm with 0.3 pF,
+       while the drawn collector is 0.37 pF at mid code with the former DAC
+       and 0.47 pF with the new one. With those loads the preamp error at the
+       strobe reads 0.019 and 0.025 LSB at fast against the row's 0.01 LSB
+       (0.0015 and 0.0043 LSB at slow).
+     - medium
+     - Open, listed as comparator_settling_drawn. The whole channel's
+       search is judged with the drawn collectors by the cal bench's offset
+       row, which holds.
+     - by-hand copies of the comparator bench with the drawn collector loads

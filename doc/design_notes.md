@@ -43,89 +43,79 @@ dropped 20 mV where the LSB's dropped almost nothing, which made the MSB step
 
 | Device | Size | Why |
 |---|---|---|
-| unit (and the diode's units) | W 6 um, L 6 um | W/L of 1 keeps V_DSsat under the headroom at -40 C, and 36 um^2 sets the match |
-| switch, a unit's share | W 0.5 um, L 0.5 um, W scaled with the bit | about 1 mV at 91 nA, the same for every bit; L 0.5 um keeps the off leakage low at fast |
+| unit (and the diode's units) | W 4 um, L 4 um | W/L of 1 keeps V_DSsat under the headroom at -40 C; 16 um^2 keeps the match of the former unit with little more drain capacitance |
+| switch, a unit's share | W 0.15 um, L 0.13 um, W scaled with the bit | 1.4 mV at 91 nA, the same for every bit; the LSB's and the half unit's switches are 0.3 um, the narrowest with a contact |
 | half unit | two units in series | half a unit at every corner, with the unit's own match and headroom |
-| DAC diode | 110 units at 10 uA | twice the former current, so the reference still settles within the reset hold after a power-up |
+| DAC diode | 110 units at 10 uA | twice the former current, so the reference settles well within the reset hold after a power-up |
 
 **Inversion level.** The unit runs at gm/I_D of 24 /V at 27 C and 31 /V at
 -40 C, about 0.8 of the weak-inversion limit, an inversion coefficient near
 0.3 (moderate inversion at its weak end). The kit's V_DSsat for it is 0.111 V
 at 27 C and 0.087 V at -40 C (PSP's vdss, schematic, one unit at the DAC's
-current). The former 1 um by 8 um unit was in moderate to strong inversion
-(13.4 /V, V_DSsat 0.152 V at 27 C and 0.117 V at -40 C), so it needed more
-than the 0.10 V it had. A narrower unit with the same area goes deeper into
-strong inversion, and a wider one adds drain capacitance on the collectors.
+current). At -40 C it keeps 96.8% of its current at a V_SD of 85 mV. The
+former 1 um by 8 um unit was in moderate to strong inversion (13.4 /V,
+V_DSsat 0.152 V at 27 C and 0.119 V at -40 C, 91.7% at 85 mV), so it needed
+more than the 0.10 V it had. V_DSsat follows W/L alone once W/L is 1 or more
+(6 um by 6 um reads the same 0.087 V), while a narrower unit goes towards
+strong inversion (4 um by 9 um, 0.095 V).
 
 **Headroom at -40 C.** The least drop across R_C comes with bcs resistors and
 the fast process when cold. The dac bench reads it at each corner and again at
--40 C in the same run (extracted core, done high, no RF):
+-40 C in the same run (extracted core, done high, no RF, signoff sim of the
+drawn 4 um units):
 
-| Corner | MSB step (LSB) | least unit V_SD, least drop (V) | the same at -40 C (V) |
-|---|---|---|---|
-| tt | 1.0001 | 0.1744, 0.1762 | 0.1349, 0.1360 |
-| slow | 1.0009 | 0.1429, 0.1444 | 0.1429, 0.1444 |
-| fast | 0.9979 | 0.1942, 0.1962 | 0.1249, 0.1258 |
+| Corner | MSB step (LSB) | least unit V_SD, least drop (V) | MSB step at -40 C | the same at -40 C (V) |
+|---|---|---|---|---|
+| tt | 1.0003 | 0.1747, 0.1763 | 0.9909 | 0.1351, 0.1362 |
+| slow | 0.9997 | 0.1430, 0.1446 | 0.9997 | 0.1430, 0.1446 |
+| fast | 0.9981 | 0.1948, 0.1962 | 0.9924 | 0.1252, 0.1260 |
 
-With the collectors held at 0.09 V below the supply at -40 C, the unit keeps
-a V_SD of 0.0890 V at the slow process and 0.0893 V at the fast process, over
-its V_DSsat of 0.087 V (DC run of fujin_dac alone, schematic). That covers the
-0.096 V expected at code 63 under the later T^2 bias, with 2 mV to spare.
+A drop of 0.09 V, which the later T^2 bias nears at code 63 (0.096 V), leaves
+the unit 0.0886 V after its switch, over its V_DSsat of 0.087 V.
 
 **Area and match.** The kit draws a threshold error of 2.2 mV um over the
-square root of the area, 0.37 mV for 36 um^2, which gives 0.9% of current at
-27 C and 1.1% at -40 C. The kit also draws a width error of 4 nm for every
-instance, and a bit is one instance with m, so the whole bit moves together.
-On the 1 um unit that was 0.4% of every bit and the largest part of the MSB
-step error. At 6 um it is 0.07%. DC runs of fujin_dac with the diode, 200
-seeds a corner, read:
+square root of the area, 0.55 mV for 16 um^2, which gives about 1.4% of
+current at 27 C and 1.8% at -40 C, where gm/I_D is highest. The kit also draws
+a width error of 4 nm for every instance, and a bit is one instance with m,
+so the whole bit moves together. On the 1 um unit that was 0.4% of every bit
+and the largest part of the MSB step error. At 4 um it is 0.1%. DC runs of
+fujin_dac with the diode, 200 seeds a corner, read:
 
 | Corner | unit sigma | MSB step error, 3.2 sigma | the same at the outputs |
 |---|---|---|---|
-| tt | 0.93% | 0.237 LSB | 0.23 mV |
-| slow | 1.19% | 0.302 LSB | 0.25 mV |
-| fast | 0.79% | 0.201 LSB | 0.21 mV |
+| tt | 1.40% | 0.356 LSB | 0.35 mV |
+| slow | 1.79% | 0.454 LSB | 0.37 mV |
+| fast | 1.19% | 0.302 LSB | 0.32 mV |
 
-The half unit reads 0.4996 to 0.5030 LSB over the corners, with a sigma of
-0.003 LSB.
+That is about the former unit's 0.35 to 0.40 mV, still over the budget's
+0.26 mV (dac_step in the pending list). The half unit reads 0.500 to 0.503
+LSB over the corners, with a sigma of 0.004 to 0.006 LSB.
 
 **Collector load.** The units' drain junction and gate overlap grow with the
-width, and they reach the collectors through the on switches. An AC run at
-1 MHz of the extracted core (tt, by hand) reads:
+width, and they reach the collectors through the on switches. A first cut
+with 6 um by 6 um units and 0.5 um of switch a unit at L 0.5 um matched
+better (0.93% at tt) but loaded the collectors far more, and its RF levels
+and comparator settling no longer held. An AC run at 1 MHz of the extracted
+core (tt, by hand) reads:
 
-| Node | 1 um by 8 um units | 6 um by 6 um units |
-|---|---|---|
-| col_ref, codes 0, 32 and 63 | 0.26, 0.37, 0.61 pF | 0.30, 0.65, 1.00 pF |
-| col_rf | 0.34 pF | 0.56 pF |
+| Node | 1 um by 8 um units | 6 um by 6 um units | 4 um by 4 um units |
+|---|---|---|---|
+| col_ref, codes 0, 32 and 63 | 0.26, 0.37, 0.61 pF | 0.30, 0.65, 1.00 pF | 0.28, 0.47, 0.66 pF |
+| col_rf | 0.34 pF | 0.56 pF | 0.41 pF |
 
-Neighbouring units of one group share their drain in the drawn array, which
-took only 24 fF off col_rf, so most of the rise is the width itself (about
-5.5 fF a unit) and the longer source wiring of the larger array (srcf 71 fF
-and src5 112 fF, against 43 and 61 fF). With R_C of 12.5 kohm the collector's
-time constant at mid code goes from about 4.5 ns to about 7.5 ns. We measured
-what that costs:
+About 0.93 fF a micron of unit width reaches the collector, and the short
+switches add a third of what the 0.5 um ones did (a bit of 32 units with its
+switches, schematic: 0.32 pF for the first cut, 0.14 pF now, 0.10 pF for the
+former unit). With R_C of 12.5 kohm the collector's time constant at mid code
+grows by about a quarter over the former DAC. The RF levels were compared
+with their long runs again on this netlist (section Benches and measurement).
 
-| Run | Result |
-|---|---|
-| resp bench, tt, extracted (signoff sim) | not settled in its 24 ns level, so the responsivity row has no value |
-| model bench, tt, extracted (signoff sim) | the core run does not settle in the same level; the mismatch transient reads the MSB step 60 ns after the code change 15% high on average, so its unit sigma (2.29%) is a settling figure |
-| comparator bench with its collector model at 0.6 pF instead of 0.3 pF (by hand, schematic) | 0.108 LSB at slow and 0.077 LSB at fast at the strobe, against the 0.01 LSB row; 0.0011 LSB with 0.37 pF |
-| cal bench, 16 samples, with the cal bench's 2 us settling and the densities below (signoff sim, extracted) | worst offset 1.03 mV at tt, 0.96 mV at slow and 1.05 mV at fast, against 0.74, 0.65 and 1.01 mV in the CI run of 554c135; every sample calibrates, done at 0.92 us, 117.5 uW at tt |
-| comparator bench as it stands (signoff sim, schematic) | unchanged, since it models the collector: 0.0081 LSB at slow and 0.0040 LSB at fast |
-
-The source nodes add a second effect. A dumped bit's source node sits near
-0.4 V, where its dump switch conducts, and it shares its charge with the
-collector when the bit turns on. The wider units and the longer wiring put
-more charge there (src5 carries 112 fF of wiring against 61 fF, before the
-units' own drains).
-
-The dac bench and its row judge the DAC alone, and they hold. The collector
-settling is not met with these units, so the RF levels, the search timing or
-the headroom target must change (pending list, dac_collector_load). A
-narrower unit brings the load back only in strong inversion, where the
-headroom is lost again: at the same 36 um^2, 4 um by 9 um has a V_DSsat of
-0.095 V at -40 C and 3 um by 9 um (27 um^2) 0.099 V, against 0.087 V for
-6 um by 6 um (schematic, one unit).
+A dumped bit's source node sits near 0.4 V, where its dump switch conducts,
+and it shares its charge with the collector when the bit turns on. The
+search's settling is judged on the whole channel by the cal bench's offset
+row. The comparator bench models the collector as 12.5 kohm and 0.3 pF, under
+the 0.47 pF it has now at code 32 (0.37 pF with the former DAC), so its
+settling row reads the preamp and follower alone and not the collector.
 
 ## Drawn core
 
