@@ -132,10 +132,10 @@ release when it names the records of three attempts, as this one does
 | calibration | transmitter muted from the rise of rst_n until done |
 
 rst_n must also stay low over at least three rising clock edges. The reset
-hold gives the DAC reference time to settle. It drives about 35 pF
+hold gives the DAC reference time to settle. It drives about 15 pF
 of DAC unit gates from a 10 uA diode, and after a power-up it comes within
-0.3 mV of its final value after about 1.6 us (slow, extracted; design notes,
-DAC reference after a power-up).
+0.3 mV of its final value after about 0.8 us (slow, extracted core, by hand;
+design notes, DAC reference after a power-up).
 
 ## Getting started
 

@@ -58,9 +58,9 @@ and the register clock is gated.
 | calibration | transmitter muted from the rise of rst_n until done |
 | input power | -22 to -12 dBm in the square-law range; an overdrive to -6 dBm for 100 ns recovers within 78 ns (overdrive bench, by hand, tt, extracted core) |
 
-The 2 us hold lets the DAC reference settle. It drives about 35 pF of DAC
+The 2 us hold lets the DAC reference settle. It drives about 15 pF of DAC
 unit gates from a 10 uA diode and comes within 0.3 mV of its final value
-about 1.6 us after a power-up (slow, extracted). A calibration with the RF on
+about 0.8 us after a power-up (slow, extracted core, by hand). A calibration with the RF on
 drives the code to one end of its range, so the transmitter must be muted.
 
 ## Characteristics
@@ -130,7 +130,7 @@ The drawn core:
 
 | Block | Area | Source |
 |---|---|---|
-| fujin_core (HBT pair, loads, RF network, bias mirror, DAC array) | 66712 um^2 | signoff, fujin_core.area_um2 |
+| fujin_core (HBT pair, loads, RF network, bias mirror, DAC array) | 45495 um^2 | signoff, fujin_core.area_um2 |
 | fujin_sar, routed with fill | 237.1 um x 237.1 um | OpenROAD flow at 10% utilization (flow bench, the same CI run) |
 
 The logic block is mostly empty. The kit's global density rules need 35% on

@@ -120,9 +120,9 @@ settling row reads the preamp and follower alone and not the collector.
 ## Drawn core
 
 The layout is written by `layout/fujin_core.py` (`make layout`), and
-doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 66712
-(`signoff run signoff/core.toml`, with the 6 um DAC units; 53698 with the
-former array).
+doc/fujin_core.png shows it. signoff reports fujin_core.area_um2 = 45495
+(`signoff run signoff/core.toml` by hand, with the 4 um DAC units; 53698 with
+the former array and 66712 with the 6 um first cut).
 
 **Floorplan.** The HBT pair sits at the top. Its 32 units are ten rows of four
 (PITCH 6.7 um): a dummy row, then REF REF RF RF RF RF REF REF, then the four
@@ -153,9 +153,10 @@ columns turn their drains towards each other and share one Metal3 strap, and
 where both places hold the same group the two units are drawn as the two
 fingers of one device with a shared drain. The straps of a group meet on a
 Metal4 line under the switch row. The ring rows are as tall as the units:
-with the former 1 um rows their gate poly reached into the first row of 6 um
-units. The switch
-row holds one switch pair a bit, each as wide as its units.
+with the former 1 um rows their gate poly reached into the first row of
+units. The switch row holds one switch pair a bit, each as wide as its units.
+Its gates are 0.13 um long, too short to enclose a contact, so each gate head
+widens to 0.3 um below the Activ.
 
 **DAC source nodes loaded the collectors.** The first extraction ran every
 source net on a Metal2 bus the length of every DAC row, and srcf and src5
@@ -531,10 +532,12 @@ power-up, so no junction is ever overdriven. The channel bench settles for
 4 us. The cal bench, which runs 51 times, settles for 1 us: the Newton
 iteration that follows optran converges from there, and the 4 us took about a
 quarter of a cal run's CPU (one sample at fast by hand gave the same code and
-offset with both). With the 6 um DAC units the reference takes about 1.6 us
-to settle at slow, and 8 of the 16 slow samples failed their operating point
-("timestep too small", the HBT's NaN again) with 1 us. The cal bench now settles for 2 us,
-which sample 5 at slow passed (by hand), as the 2 us reset hold does. The
+offset with both). With the 6 um DAC units of a first cut, 8 of the 16 slow
+samples failed their operating point ("timestep too small", the HBT's NaN
+again) with 1 us, so the cal bench now settles for 2 us, as the 2 us reset
+hold does. With the drawn 4 um units the resp deck's plain operating point at
+slow failed the same way (signoff sim, extracted), so the RF decks (resp, law,
+tempco) now start with the same optran, for 1 us. The
 probe copy and rshunt are gone from both benches. All 16 samples of the cal bench pass
 at every corner (cal, 16 samples, schematic, before its noise sources were
 added): worst offset 0.77 mV at tt, 0.65 mV at slow and 0.71 mV at fast. The
@@ -560,19 +563,22 @@ shifted by 1.7 us so the clock and the ADC's track windows keep their phase).
 It ends at code 41 with 0.143 mV after calibration and done 0.921 us after the
 release, against code 41, 0.134 mV and 0.921 us from the bench's optran start.
 
-With the 6 um units the gates hold about 35 pF. A power-up of fujin_core
-alone (supply, PTAT current and code ramped over 20 ns, then 6 us, by hand)
-brings vbp_dac within 0.3 mV of its final value after these times. On the
-schematic at slow, the new units on the former 5 uA diode of 55 units took
-2.29 us, so the DAC reference now runs 10 uA into 110 units.
+A first cut with 6 um by 6 um units held about 35 pF of gates, and on the
+former 5 uA diode of 55 units it took 2.29 us at slow (schematic), so the DAC
+reference now runs 10 uA into 110 units. The drawn 4 um units hold about
+15 pF. A power-up of fujin_core alone (supply, PTAT current and code ramped
+over 20 ns, then 6 us, by hand) brings vbp_dac within 0.3 mV of its final
+value after these times:
 
 | Extraction | tt | slow | fast |
 |---|---|---|---|
 | 1 um by 8 um units, 5 uA diode | 1.06 us | 1.15 us | 1.00 us |
 | 6 um by 6 um units, 10 uA diode | 1.32 us | 1.61 us | 1.14 us |
+| 4 um by 4 um units, 10 uA diode | 0.63 us | 0.78 us | 0.54 us |
 
-That stays within the 2 us hold, and the extra 5 uA raises the supply power
-after calibration from 111.7 to 117.5 uW at tt (cal, tt, without samples).
+That stays well within the 2 us hold, and the extra 5 uA raises the supply
+power after calibration from 111.7 to 117.7 uW at tt (cal, tt, signoff run
+of the merged design by hand).
 
 **Offset before trim counted the half unit.** The offset before trim is read
 at code 100000 before the first strobe, while done is low and the half unit
@@ -637,6 +643,12 @@ The noise at the decisions fell at the same time, to 0.98 mV at tt, 0.89 mV
 at slow and 1.00 mV at fast (decision_noise, extracted, 1.03, 0.95 and
 1.04 mV before). We take this to be the larger collector capacitance
 narrowing the band, since the density at the collectors rose.
+
+The drawn 4 um units keep these densities. With them the ratio reads 1.33
+to 1.37 and the noise at the decisions 1.01 mV at tt, 0.92 mV at slow and
+1.03 mV at fast (noise_injection and decision_noise, signoff run of the
+merged design by hand, extracted), so the injected density stands about a third
+over .noise, which only makes the offset row harder.
 
 The sources stop when done rises, so the offset after trim is the calibrated
 output without noise, and the output's noise stays with the output noise row.
@@ -872,8 +884,8 @@ code instead.
 hold: the follower part of the replica offset is 1.2 to 1.36 mV sigma (0.5 mV
 planned) and the decision noise 0.95 to 1.04 mV (0.41 mV). The MSB step
 error was 0.35 to 0.40 mV at 3.2 sigma with the 1 um unit (model bench, seeds
-1 to 16, commit adb7801), and is 0.21 to 0.25 mV with the 6 um unit (DC runs
-of fujin_dac, 200 seeds a corner, section Trim DAC), within its 0.26 mV. The
+1 to 16, commit adb7801), and is 0.32 to 0.37 mV with the 4 um unit (DC runs
+of fujin_dac, 200 seeds a corner, section Trim DAC), still over its 0.26 mV. The
 plain sum of the lines was 2.5 to 2.8 mV and falls by 0.10 to 0.19 mV with
 it, so it still exceeds 2 mV on the follower and noise lines.
 The budget is a worst-case sum, though, and 20000 model draws a corner with
