@@ -12,8 +12,9 @@ vtrack track 0 0
 .param law_step=0.5p
 .csparam law_step={law_step}
 * RF levels after the 2 ns reference, fitted by the measure before they settle. The top two
-* approach with a third, slower term, which takes a longer window to fit.
-.param level=12n level4=16n level5=16n
+* approach with a third, slower term, which takes a longer window to fit (20 and 24 ns since the
+* 4 um DAC units loaded the collectors).
+.param level=12n level4=20n level5=24n
 .csparam level={level}
 .csparam level4={level4}
 .csparam level5={level5}

@@ -1183,3 +1183,45 @@ Without the channel, the four benches that changed take 34.3 CPU-minutes
 against 62.2, 45% less, and the model's core run saves about as much as a resp
 run. The whole CI therefore falls by about 30 CPU-minutes, not by half,
 because the channel's 80 ns level stays (section Benches and measurement).
+
+**CPU ledger.** The table gives CPU-minutes by bench over the three corners.
+The first column is the sum of run times by bench that a review of commit
+0a310e7 read from a CI run beside other runs (224 CPU-minutes in all). The
+second comes from the clean-clone CI run of ff028aa, confined to two cores
+(`taskset -c 0,1 bash .ci/run`, HOME empty), as the time from each run's
+deck to its last output, one run a core. Two further simulations shared the
+machine's other cores during that run.
+
+| Bench | Runs | 0a310e7, beside other runs | ff028aa, two cores | What changed |
+|---|---|---|---|---|
+| channel | 3 | 72 | 40.3 | nothing; its 80 ns level stays |
+| cal | 51 | 50 | 20.0 | reltol 1e-3 in place of 1e-4 |
+| law | 3 | 52 | 18.1 | fitted levels of 12 to 16 ns in place of 24 to 28 ns (20 and 24 ns for the top two since then) |
+| tempco | 3 | 24 | 7.3 | fitted levels of 12 ns in place of 24 ns |
+| model | 3 | 15 | 6.6 | its core run follows resp |
+| resp | 3 | 11 | 2.8 | fitted level of 12 ns in place of 24 ns |
+| core_resp (core.toml) | 3 | about 10 | | replaced by the dac bench, 0.3 |
+| comparator, logic, flow, noise benches | | about 6 | 4.4 | nothing |
+| planted faults, drc, lvs, pex, pytest, set-up | | | about 5 | nothing |
+| whole .ci/run | | 224 (199.6 on two cores) | 104.8 | |
+
+That run took 53.6 minutes of wall time against 102.8 for the same CI of
+0a310e7 on two cores. The cal bench's tolerance was checked on its 16 samples
+at slow before it was changed: every sample kept its code, the offsets moved
+by less than 0.1 uV, the offsets before trim by up to 15 uV and the tail
+margin by 0.4 ns, and the runs took 925 s instead of 1411 s of wall time
+beside other work (cal, slow, 16 samples, extracted, commit 0a310e7 and the
+same with reltol 1e-3).
+
+The later steps bring rows of their own, and each has a line here so that the
+two-core run stays within 75 minutes (about 145 CPU-minutes):
+
+| Planned | Expected cost | Reason |
+|---|---|---|
+| temperature_move, 16 samples at every corner, both moves in one run a sample | at most 30 CPU-minutes | 48 runs of two searches and two reads each; a cal run costs 23.5 s today |
+| the first trim phase of at most four decisions in the cal and channel benches | about 8 CPU-minutes | four more clock periods in 54 runs of about 1.6 us |
+| the feed inductance in the RF rows | about 8 CPU-minutes | a few inductors in each RF run, about a tenth more on resp, law, tempco, channel and the model |
+
+The temperature_move line is the tight one: a bench that ran the whole
+channel twice a sample, as the cal bench does once, would take about 40
+CPU-minutes.
