@@ -743,15 +743,27 @@ every check, while three terms over 15 ns read 0.003 dB over. Over 12 ns the
 -14.5 dBm level at tt fails the 80% check. The lengths therefore come from
 fits of the long runs cut short at every corner (by hand), not from the checks
 alone. They are 12 ns for resp and tempco, 12 ns for the first three law
-levels and 16 ns for the top two. Each deck takes its lengths as parameters
+levels and 20 and 24 ns for the top two (16 ns each until the 4 um DAC units
+loaded the collectors, see below). Each deck takes its lengths as parameters
 (`level`, and `level4` and `level5` in law.sp), so the long levels still run
 by hand, for example `signoff sim signoff/fujin.toml law --corner slow --at
 level=24e-9 --at level4=26e-9 --at level5=28e-9`. Such a run prints the fit
 over its long levels, and `python3 -m fujin.measure law --period 10.638e-12
 --mean --dir FOLDER` reads its deck's folder as before. `make levels` runs
 every one of these benches at each corner with the long and the short levels
-and writes doc/level_comparison.md. Every figure there is within 0.0085 dB of
-its long run.
+and writes doc/level_comparison.md. With the former DAC every figure was
+within 0.0085 dB of its long run.
+
+The 4 um DAC units load the collectors by about a quarter more, and the
+comparison was run again on them. The 24 ns levels of the former measure no
+longer settle at slow: resp read 1774.9 V/W from the last fifth of its 24 ns
+level and 1800.0 V/W from a 48 ns level, where the 12 ns fit reads 1799.3
+(resp, slow, extracted, signoff sim). So the long runs of `make levels` are
+now 48 ns at every level. Against them the law bench's 16 ns top levels read
+the deviation 0.025 dB low at slow, because the fit of the -12 dBm level over
+16 ns falls 0.026 dB short of the 48 ns level. The top two levels are now 20
+and 24 ns, and every figure of doc/level_comparison.md is within 0.0099 dB of
+its 48 ns run.
 
 The checks only see what the window shows. A term much slower than the fit
 window looks like part of the constant: on a synthetic approach with a tenth
