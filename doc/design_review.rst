@@ -256,7 +256,7 @@ inductance and the reference tolerance come with the later steps.
        unit and L 0.13 um, so every unit sees the same drain voltage. The
        comment now gives the inversion level.
      - core.toml row msb_step (0.95 to 1.05 LSB) at every corner, dac bench
-       on the extracted core; CI-RUN
+       on the extracted core; CI run of 9e77c51 on two cores
    * - P5
      - The least drop across R_C is at -40 C with bcs resistors, which a cold
        calibration at fast meets: 0.124 V at code 63, and 0.096 V under the
@@ -291,12 +291,14 @@ inductance and the reference tolerance come with the later steps.
        102.8 minutes of wall time confined to two cores, 17 minutes short of
        the 120 at which CI stops. The main job, make channel, took 21 minutes.
      - high
-     - RF levels read from a fitted approach over 12 to 16 ns instead of
+     - RF levels read from a fitted approach over 12 to 24 ns instead of
        24 to 28 ns; core.toml judges the DAC's MSB step instead of a second
        responsivity run; the cal bench at reltol 1e-3. The channel bench keeps
-       its 80 ns level, because no fit of it held 0.02 dB.
+       its 80 ns level, because no fit of it held 0.02 dB, so make channel
+       still takes about 14 minutes (pending list, main_job_time).
      - level comparison record (make levels); CPU line of .ci/run on two
-       cores, CI-RUN; ledger by bench in the design notes
+       cores in the CI run of 9e77c51 (101.5 CPU-minutes, 52.2 minutes of
+       wall time); ledger by bench in the design notes
    * - R3
      - The comparator bench models each collector as 12.5 kohm with 0.3 pF,
        while the drawn collector is 0.37 pF at mid code with the former DAC

@@ -26,9 +26,9 @@ differential voltage that rises with RF power.
 The datasheet (doc/datasheet.md) gives the characteristics, curves, area and
 power. The figures below come from one full `.ci/run` (pytest, then
 `signoff run` of signoff/core.toml and signoff/fujin.toml) in a fresh clone of
-commit 554c135, with ../shared beside it and HOME empty, at the three locked
-corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives and HBT) and
-fast (ff, 1.32 V, 85 C, bcs).
+commit 9e77c51, with ../shared beside it and HOME empty, confined to two
+cores, at the three locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, wcs passives and HBT) and fast (ff, 1.32 V, 85 C, bcs).
 
 fujin_core is simulated from its extraction (Magic, capacitance only, with
 its MOS units folded back into m by layout/fold_units.py). fujin_buffer,
@@ -40,27 +40,29 @@ until done. Limits are the specification's.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| responsivity, -22 dBm | resp | at least 800 V/W | 1264 | 1788 | 934 |
-| square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.20 | 0.31 | 0.14 |
-| offset after calibration, with noise | cal, 16 samples | at most 2 mV | 0.74 | 0.65 | 1.01 |
-| offset before trim, code 100000, half unit taken out | cal, 16 samples | printed | 11.5 | 9.5 | 12.65 |
+| responsivity, -22 dBm | resp | at least 800 V/W | 1271 | 1799 | 937 |
+| square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.19 | 0.31 | 0.14 |
+| offset after calibration, with noise | cal, 16 samples | at most 2 mV | 0.78 | 0.59 | 0.96 |
+| offset before trim, code 100000, half unit taken out | cal, 16 samples | printed | 18.0 | 14.6 | 20.2 |
 | done after reset release | cal | at most 1.5 us | 0.920 | 0.921 | 0.920 |
-| supply power after calibration | cal | at most 150 uW at tt | 111.7 | | |
-| whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1299 | 1871 | 957 |
-| model against the extracted core, -22 dBm | model | at most 0.5 dB | 0.107 | 0.110 | 0.105 |
-| output noise, 1 kHz to 1 MHz (stretch, .noise estimate) | noise | below 100 uV | 53.7 | 51.1 | 54.1 |
-| responsivity over -40 to 85 C (stretch, 10 log10) | tempco | below 3 dB | 2.19 | 2.20 | 2.19 |
+| supply power after calibration | cal | at most 150 uW at tt | 117.6 | | |
+| whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1298 | 1881 | 956 |
+| model against the extracted core, -22 dBm | model | at most 0.5 dB | 0.094 | 0.089 | 0.110 |
+| output noise, 1 kHz to 1 MHz (stretch, .noise estimate) | noise | below 100 uV | 55.2 | 52.4 | 55.6 |
+| responsivity over -40 to 85 C (stretch, 10 log10) | tempco | below 3 dB | 2.18 | 2.19 | 2.19 |
 | failed checks of the logic bench | logic | 0 | 0 | | |
 | unknown outputs after reset | logic | 0 | 0 | | |
-| setup and hold slack, slow and fast, 5% derate | flow | at least 0 ns | 0.34, 0.12 | | |
+| setup and hold slack, slow and fast, 5% derate | flow | at least 0 ns | 0.36, 0.10 | | |
 | routing and design-rule violations | flow | 0 | 0 | | |
 
 signoff/core.toml judges the drawn core alone: drc, lvs and pex pass, and
-the DAC's MSB step (dac bench, extracted, done high, no RF) is 1.0001, 1.0009
-and 0.9979 LSB at tt, slow and fast against 0.95 to 1.05 LSB. The responsivity
-on the same extraction is judged by the resp row of signoff/fujin.toml. Its
-area is 66712 um^2 (fujin_core.area_um2, with the 6 um DAC units, after the
-CI run above). The picture is doc/fujin_core.png.
+the trim DAC's MSB step from code 011111 to 100000 (dac bench, extracted,
+done high, no RF) is 1.0003 | 0.9997 | 0.9981 LSB at tt, slow and fast against 0.95 to 1.05
+LSB. Every DAC unit sees the same drain voltage at every code, and the
+units stay saturated down to a 0.09 V drop at -40 C (design notes, trim
+DAC). The responsivity on the same extraction is judged by the resp row of
+signoff/fujin.toml. The core's area is 45495 um^2 (fujin_core.area_um2), and
+doc/fujin_core.png shows it.
 
 The project adds rows of its own for the comparator, the noise and the
 review's cases (the same run):
@@ -71,19 +73,27 @@ review's cases (the same run):
 | hold margin around the rising clock edge | comparator | at least 5 ns | 32.6 | 30.5 | 31.9 |
 | preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.0035 | 0.0081 | 0.0040 |
 | preamp overshoot after a 1 mV step | comparator | at most 2% | 0.88 | 0.84 | 0.91 |
-| time left before the first strobe once the tail has settled | cal | at least 0 ns | 106.3 | 85.4 | 119.9 |
-| injected noise over .noise density, 100 kHz to 100 MHz | noise_injection | at least 1 | 1.115 | 1.137 | 1.106 |
-| noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.03 | 0.95 | 1.04 |
+| time left before the first strobe once the tail has settled | cal | at least 0 ns | 106.8 | 86.0 | 120.4 |
+| injected noise over .noise density, 100 kHz to 100 MHz | noise_injection | at least 1 | 1.337 | 1.371 | 1.334 |
+| noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.01 | 0.92 | 1.03 |
 
 The decision noise row is missed at every corner after three attempts, which
 the row itself records (out_of_reach) and signoff/pending lists. The offset
-row carries that noise and holds. At 94 GHz the extracted core's input
-impedance is 7.92 - j4.59 ohm at tt, and its real part stays above 6.0 ohm
-from 1 to 200 GHz at every corner (resp bench). At -12 dBm and slow the RF
-collector sits at 0.77 V with its base-collector junction reversed by 4 mV,
-and the follower sink keeps 0.40 V (law bench). The extracted runs carry no
-feed inductance, which raises the junction swing of the drawn core about 1.1
+row carries that noise and holds. The comparator bench models each collector
+as 12.5 kohm and 0.3 pF, lighter than the drawn collectors, and with their
+loads its settling error at fast is over the row (pending list,
+comparator_settling_drawn). At 94 GHz the extracted core's input impedance
+is 7.92 - j4.59 ohm at tt, and its real part stays above 6.0 ohm from 1 to
+200 GHz at every corner (resp bench). The extracted runs carry no feed
+inductance, which raises the junction swing of the drawn core about 1.1
 times (design notes, feed inductance).
+
+The calibration runs while cal_en is high. With cal_en low at the reset
+release, or falling during the search, the search is abandoned, the code
+returns to 100000 and done rises one clock edge later, so the outputs are
+connected and the comparator is off, untrimmed (datasheet, calibration).
+done rises at most 1.0 us after the release at any phase of the reset
+against the clock (logic bench).
 
 Four planted faults are run by CI, each a patch applied to a copy: the
 comparator's output inverter driven from the wrong latch node and a follower
@@ -96,28 +106,23 @@ The model's records (responsivity from -40 to -6 dBm and over temperature,
 offset yield over 20000 draws, drift after a temperature move) are in
 doc/model_records.md, made by `make records`. The RF benches read each power
 level from a fit of its approach over a short level, and
-doc/level_comparison.md, made by `make levels`, holds them against the long
+doc/level_comparison.md, made by `make levels`, holds them against 48 ns
 levels at every corner. The by-hand records (overdrive, ADC phase,
 temperature move on the transistors, range crossings) are in
 doc/design_notes.md with their runs.
 
-The CI run took 18.7 minutes of wall time on 8 cores with nothing else
-running, and 106.1 CPU-minutes as .ci/run printed it, within the budget of
-150 CPU-minutes. Earlier CI runs of the same work, also alone, gave the same
-figures but took 143.3 (ac2d90c), 157.6 (1dc465b) and 167.5 (81c1190)
-CPU-minutes, so the figure swings with the machine, and the budget is met in
-two runs and missed in two. It stays listed as ci_cpu_time, with its best
-figure and three attempts (design notes, run time). On a machine with 2
-cores the run needs at least 53 to 84 minutes of wall time by those figures.
-Rows and figures that are not met yet are listed, with their best figure and
-the reason, in `signoff/pending`.
+The CI run took 52.2 minutes of wall time on two cores and 101.5
+CPU-minutes as .ci/run printed it, within the budget of 150 CPU-minutes
+(design notes, run time, with the CPU by bench). Rows and figures that are
+not met yet are listed, with their best figure and the reason, in
+`signoff/pending`.
 
 `signoff run signoff/fujin.toml --release` was run once, in a fresh clone of
-commit a8c7c8f after `make deps logic extraction`. Its verdict is SIGNOFF OPEN
-(exit 0): 19 of the spec check's 20 items and the three planted faults pass,
-and the one item left open is decision_noise, unmet at 1.03, 0.95 and
-1.04 mV (tt, slow, fast) against 0.41 mV. signoff lets an unmet row stand at a
-release when it names the records of three attempts, as this one does
+commit a8c7c8f after `make deps logic extraction`. Its verdict was SIGNOFF
+OPEN (exit 0): 19 of the spec check's 20 items and the three planted faults
+passed, and the one item left open was decision_noise, unmet at 1.03, 0.95
+and 1.04 mV (tt, slow, fast) against 0.41 mV. signoff lets an unmet row stand
+at a release when it names the records of three attempts, as this one does
 (doc/attempts). It is not SIGNOFF PASS.
 
 ## Operating conditions

@@ -3,7 +3,7 @@
 fujin-sense is a 94 GHz transmit power detector for every channel of a
 W-band backhaul transceiver in IHP SG13G2. It turns the power available at
 its matched RF input into a differential voltage for the link controller's
-ADC, at 934 V/W or more at -22 dBm over the process, supply and temperature
+ADC, at 937 V/W or more at -22 dBm over the process, supply and temperature
 corners, and it nulls its own offset at start-up.
 
 Sixteen npn13G2 units in common emitter take the RF through a blocking
@@ -72,23 +72,24 @@ the parallel MOS units folded into m), fujin_buffer, fujin_comparator and the
 logic's kit cells from their schematics, and the search logic runs in Icarus
 inside ngspice. Offsets are the largest magnitude over 16 fixed-seed mismatch
 samples a corner. Unless a row names another run, its figures come from the
-CI run of commit 554c135.
+CI run of commit 9e77c51, confined to two cores.
 
 | Parameter | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| responsivity at -22 dBm | at least 800 V/W | 1264 | 1788 | 934 | extracted core (resp) |
-| square-law deviation, -22 to -12 dBm | at most 1 dB | 0.20 | 0.31 | 0.14 | extracted core (law) |
-| whole channel at -17 dBm, after calibration | at least 800 V/W | 1299 | 1871 | 957 | extracted core, whole channel (channel) |
-| offset after calibration | at most 2 mV | 0.74 | 0.65 | 1.01 | whole channel, 16 samples (cal) |
-| offset before trim, at code 100000 | printed | 11.5 | 9.5 | 12.65 | whole channel, 16 samples (cal) |
+| responsivity at -22 dBm | at least 800 V/W | 1271 | 1799 | 937 | extracted core (resp) |
+| square-law deviation, -22 to -12 dBm | at most 1 dB | 0.19 | 0.31 | 0.14 | extracted core (law) |
+| whole channel at -17 dBm, after calibration | at least 800 V/W | 1298 | 1881 | 956 | extracted core, whole channel (channel) |
+| offset after calibration | at most 2 mV | 0.78 | 0.59 | 0.96 | whole channel, 16 samples (cal) |
+| offset before trim, at code 100000 | printed | 18.0 | 14.6 | 20.2 | whole channel, 16 samples (cal) |
 | done after reset release | at most 1.5 us | 0.920 | 0.921 | 0.920 | whole channel (cal) |
-| supply power after calibration | at most 150 uW at tt | 111.7 | | | whole channel (cal) |
-| model against extracted core, -22 dBm | at most 0.5 dB | 0.107 | 0.110 | 0.105 | model (model bench) |
-| output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | below 100 uV | 53.7 | 51.1 | 54.1 | extracted core (noise) |
-| responsivity spread over -40 to 85 C (stretch) | below 3 dB | 2.19 | 2.20 | 2.19 | extracted core (tempco) |
+| supply power after calibration | at most 150 uW at tt | 117.7 | | | whole channel (cal) |
+| model against extracted core, -22 dBm | at most 0.5 dB | 0.094 | 0.089 | 0.110 | model (model bench) |
+| output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | below 100 uV | 55.2 | 52.4 | 55.6 | extracted core (noise) |
+| responsivity spread over -40 to 85 C (stretch) | below 3 dB | 2.18 | 2.19 | 2.19 | extracted core (tempco) |
+| DAC step from code 011111 to 100000 | 0.95 to 1.05 LSB | 1.0003 | 0.9997 | 0.9981 | extracted core (dac, signoff/core.toml) |
 | logic bench failures | 0 | 0 | | | Icarus, on the model's figures at tt |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
-| setup and hold slack of the routed logic | at least 0 ns | 0.34, 0.12 | | | OpenROAD flow, slow and fast corners, 5% derate |
+| setup and hold slack of the routed logic | at least 0 ns | 0.36, 0.10 | | | OpenROAD flow, slow and fast corners, 5% derate |
 | routing and design-rule violations | 0 | 0 | | | OpenROAD flow with the kit's fill |
 
 The whole-channel responsivity is a little above the core's, mostly because
@@ -96,7 +97,7 @@ the channel bench measures at -17 dBm, where the square law has begun to expand.
 The model's figures and the flow's come from the model and flow benches of
 the same CI run.
 
-The noise at each comparator decision is 0.32 mV rms at tt (3.2 sigma 1.03
+The noise at each comparator decision is 0.31 mV rms at tt (3.2 sigma 1.01
 mV, decision_noise bench, an estimate from .noise), over the 0.41 mV that the
 offset budget allowed for it. The cal bench injects seeded noise of that
 density at the collectors and the preamp outputs until done, so the offset
@@ -143,7 +144,9 @@ drawn yet, so they have no area here.
 
 Supply power after calibration at tt, by block, from one by-hand run of the
 cal bench's nominal deck with an ammeter in each block's supply (folded
-extraction):
+extraction, with the former DAC, whose reference ran 5 uA). The DAC
+reference now runs 10 uA, which adds about 6 uW to fujin_core, and the power
+row reads 117.7 uW (cal, CI run above):
 
 | Block | Power |
 |---|---|
@@ -152,7 +155,7 @@ extraction):
 | fujin_comparator (off after done) | 0.02 uW |
 | logic interface cells (kit buffers) | 0.11 uW |
 | total, the power row | 111.7 uW |
-| fujin_sar, routed, clock gated after done | 7.9 uW at slow, 12.1 uW at fast (the flow bench's power report, the same CI run) |
+| fujin_sar, routed, clock gated after done | 7.9 uW at slow, 12.0 uW at fast (the flow bench's power report, the same CI run) |
 | PTAT reference, from the transceiver | 5 uA at 27 C |
 
 The routed logic's power is not in the power row, because the logic runs in
@@ -169,7 +172,7 @@ up to 1.0 us (logic bench). The search rounds to the nearest code: the
 half unit feeds the RF collector until done and is then removed, so the
 residue after calibration is at most half an LSB plus the DAC's step
 errors and the comparator's offset and noise. One LSB at the outputs is
-0.98 mV at tt, 0.82 mV at slow and 1.07 mV at fast (model bench, the same CI
+0.99 mV at tt, 0.83 mV at slow and 1.09 mV at fast (model bench, the same CI
 run).
 
 cal_en must stay high from the release until done for a calibration. If it

@@ -34,10 +34,10 @@ The DAC steers unit currents into the replica collector, so a code N moves it
 by R_C N I_unit, with I_unit = 10 uA (T / 300.15 K) / 110 = 91 nA at 27 C from
 the DAC diode in fujin_bias. The 32 fixed units on the RF collector balance
 code 100000, and the half unit on the RF collector during the search rounds
-the result. One LSB at the outputs is A_F R_C I_unit (0.98 mV at tt). Every
-unit feeds its collector through a switch, and the switches of a bit are as
-wide as its units, so all units of all bits see the same drain voltage at
-every code. The first cell had one 1 um switch a bit, and the MSB's switch
+the result. One LSB at the outputs is A_F R_C I_unit, with A_F the follower
+gain (0.98 mV at tt). Every unit feeds its collector through a switch, and
+the switches of a bit are as wide as its units, so all units of all bits see
+the same drain voltage at every code. The first cell had one 1 um switch a bit, and the MSB's switch
 dropped 20 mV where the LSB's dropped almost nothing, which made the MSB step
 0.93 LSB (DC run, extracted core, slow).
 
@@ -1199,26 +1199,27 @@ because the channel's 80 ns level stays (section Benches and measurement).
 **CPU ledger.** The table gives CPU-minutes by bench over the three corners.
 The first column is the sum of run times by bench that a review of commit
 0a310e7 read from a CI run beside other runs (224 CPU-minutes in all). The
-second comes from the clean-clone CI run of ff028aa, confined to two cores
+second comes from the clean-clone CI run of 9e77c51, confined to two cores
 (`taskset -c 0,1 bash .ci/run`, HOME empty), as the time from each run's
 deck to its last output, one run a core. Two further simulations shared the
 machine's other cores during that run.
 
-| Bench | Runs | 0a310e7, beside other runs | ff028aa, two cores | What changed |
+| Bench | Runs | 0a310e7, beside other runs | 9e77c51, two cores | What changed |
 |---|---|---|---|---|
-| channel | 3 | 72 | 40.3 | nothing; its 80 ns level stays |
-| cal | 51 | 50 | 20.0 | reltol 1e-3 in place of 1e-4 |
-| law | 3 | 52 | 18.1 | fitted levels of 12 to 16 ns in place of 24 to 28 ns (20 and 24 ns for the top two since then) |
-| tempco | 3 | 24 | 7.3 | fitted levels of 12 ns in place of 24 ns |
-| model | 3 | 15 | 6.6 | its core run follows resp |
-| resp | 3 | 11 | 2.8 | fitted level of 12 ns in place of 24 ns |
+| channel | 3 | 72 | 35.4 | nothing; its 80 ns level stays |
+| cal | 51 | 50 | 19.6 | reltol 1e-3 in place of 1e-4 |
+| law | 3 | 52 | 21.8 | fitted levels of 12 to 24 ns in place of 24 to 28 ns |
+| tempco | 3 | 24 | 6.1 | fitted levels of 12 ns in place of 24 ns |
+| model | 3 | 15 | 6.3 | its core run follows resp |
+| resp | 3 | 11 | 3.3 | fitted level of 12 ns in place of 24 ns |
 | core_resp (core.toml) | 3 | about 10 | | replaced by the dac bench, 0.3 |
-| comparator, logic, flow, noise benches | | about 6 | 4.4 | nothing |
+| comparator, logic, flow, noise benches | | about 6 | 4.2 | nothing |
 | planted faults, drc, lvs, pex, pytest, set-up | | | about 5 | nothing |
-| whole .ci/run | | 224 (199.6 on two cores) | 104.8 | |
+| whole .ci/run | | 224 (199.6 on two cores) | 101.5 | |
 
-That run took 53.6 minutes of wall time against 102.8 for the same CI of
-0a310e7 on two cores. The cal bench's tolerance was checked on its 16 samples
+That run took 52.2 minutes of wall time against 102.8 for the same CI of
+0a310e7 on two cores. The run of ff028aa before it, with the law bench's
+former 16 ns top levels, took 104.8 CPU-minutes and 53.6 minutes. The cal bench's tolerance was checked on its 16 samples
 at slow before it was changed: every sample kept its code, the offsets moved
 by less than 0.1 uV, the offsets before trim by up to 15 uV and the tail
 margin by 0.4 ns, and the runs took 925 s instead of 1411 s of wall time
