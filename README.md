@@ -45,7 +45,7 @@ until done. Limits are the specification's.
 | offset after calibration, with noise | cal, 16 samples | at most 2 mV | 0.78 | 0.59 | 0.96 |
 | offset before trim, code 100000, half unit taken out | cal, 16 samples | printed | 18.0 | 14.6 | 20.2 |
 | done after reset release | cal | at most 1.5 us | 0.920 | 0.921 | 0.920 |
-| supply power after calibration | cal | at most 150 uW at tt | 117.6 | | |
+| supply power after calibration | cal | at most 150 uW at tt | 117.65 | | |
 | whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1298 | 1881 | 956 |
 | model against the extracted core, -22 dBm | model | at most 0.5 dB | 0.094 | 0.089 | 0.110 |
 | output noise, 1 kHz to 1 MHz (stretch, .noise estimate) | noise | below 100 uV | 55.2 | 52.4 | 55.6 |
@@ -57,8 +57,8 @@ until done. Limits are the specification's.
 
 signoff/core.toml judges the drawn core alone: drc, lvs and pex pass, and
 the trim DAC's MSB step from code 011111 to 100000 (dac bench, extracted,
-done high, no RF) is 1.0003 | 0.9997 | 0.9981 LSB at tt, slow and fast against 0.95 to 1.05
-LSB. Every DAC unit sees the same drain voltage at every code, and the
+done high, no RF) is 1.0003, 0.9997 and 0.9981 LSB at tt, slow and fast
+against 0.95 to 1.05 LSB. Every DAC unit sees the same drain voltage at every code, and the
 units stay saturated down to a 0.09 V drop at -40 C (design notes, trim
 DAC). The responsivity on the same extraction is judged by the resp row of
 signoff/fujin.toml. The core's area is 45495 um^2 (fujin_core.area_um2), and

@@ -82,7 +82,7 @@ CI run of commit 9e77c51, confined to two cores.
 | offset after calibration | at most 2 mV | 0.78 | 0.59 | 0.96 | whole channel, 16 samples (cal) |
 | offset before trim, at code 100000 | printed | 18.0 | 14.6 | 20.2 | whole channel, 16 samples (cal) |
 | done after reset release | at most 1.5 us | 0.920 | 0.921 | 0.920 | whole channel (cal) |
-| supply power after calibration | at most 150 uW at tt | 117.7 | | | whole channel (cal) |
+| supply power after calibration | at most 150 uW at tt | 117.65 | | | whole channel (cal) |
 | model against extracted core, -22 dBm | at most 0.5 dB | 0.094 | 0.089 | 0.110 | model (model bench) |
 | output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | below 100 uV | 55.2 | 52.4 | 55.6 | extracted core (noise) |
 | responsivity spread over -40 to 85 C (stretch) | below 3 dB | 2.18 | 2.19 | 2.19 | extracted core (tempco) |
@@ -146,7 +146,7 @@ Supply power after calibration at tt, by block, from one by-hand run of the
 cal bench's nominal deck with an ammeter in each block's supply (folded
 extraction, with the former DAC, whose reference ran 5 uA). The DAC
 reference now runs 10 uA, which adds about 6 uW to fujin_core, and the power
-row reads 117.7 uW (cal, CI run above):
+row reads 117.65 uW (cal, CI run above):
 
 | Block | Power |
 |---|---|

@@ -577,8 +577,8 @@ value after these times:
 | 4 um by 4 um units, 10 uA diode | 0.63 us | 0.78 us | 0.54 us |
 
 That stays well within the 2 us hold, and the extra 5 uA raises the supply
-power after calibration from 111.7 to 117.7 uW at tt (cal, tt, signoff run
-of the merged design by hand).
+power after calibration from 111.7 to 117.65 uW at tt (cal, tt, CI run of
+9e77c51).
 
 **Offset before trim counted the half unit.** The offset before trim is read
 at code 100000 before the first strobe, while done is low and the half unit
