@@ -78,7 +78,7 @@ records: extraction
 	$(PYTHON) -m fujin.records
 
 # doc/level_comparison.md, committed: the RF benches at each corner with the long levels and the
-# short ones, four runs at a time (cached under build/levels, about 85 CPU-minutes in all)
+# short ones, four runs at a time (cached under build/levels, about 130 CPU-minutes in all)
 LEVEL_RUNS ?= build/levels
 
 levels: deps logic extraction

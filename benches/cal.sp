@@ -22,8 +22,8 @@ save v(vdd) v(out_p) v(out_n) v(xdut.sense_p) v(xdut.sense_n) v(rst_n) v(done) i
 * A plain operating point at -40 C can fail: gmin stepping overdrives an HBT, its self-heating
 * turns to NaN and every later step starts from there. optran skips Newton, gmin and source
 * stepping, and lets the circuit settle for 2 us after the supplies step on, as at a power-up.
-* The DAC reference needs about 1.6 us at slow to settle, and with 1 us half the slow samples
-* still failed the operating point that follows.
+* With 1 us, half the slow samples of a 6 um DAC unit trial still failed the operating point that
+* follows; the 4 um units' reference settles in about 0.8 us at slow.
 optran 0 0 0 10n 2u 0
 tran 1n 1.6u 0 2n
 

@@ -514,20 +514,13 @@ def test_short_law(tmp_path, capsys):
     assert values["responsivity_vpw"] == pytest.approx(K_VPW * 10 ** (pattern[0] / 10), rel=2e-4)
 
 
-def test_level_too_short_to_fit(tmp_path, capsys):
-    levels = [Level(0.0, 2e-9, 0.0), Level(2e-9, 4.5e-9, P_22DBM)]
+@pytest.mark.parametrize("end, message", [(4.5e-9, "too short"), (7e-9, "time constant")])
+def test_level_too_short(tmp_path, capsys, end, message):
+    levels = [Level(0.0, 2e-9, 0.0), Level(2e-9, end, P_22DBM)]
     write_case(tmp_path, levels, [OFFSET_V, OFFSET_V + K_VPW * P_22DBM], tau=APPROACHES["slow_larger"])
     code, out, err = run_period("resp", tmp_path, capsys)
     assert code == 1 and out == ""
-    assert "too short" in err
-
-
-def test_level_short_against_time_constant(tmp_path, capsys):
-    levels = [Level(0.0, 2e-9, 0.0), Level(2e-9, 7e-9, P_22DBM)]
-    write_case(tmp_path, levels, [OFFSET_V, OFFSET_V + K_VPW * P_22DBM], tau=APPROACHES["slow_larger"])
-    code, out, err = run_period("resp", tmp_path, capsys)
-    assert code == 1 and out == ""
-    assert "time constant" in err
+    assert message in err
 
 
 def test_slow_third_term_fails(tmp_path, capsys):
