@@ -1,9 +1,9 @@
 * channel: whole channel with its logic, calibration with RF muted, then 94 GHz at -17 dBm
 .include channel_setup.inc
 
-venv env 0 pwl(0 0 1400n 0 1400.1n 0)
+venv env 0 pwl(0 0 1800n 0 1800.1n 0)
 
-* RF level from 1400 ns, read as the mean of its settled last fifth
+* RF level from 1800 ns, read as the mean of its settled last fifth
 .param level=80n
 .csparam level={level}
 
@@ -14,7 +14,7 @@ venv env 0 pwl(0 0 1400n 0 1400.1n 0)
 .include klu.inc
 .control
 set num_threads=1
-let stop = 1400e-9 + level
+let stop = 1800e-9 + level
 set stop = "$&stop"
 
 * available power at 94 GHz, from a copy of the source network in a circuit of its own:
@@ -29,8 +29,8 @@ set pav = "$&pav"
 set amp = "$&a"
 setcirc 2
 
-* reference from 1350 ns, RF from 1400 ns, both inside the ADC's track window that ends at 1597 ns
-alter @venv[pwl] = [ 0 0 1400n 0 1400.1n $amp ]
+* reference from 1750 ns, RF from 1800 ns, both inside the ADC's track window that ends at 1997 ns
+alter @venv[pwl] = [ 0 0 1800n 0 1800.1n $amp ]
 save v(out_p) v(out_n) v(done)
 * operating point from an unpowered start, as in the cal bench
 optran 0 0 0 10n 4u 0
@@ -40,8 +40,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vdiff
 echo "# start_s end_s power_w" > levels.txt
-echo "1350e-9 1400e-9 0" >> levels.txt
-echo "1400e-9 $stop $pav" >> levels.txt
+echo "1750e-9 1800e-9 0" >> levels.txt
+echo "1800e-9 $stop $pav" >> levels.txt
 meas tran t_done when v(done)=0.6 rise=1
 .endc
 .end

@@ -1,5 +1,6 @@
 * comparator: fujin_comparator behind fujin_buffer; decisions, hold window, settling, gain, off current
 .include ../cells/fujin_comparator.spice
+.include ../cells/fujin_ztc.spice
 .include ../cells/fujin_buffer.spice
 .options method=gear reltol=1e-4
 
@@ -46,7 +47,14 @@ vsupf vddf 0 {vdd}
 vdone done 0 0
 bbn vddf vbn i=5u*(temper+273.15)/300.15
 xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbuf vddf 0 colnf colpf vbn done in_p in_n out_p out_n fujin_buffer
+* constant trim at 1000 with the gates untied, as in phase 2
+vtie tie 0 0
+vccode3 ccode3 0 {vdd}
+vccode2 ccode2 0 0
+vccode1 ccode1 0 0
+vccode0 ccode0 0 0
+xztc vddf 0 vbn vbz fujin_ztc
+xbuf vddf 0 colnf colpf vbn vbz done tie ccode0 ccode1 ccode2 ccode3 in_p in_n out_p out_n fujin_buffer
 * clock (reference only) and strobe = not clk, 100 ps edges, through 200 ohm
 vclk clk 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
 vstr strp 0 pulse(0 {vdd} {tper/2} 100p 100p {tper/2-100p} {tper})

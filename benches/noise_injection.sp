@@ -1,7 +1,7 @@
 * noise_injection: the cal bench's injected noise against .noise of the search state
 * The settled search state as in the decision_noise bench. Each injected source's density at the
-* preamp output is its own density times its transfer from an AC run, times the sinc^2 of its
-* noise_step steps. The row holds the least ratio of injected to .noise density from 100 kHz to
+* preamp output is its own density times its transfer from an AC run, times the sinc^4 of its
+* noise_step ramps. The row holds the least ratio of injected to .noise density from 100 kHz to
 * 100 MHz. Below that the noise hardly moves during the search and is trimmed with the offset,
 * and by 100 MHz the .noise density has fallen by more than 20 dB.
 .include search_state.inc
@@ -54,7 +54,7 @@ alter @vdin[acmag] = 1
 noise v(xcmp.pa,xcmp.pb) vdin dec 20 1k 10g
 setplot previous
 let x = pi*frequency*const.noise_step
-let hold = (sin(x)/x)^2
+let hold = (sin(x)/x)^4
 let s_col = ($col_pa*1e-12)^2*(ac1.h_rf + ac2.h_ref)
 let s_pre = ($pre_pa*1e-12)^2*(ac3.h_pa + ac4.h_pb)
 let ratio = (s_col + s_pre)*hold/onoise_spectrum^2

@@ -13,13 +13,8 @@
 bcol_density col_density 0 v=temper < -10 ? {col_slow} : (temper > 50 ? {col_fast} : {col_tt})
 bpre_density pre_density 0 v=temper < -10 ? {pre_slow} : (temper > 50 ? {pre_fast} : {pre_tt})
 
-* Gaussian steps of noise_step, so the density is flat past the collector and preamp poles (sinc^2
-* of the steps is 0.88 at 100 MHz). The noise starts with the reset release at 330 ns, because no
-* decision comes before it. The steps start 0.5 ns after it to keep them off the clock and control
-* edges: a step on the same time point as a clock edge stopped one run with "timestep too small".
-* The source stops when done rises: the offset row averages the calibrated output, and the
-* noise there belongs to the output noise row.
-.subckt fujin_noise_current out done density
-vunit unit 0 trrandom(2 {noise_step} 330.5n 1 0)
-bnoise 0 out i=v(unit)*v(density)*1e-12/sqrt(2*{noise_step})*(v(done) < 0.5*{vdd} ? 1 : 0)
-.ends fujin_noise_current
+* The cal bench (fujin/calibration.py) injects these densities as straight lines through Gaussian
+* values every noise_step, so the density is flat past the collector and preamp poles (sinc^4 of
+* the ramps is 0.77 at 100 MHz). The values lie 0.5 ns off the clock grid: a step on the same time
+* point as a clock edge stopped one run with "timestep too small". The current stops when done rises, because the offset row averages
+* the calibrated output and the noise there belongs to the output noise row.

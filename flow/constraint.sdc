@@ -25,11 +25,11 @@ set_input_delay -clock clk -clock_fall -max 10.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports cmp]
 
 # Outputs into the analog blocks
-# The DAC settles from the rising edge to the strobe 50 ns later, so the code
-# may take at most 2 ns of it. done and pre_en are levels, due 10 ns before
-# the next edge.
-set_output_delay -clock clk -max [expr {$clk_period - 2.0}] [get_ports {code[*]}]
-set_output_delay -clock clk -min 0.0 [get_ports {code[*]}]
+# The DACs and the tie switches settle from the rising edge to the strobe 50 ns
+# later, so the codes and tie may take at most 2 ns of it. done and pre_en are
+# levels, due 10 ns before the next edge.
+set_output_delay -clock clk -max [expr {$clk_period - 2.0}] [get_ports {code[*] ccode[*] tie}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*] ccode[*] tie}]
 set_output_delay -clock clk -max 10.0 [get_ports {done pre_en}]
 set_output_delay -clock clk -min 0.0 [get_ports {done pre_en}]
 
@@ -43,6 +43,6 @@ set_multicycle_path 0 -setup -fall_from [get_clocks clk] -to [get_ports strobe]
 set_multicycle_path -1 -hold -fall_from [get_clocks clk] -to [get_ports strobe]
 
 # Loads in pF, kit gates and wiring of the channel
-set_load 0.020 [get_ports {code[*] pre_en}]
+set_load 0.020 [get_ports {code[*] ccode[*] pre_en tie}]
 set_load 0.040 [get_ports done]
 set_load 0.030 [get_ports strobe]

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "fujin_sar.sv"
 BENCHES = ROOT / "benches" / "logic"
 FIGURES = ("lsb_mv", "comparator_offset_sigma_mv", "decision_noise_rms_mv",
-           "replica_offset_sigma_mv")
+           "replica_offset_sigma_mv", "constant_lsb_mv", "follower_offset_sigma_mv")
+STEPS = ("lsb_mv", "constant_lsb_mv")
 
 
 class BenchError(Exception):
@@ -34,7 +35,7 @@ def read_figures(path):
         value = figures.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"{path} has no number for {name}")
-        if value < 0 or (name == "lsb_mv" and value == 0):
+        if value < 0 or (name in STEPS and value == 0):
             raise BenchError(f"{path} gives {name} as {value}")
     return figures
 

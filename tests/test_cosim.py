@@ -19,8 +19,15 @@ PERIOD = 100 * NS
 FIRST_RISE = 50 * NS
 RELEASE = 330 * NS
 CODE_PINS = ["code5", "code4", "code3", "code2", "code1", "code0"]
-OUTPUTS = CODE_PINS + ["done", "pre_en", "strobe"]
+CONSTANT_PINS = ["ccode3", "ccode2", "ccode1", "ccode0"]
+OUTPUTS = CODE_PINS + CONSTANT_PINS + ["done", "pre_en", "strobe", "tie"]
 PROBES = ["clk", "rst_n", "cal_en", "cmp"] + OUTPUTS
+
+# rising edges after the release: tie high from the third to the seventh, done on the fourteenth
+TIE_RISE_EDGE = 3
+TIE_FALL_EDGE = 7
+DONE_EDGE = 14
+DECISIONS = 10
 
 
 @dataclass
@@ -28,9 +35,10 @@ class Case:
     name: str
     decisions: list
     expected: int
+    expected_constant: int
     cal_en: list = field(default_factory=lambda: [(0.0, 0), (100 * NS, 1)])
     reset: float = None
-    stop: float = 2000 * NS
+    stop: float = 2200 * NS
 
 
 def edge_after_release(n):
@@ -63,18 +71,23 @@ def pwl_text(points):
     return "pwl(" + " ".join(f"{when / NS:.3f}n {value * VDD:.3g}" for when, value in points) + ")"
 
 
+# four ccode decisions, then six code decisions
 CASES = [
-    Case("pattern", [1, 0, 1, 0, 1, 0], 0b010101, reset=1575 * NS),
-    Case("inverse", [0, 1, 0, 1, 0, 1], 0b101010, reset=1575 * NS),
-    Case("stuck_high", [1] * 6, 0),
-    Case("stuck_low", [0] * 6, 63),
-    Case("idle", [0] * 6, 0b100000, cal_en=[(0.0, 0), (1000 * NS, 1)]),
-    Case("abandoned", [0] * 6, 0b100000,
-         cal_en=[(0.0, 0), (100 * NS, 1), (edge_after_release(5) - 20 * NS, 0), (1400 * NS, 1)]),
+    Case("pattern", [1, 0, 1, 0] + [1, 0, 1, 0, 1, 0], 0b010101, 0b0101, reset=1975 * NS,
+         stop=2400 * NS),
+    Case("inverse", [0, 1, 0, 1] + [0, 1, 0, 1, 0, 1], 0b101010, 0b1010, reset=1975 * NS,
+         stop=2400 * NS),
+    Case("stuck_high", [1] * DECISIONS, 0, 0),
+    Case("stuck_low", [0] * DECISIONS, 63, 15),
+    Case("idle", [0] * DECISIONS, 0b100000, 0b1000, cal_en=[(0.0, 0), (1000 * NS, 1)]),
+    Case("abandoned_in_ccode", [1] * DECISIONS, 0b100000, 0b1000,
+         cal_en=[(0.0, 0), (100 * NS, 1), (edge_after_release(3) - 20 * NS, 0), (1400 * NS, 1)]),
+    Case("abandoned_in_code", [1, 0, 1, 0] + [1] * 6, 0b100000, 0b1000,
+         cal_en=[(0.0, 0), (100 * NS, 1), (edge_after_release(9) - 20 * NS, 0), (1800 * NS, 1)]),
 ]
 
 # cal_en falls 20 ns before this rising edge after the release (0: low through the reset)
-CAL_EN_FALLS = {"idle": 0, "abandoned": 5}
+CAL_EN_FALLS = {"idle": 0, "abandoned_in_ccode": 3, "abandoned_in_code": 9}
 
 
 def write_deck(folder, case):
@@ -115,7 +128,8 @@ rcal cal_source cal_en 50
 vcmp cmp_source 0 {pwl_text(decision_pwl(case.decisions))}
 rcmp cmp_source cmp 50
 
-xlogic vdd 0 clk rst_n cal_en cmp {" ".join(reversed(CODE_PINS))} done pre_en strobe fujin_logic
+xlogic vdd 0 clk rst_n cal_en cmp {" ".join(reversed(CODE_PINS))} {" ".join(reversed(CONSTANT_PINS))}
++ done pre_en strobe tie fujin_logic
 
 * next-stage gate and wire loads
 {loads}
@@ -184,9 +198,22 @@ def code_at(waves, when):
     return sum(level_at(waves, pin, when) << (5 - bit) for bit, pin in enumerate(CODE_PINS))
 
 
+def constant_at(waves, when):
+    return sum(level_at(waves, pin, when) << (3 - bit) for bit, pin in enumerate(CONSTANT_PINS))
+
+
 def code_changes(waves, start, stop):
-    return [when for pin in CODE_PINS for rising in (True, False)
+    return [when for pin in CODE_PINS + CONSTANT_PINS for rising in (True, False)
             for when in crossings(waves, pin, rising) if start < when < stop]
+
+
+def check_tie(waves, edges, fall_edge):
+    """tie high from the third rising edge after the release to the given one, once."""
+    rises, falls = crossings(waves, "tie", True), crossings(waves, "tie", False)
+    assert len(rises) == 1 and len(falls) == 1, f"tie rose {len(rises)} and fell {len(falls)} times"
+    assert 0 < rises[0] - edges[TIE_RISE_EDGE - 1] < 2 * NS, "tie not on the third edge"
+    assert 0 < falls[0] - edges[fall_edge - 1] < 2 * NS, f"tie not off on edge {fall_edge}"
+    return rises[0], falls[0]
 
 
 @pytest.fixture(scope="module")
@@ -204,16 +231,16 @@ def check_sequence(waves, case):
     falls = crossings(waves, "clk", False)
     done_rise = crossings(waves, "done", True)[0]
 
-    # done on the tenth edge
+    # done on the fourteenth edge
     count = sum(1 for edge in edges if edge <= done_rise)
-    assert count == 10, f"done rose after {count} edges, not 10"
-    assert done_rise - edges[9] < 2 * NS
-    assert done_rise - release < 1.1e-6
+    assert count == DONE_EDGE, f"done rose after {count} edges, not {DONE_EDGE}"
+    assert done_rise - edges[DONE_EDGE - 1] < 2 * NS
+    assert done_rise - release < 1.5e-6
 
     # one strobe a bit, inside the low half of the clock
     strobe_rises = crossings(waves, "strobe", True)
     strobe_falls = crossings(waves, "strobe", False)
-    assert len(strobe_rises) == 6 and len(strobe_falls) == 6
+    assert len(strobe_rises) == DECISIONS and len(strobe_falls) == DECISIONS
     for k, (rise, fall) in enumerate(zip(strobe_rises, strobe_falls)):
         opening = min(when for when in falls if when > edges[2 + k])
         assert 0 < rise - opening < 2 * NS, f"strobe {k} rose {rise - opening:.3g} s after clk fell"
@@ -225,7 +252,17 @@ def check_sequence(waves, case):
     assert len(pre_rises) == 1 and 0 < pre_rises[0] - edges[1] < 2 * NS
     assert abs(pre_falls[0] - done_rise) < 1 * NS
 
+    # tie over the four ccode strobes only
+    tie_rise, tie_fall = check_tie(waves, edges, TIE_FALL_EDGE)
+    tied = [tie_rise < rise < tie_fall for rise in strobe_rises]
+    assert tied == [True] * 4 + [False] * 6, f"tie at the strobes: {tied}"
+    assert not [when for when in crossings(waves, "tie", True) if when > done_rise]
+
+    # ccode settled when tie falls, code still at its first trial
+    assert constant_at(waves, tie_fall + 1 * NS) == case.expected_constant
+    assert code_at(waves, tie_fall + 1 * NS) == 0b100000
     assert code_at(waves, done_rise + 1 * NS) == case.expected
+    assert constant_at(waves, done_rise + 1 * NS) == case.expected_constant
     return done_rise
 
 
@@ -247,13 +284,15 @@ def test_reset_from_done(runs, name):
     done_fall = crossings(waves, "done", False)[0]
     assert 0 < done_fall - fall < 1 * NS, "done did not fall at once"
 
-    # code held until the synchronised reset, then 100000
+    # codes held until the synchronised reset, then mid-scale
     edges = [when for when in crossings(waves, "clk", True) if when > fall]
     assert code_at(waves, edges[2] - 1 * NS) == case.expected
+    assert constant_at(waves, edges[2] - 1 * NS) == case.expected_constant
     assert code_at(waves, edges[2] + 2 * NS) == 0b100000
+    assert constant_at(waves, edges[2] + 2 * NS) == 0b1000
     assert not code_changes(waves, fall, edges[2])
-    assert not [when for when in crossings(waves, "pre_en", True) if when > fall]
-    assert not [when for when in crossings(waves, "strobe", True) if when > fall]
+    for pin in ("pre_en", "strobe", "tie"):
+        assert not [when for when in crossings(waves, pin, True) if when > fall], f"{pin} rose in reset"
 
 
 def test_every_output_moves_both_ways(runs):
@@ -270,15 +309,23 @@ def test_cal_en_low_abandons_the_search(runs, name):
     release = crossings(waves, "rst_n", True)[0]
     edges = [when for when in crossings(waves, "clk", True) if when > release]
 
-    # The register sees the fall two edges later and returns the code to 100000 there,
+    # The register sees the fall two edges later and returns both codes to mid-scale there,
     # and done rises on the next edge.
-    done_edge = max(fall_edge, 1) + 3
+    abandon_edge = max(fall_edge, 1) + 2
+    done_edge = abandon_edge + 1
     done_rises = crossings(waves, "done", True)
     assert len(done_rises) == 1
     done_rise = done_rises[0]
     assert 0 < done_rise - edges[done_edge - 1] < 2 * NS, "done not on the edge after the abandon"
     assert code_at(waves, done_rise + 1 * NS) == 0b100000
-    assert not code_changes(waves, edges[done_edge - 2] + 2 * NS, waves["time"][-1])
+    assert constant_at(waves, done_rise + 1 * NS) == 0b1000
+    assert not code_changes(waves, edges[abandon_edge - 1] + 2 * NS, waves["time"][-1])
+
+    # tie from the third edge until the abandon or the end of the ccode decisions
+    if abandon_edge > TIE_RISE_EDGE:
+        check_tie(waves, edges, min(abandon_edge, TIE_FALL_EDGE))
+    else:
+        assert not crossings(waves, "tie", True), "tie rose with cal_en low"
 
     # strobes only for the trials before the abandon, preamp off from done
     strobes = crossings(waves, "strobe", True)

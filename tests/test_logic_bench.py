@@ -7,11 +7,14 @@ import pytest
 from fujin import logic_bench
 from fujin.logic_bench import BenchError, parse_count, read_figures
 
-CASES = logic_bench.ROOT / "tests" / "cases"
+# figures in the model's form, tt
+FIGURES = {"corner": "tt", "lsb_mv": 0.98, "comparator_offset_sigma_mv": 0.25,
+           "decision_noise_rms_mv": 0.32, "replica_offset_sigma_mv": 6.3, "constant_lsb_mv": 0.77,
+           "follower_offset_sigma_mv": 1.3}
 
 BENCH_OUTPUT = """\
-figures: lsb 0.750000 mV, comparator offset 0.300000 mV, noise 0.300000 mV, replica offset 8.000000 mV
-FAIL at 1351000: centre 0: done rose on edge 9
+figures: lsb 0.750000 mV, comparator offset 0.300000 mV, noise 0.300000 mV, replica offset 8.000000 mV, constant lsb 0.770000 mV, follower offset 1.300000 mV
+FAIL at 1351000: centre 0: done rose on edge 13
 checks = 25099
 failures = 3
 benches/logic/fujin_sar_tb.sv:42: $finish called at 1709351000 (1ps)
@@ -37,11 +40,19 @@ def test_garbled_or_missing_count_fails(text):
         parse_count(text, "failures")
 
 
-def test_figures_from_known_file():
-    figures = read_figures(CASES / "logic_figures.json")
+@pytest.fixture
+def figures_file(tmp_path):
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps(FIGURES))
+    return path
+
+
+def test_figures_from_known_file(figures_file):
+    figures = read_figures(figures_file)
     assert figures["corner"] == "tt"
-    assert figures["lsb_mv"] == 0.75
-    assert figures["replica_offset_sigma_mv"] == 8
+    assert figures["lsb_mv"] == 0.98
+    assert figures["constant_lsb_mv"] == 0.77
+    assert figures["follower_offset_sigma_mv"] == 1.3
 
 
 def test_missing_figures_file_fails(tmp_path):
@@ -55,10 +66,14 @@ def test_missing_figures_file_fails(tmp_path):
     {"decision_noise_rms_mv": -0.3},
     {"comparator_offset_sigma_mv": "0.3"},
     {"replica_offset_sigma_mv": True},
+    {"constant_lsb_mv": None},
+    {"constant_lsb_mv": 0},
+    {"follower_offset_sigma_mv": -1.3},
+    {"follower_offset_sigma_mv": float("nan")},
     {"corner": None},
 ])
 def test_garbled_figures_fail(tmp_path, change):
-    figures = json.loads((CASES / "logic_figures.json").read_text())
+    figures = dict(FIGURES)
     for name, value in change.items():
         if value is None:
             del figures[name]
@@ -72,7 +87,7 @@ def test_garbled_figures_fail(tmp_path, change):
 
 def test_truncated_figures_file_fails(tmp_path):
     path = tmp_path / "figures.json"
-    path.write_text((CASES / "logic_figures.json").read_text()[:40])
+    path.write_text(json.dumps(FIGURES)[:40])
     with pytest.raises(BenchError):
         read_figures(path)
 
@@ -82,7 +97,6 @@ def test_missing_figures_file_fails_the_command(tmp_path, capsys):
     assert "failures =" not in capsys.readouterr().out
 
 
-def test_bench_passes_on_the_rtl(tmp_path, capsys):
-    assert logic_bench.main(["--figures", str(CASES / "logic_figures.json"),
-                             "--out", str(tmp_path)]) == 0
+def test_bench_passes_on_the_rtl(tmp_path, figures_file, capsys):
+    assert logic_bench.main(["--figures", str(figures_file), "--out", str(tmp_path / "run")]) == 0
     assert capsys.readouterr().out.splitlines() == ["failures = 0", "unknown_outputs = 0"]

@@ -1234,7 +1234,35 @@ two-core run stays within 75 minutes (about 145 CPU-minutes):
 | temperature_move, 16 samples at every corner, both moves in one run a sample | at most 30 CPU-minutes | 48 runs of two searches and two reads each; a cal run costs 23.5 s today |
 | the first trim phase of at most four decisions in the cal and channel benches | about 8 CPU-minutes | four more clock periods in 54 runs of about 1.6 us |
 | the feed inductance in the RF rows | about 8 CPU-minutes | a few inductors in each RF run, about a tenth more on resp, law, tempco, channel and the model |
+| ztc_drift, ztc_stability, ztc_startup (the ztc bench, every corner) | under 0.2 CPU-minutes | three operating points and a 12 us transient of the reference alone, 2 to 3 s a corner |
 
 The temperature_move line is the tight one: a bench that ran the whole
 channel twice a sample, as the cal bench does once, would take about 40
 CPU-minutes.
+
+**The constant trim and the temperature move, as built.** Before building
+them we timed the pieces by hand at tt on a machine shared with three other
+simulations. A search of the whole channel with the constant trim costs about
+38 s (5040 time points at 7.5 ms), against 24 s for the former cal run of
+1.6 us, because the channel now carries the reference, the trim units, their
+switches and drivers (about a fifth more devices a step) and four more clock
+periods. The same former cal deck took 33 s on the loaded machine, so the CI
+run on two cores should read about 0.72 of these figures. Three ways to a
+cheaper search were tried on the search at tt and gave nothing: trapezoidal
+integration (42 s), trtol 30 (50 s) and bypass (44 s). The edges of the
+clock and of the strobe take about 60 time points each and are the floor.
+
+So the temperature move is read inside the cal bench, which becomes a command
+bench (fujin/calibration.py). At slow the cal run is already the search at
+-40 C and at fast the search at 85 C, so a sample there needs one more search
+and one read, and at tt two searches. The seeded noise is injected only in a
+window from 40 ns before each strobe to 4 ns after it, which halves the time
+points of the noise. The lines of the ledger become:
+
+| Row | Expected cost, CI on two cores | Reason |
+|---|---|---|
+| cal with the temperature move, 16 samples and the plain run at every corner | about 57 CPU-minutes (19.6 before) | 51 cal runs of 2 us at about 28 s, 68 searches at about 27 s, 51 reads of two operating points at about 3 s |
+
+That fits the two planned lines together (19.6 + 8 + 30 = 57.6 CPU-minutes),
+and the whole CI comes to about 143 CPU-minutes. The two-core run of this
+step gives the measured figure.
