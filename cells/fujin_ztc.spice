@@ -10,8 +10,10 @@ xp_ref ctl col vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=3 as=0.34p ad=0.34p ps=2.68
 * V_BE across the resistor
 * xq_diode carries the PTAT share of the output. It and xq_sense are separate instances, because
 * their area ratio sets that share.
-xq_sense col base vss vss npn13G2 Nx=1
-xq_diode base base vss vss npn13G2 Nx=1
+* The kit's 5-terminal npn13G2 with its thermal node on vss leaves out a self-heating of a few uK.
+* With the 4-terminal one the thermal node of xq_diode turned NaN in a search at ss and 85 C.
+xq_sense col base vss vss vss npn13G2_5t Nx=1
+xq_diode base base vss vss vss npn13G2_5t Nx=1
 xr_vbe base vss vss rppd w=0.5u l=190u b=9 ; 1 Mohm, V_BE / R of 0.6 uA against 0.4 uA PTAT flattens the sum
 
 * loop control and output copy

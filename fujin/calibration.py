@@ -34,16 +34,16 @@ CAL_FIGURES = ("done_us", "half_unit_mv", "raw_offset_mv", "raw_code", "offset_m
                "tail_margin_ns", "power_uw")
 
 # A search ends when done rises, 1.32 us after the reset release at 330 ns.
-SEARCH_STOP = "1.7u"
+SEARCH_STOP = "1.66u"
 
 # Noise at the .noise densities of benches/noise_sources.inc, as a PWL through Gaussian values
-# every 2 ns, 0.5 ns off the clock grid, from 40 ns before each of the ten strobes to 4 ns after
+# every 2 ns, 0.5 ns off the clock grid, from 30 ns before each of the ten strobes to 4 ns after
 # it. The collector, follower and preamp settle with time constants under 10 ns, so a decision
-# does not see the noise before its window. Steps instead of ramps, or noise all the way, cost
+# sees under 0.3% of the noise power from before its window. Steps instead of ramps, or noise all the way, cost
 # half as many time points again.
 NOISE_STEP = 2e-9  # noise_step of benches/noise_sources.inc, which the noise_injection row reads
 STROBES = [600e-9 + 100e-9 * k for k in range(10)]
-WINDOW = (-39.5e-9, 4.5e-9)
+WINDOW = (-29.5e-9, 4.5e-9)
 NOISE_NODES = (("rf", "xdut.col_rf", "col_density"), ("ref", "xdut.col_ref", "col_density"),
                ("pa", "xdut.xcmp.pa", "pre_density"), ("pb", "xdut.xcmp.pb", "pre_density"))
 

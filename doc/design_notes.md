@@ -299,6 +299,78 @@ but not at slow (52.3 ns, over the 80% of the window that the measurement
 allows) even after the pin gates were doubled and their PMOS wells tied to the
 follower side. It now lasts 80 ns.
 
+## Constant trim
+
+The PTAT trim follows the offsets that scale with I_C R_C (HBT area, R_C) and
+not the constant ones, the follower pair (1.2 to 1.36 mV sigma) and the
+comparator (0.25 to 0.32 mV). Calibrated at T_cal and read at T_read, their
+sum came back scaled by T_read/T_cal - 1, 0.54 from -40 to 85 C, and sample 6
+at tt read -1.91 mV at 85 C after a calibration at -40 C (records for the
+datasheet, below). The search now starts with four decisions on a constant
+trim code ccode while tie holds the sense_p follower's gate on col_rf instead
+of col_ref. Both followers then see one collector, so the comparator sees only
+V_F + V_C (follower and comparator offsets), and ccode nulls it with a
+temperature-stable current. The six decisions on code follow with the gates
+untied and null the rest with the PTAT trim. Read at another temperature the
+output is
+
+    V_out(T_read) = -V_C + r_2 T_read/T_cal - r_1 (T_read/T_cal - 1) + e_F
+
+with r_1 and r_2 the residues of the two phases at the comparator, V_C the
+comparator's own offset (it stays, at every temperature) and e_F the drift of
+the constant trim's shift. The constant offsets themselves no longer move.
+
+Each of the 15 units (bit weights 1, 2, 4 and 8, about 71 nA each from vbz)
+is steered into the sink of sense_n when its bit is high and into that of
+sense_p when it is low, so the total current in the followers stays the same
+at every code and one ccode step moves the output by 2 I_unit/g_m, about
+0.8 mV at tt. A half unit (two units in series) sits on sense_p while tie is
+high and moves to sense_n when it falls, so the constant phase rounds its
+result as the half unit of the DAC rounds the code. The shift I_unit/g_m stays
+flat over temperature as long as g_m follows the PTAT sink, which holds in
+weak inversion. The followers run in moderate inversion, so the shift grows
+by several percent from -40 to 85 C, and that is carried in the budget below.
+
+| Device | Size | Why |
+|---|---|---|
+| tie switches | PMOS, W 1 um, L 0.13 um | the collectors sit within 0.25 V of vdd, where only a PMOS conducts; no DC current flows into the gate |
+| trim unit | NMOS, W 2 um, L 4 um | the vbz diode's unit; weak inversion, saturated from about 0.1 V, and the sense nodes stay above 0.24 V |
+| steering switches | NMOS, W 0.3 um, L 0.13 um | the narrowest with a contact; a few fF on the sense nodes |
+
+**The temperature-stable reference.** fujin_ztc makes I_ZTC = I_PTAT share +
+V_BE/R. A diode-connected npn13G2 (xq_diode) with about 1 Mohm of rppd
+(10 stripes of 190 um at 0.5 um) sits on node base. A matched npn13G2
+(xq_sense) copies the diode's current, and that current, mirrored 1:3, is held
+against one PTAT unit from vbn, which sets the gate line ctl of xp_ctl. xp_ctl
+feeds base with the diode's PTAT current (about 0.38 uA) plus V_BE/R (about
+0.62 uA), and xp_out copies it into the 14-unit diode on vbz. The area ratio
+of the two HBTs sets the PTAT share. The first loop, with the sense HBT on the
+resistor node and a Miller capacitor across the PMOS, had two
+high-impedance nodes and oscillated at every corner we tried. In this one only
+ctl is a high-impedance node, base sits at about 1/g_m (67 kohm), and a
+2.4 pF cap_cmim from ctl to vdd is the dominant pole: the broken loop shows 68
+to 73 degrees of phase margin at 1.6 to 2.9 MHz at every corner and
+temperature (AC run in a scratch deck, by hand). With iptat present the loop
+has no state without current, because the PTAT unit pulls ctl down.
+
+The ztc bench (signoff sim, schematic, by hand before the rows were added)
+read:
+
+| Corner | unit current drift at -40 and 85 C | overshoot after a 20 nA step | start-up after a 100 ns supply ramp | unit current at 0.5 V |
+|---|---|---|---|---|
+| tt | 0.20% | 0.0% | 1270 ns | 92.3 nA |
+| slow | 1.11% | 0.0% | 1925 ns | 84.3 nA |
+| fast | 1.14% | 0.0% | 880 ns | 101.5 nA |
+
+The drift left is the curvature of V_BE, about +1.1% at both ends at fast.
+vbz sits low (0.10 V at fast), so a unit with its drain at 0.5 V runs about
+a fifth above the diode's unit. The reference draws 3.1 to 4.1 uA. The PTAT
+share follows the area ratio of two HBT instances, which the kit mismatches
+by 10% each, about 1% of drift at one sigma; the mismatch runs of the cal
+bench carry it. The start-up is the longest of the references, 1.9 us at
+slow, inside the 2 us that the datasheet asks rst_n to stay low after a
+power-up.
+
 ## Comparator
 
 Figures from the comparator bench (benches/comparator.sp) and 16 to 64
