@@ -1,6 +1,5 @@
 * comparator: fujin_comparator behind fujin_buffer; decisions, hold window, settling, gain, off current
 .include ../cells/fujin_comparator.spice
-.include ../cells/fujin_ztc.spice
 .include ../cells/fujin_buffer.spice
 .options method=gear reltol=1e-4
 
@@ -47,13 +46,14 @@ vsupf vddf 0 {vdd}
 vdone done 0 0
 bbn vddf vbn i=5u*(temper+273.15)/300.15
 xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* constant trim at 1000 with the gates untied, as in phase 2
+* The constant trim's units are off (vbz on vss), so the buffer adds no offset of its own to the
+* small inputs listed above. No ccode balances its 15 units and half unit exactly.
 vtie tie 0 0
 vccode3 ccode3 0 {vdd}
 vccode2 ccode2 0 0
 vccode1 ccode1 0 0
 vccode0 ccode0 0 0
-xztc vddf 0 vbn vbz fujin_ztc
+vvbz vbz 0 0
 xbuf vddf 0 colnf colpf vbn vbz done tie ccode0 ccode1 ccode2 ccode3 in_p in_n out_p out_n fujin_buffer
 * clock (reference only) and strobe = not clk, 100 ps edges, through 200 ohm
 vclk clk 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
@@ -62,7 +62,8 @@ bstr strg 0 v = v(strp)*(time < {tstop})
 rstr strg strobe 200
 ven pre_en 0 pwl(0 {vdd} {toff} {vdd} {toff+100p} 0)
 
-.include klu.inc
+* No KLU here: with it and the buffer's gate-tie switches, the steps fell to about 5 ps once
+* pre_en fell (tt, by hand), and the bench took minutes instead of 42 s.
 .control
 set num_threads=1
 save v(cmp) v(xcmp.pa) v(xcmp.pb) i(vsup) v(vdd)

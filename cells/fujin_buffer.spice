@@ -10,8 +10,8 @@ xn_fn vdd col_rf sense_n vss sg13_lv_nmos w=16u l=2u ng=1 m=1 as=5.44p ad=5.44p 
 * While tie is high both followers see col_rf, so the comparator sees only the follower and
 * comparator offsets. The collectors sit within 0.25 V of vdd, where only a PMOS conducts.
 xinvt tie_b tie vdd vss sg13g2_inv_1
-xp_gref gate_p tie col_ref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 2 kohm into the follower's gate, no DC current
-xp_gtie gate_p tie_b col_rf vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_gref gate_p tie col_ref vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4u so the comparator settles within 0.01 LSB at slow (0.0105 LSB with 1u); no DC current
+xp_gtie gate_p tie_b col_rf vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * sinks, 16 uA from vbn
 xn_sp sense_p vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, saturated from about 0.12 V; 16 uA puts the follower near 1.6 kohm against the ADC and the preamp

@@ -8,21 +8,29 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fujin import measure
-from fujin.model import (BOLTZMANN, CHARGE, DAC_CODES, KELVIN, REFERENCE_POWER, RF_PERIOD, ModelError,
-                         Parameters, inverse_bessel_rise)
+from fujin.model import (BOLTZMANN, CHARGE, CONSTANT_CODES, DAC_CODES, KELVIN, REFERENCE_POWER, RF_PERIOD,
+                         ModelError, Parameters, inverse_bessel_rise)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECKS = BENCHES / "model"
+REFERENCE_CELL = ROOT / "cells" / "fujin_ztc.spice"
 
 MISMATCH_SEEDS = tuple(range(1, 17))
 RECORD_TEMPERATURES = (-40.0, 27.0, 85.0)
+
+# Operating points from 2 us of transient after the supplies step on, as in the cal bench
+SETTLED_START = "optran 0 0 0 10n 2u 0"
 
 # Libraries of the corner files that have a mismatch section
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
 
 class SimulationError(ModelError):
+    pass
+
+
+class OperatingPointError(SimulationError):
     pass
 
 
@@ -155,6 +163,16 @@ def mismatch_header(header_text, seed):
     return text
 
 
+def reference_include(netlist_text, cell=None):
+    """The deck line that brings in fujin_ztc where the run's netlist lacks it."""
+    cell = REFERENCE_CELL if cell is None else cell
+    if "fujin_ztc" in _subcircuits(netlist_text):
+        return "* fujin_ztc from the run's netlist"
+    if not Path(cell).is_file():
+        raise SimulationError(f"{cell}: file not found, and the netlist has no fujin_ztc")
+    return f".include {cell}"
+
+
 # Running decks
 
 def fill(template, values):
@@ -191,7 +209,8 @@ def ngspice(deck):
     errors = [line for line in log.read_text(errors="replace").splitlines()
               if line.lower().startswith(("error", "fatal"))]
     if errors:
-        raise SimulationError(f"{deck}: {errors[0].strip()}, see {log}")
+        failure = OperatingPointError if "op failed" in errors[0].lower() else SimulationError
+        raise failure(f"{deck}: {errors[0].strip()}, see {log}")
 
 
 def read_results(path, columns=2):
@@ -243,7 +262,8 @@ def extract(run, temperatures=(), seeds=MISMATCH_SEEDS):
     directory.mkdir(parents=True, exist_ok=True)
     units, base = rf_units(netlist_text)
     temps = [run.temp_c] + [temp for temp in temperatures if temp != run.temp_c]
-    common = {"header": run.header, "netlist": run.netlist, "benches": BENCHES, "vdd": run.vdd}
+    common = {"header": run.header, "netlist": run.netlist, "reference": reference_include(netlist_text),
+              "benches": BENCHES, "vdd": run.vdd}
 
     # Operating point, swing and loads
     values = run_deck(directory, "blocks", "blocks.sp", {
@@ -254,7 +274,8 @@ def extract(run, temperatures=(), seeds=MISMATCH_SEEDS):
         "base": base,
     }, "blocks.txt", columns=3)
     names = ("collector_current", "transconductance", "base_voltage", "collector_voltage", "sense_voltage",
-             "dac_collector_span", "dac_output_span", "available_power_gain", "base_swing", "collector_load", "follower_gain")
+             "dac_collector_span", "dac_output_span", "constant_lsb", "available_power_gain", "base_swing",
+             "collector_load", "follower_gain")
     at = {temp: dict(zip(names, require(values, [(name, temp) for name in names], "blocks run")))
           for temp in temps}
     here = at[run.temp_c]
@@ -270,6 +291,7 @@ def extract(run, temperatures=(), seeds=MISMATCH_SEEDS):
         follower_gain=here["follower_gain"],
         base_swing_per_root_watt=base_swing,
         dac_unit_current=here["dac_collector_span"] / DAC_CODES / here["collector_load"],
+        constant_lsb={temp: at[temp]["constant_lsb"] for temp in temps},
     )
 
     # Junction swing of one unit at the -22 dBm base swing
@@ -298,11 +320,18 @@ def extract(run, temperatures=(), seeds=MISMATCH_SEEDS):
         (directory / name).mkdir(exist_ok=True)
         seeded = directory / name / "header_mismatch.spice"
         seeded.write_text(mismatch_header(header_text, seed))
-        sample = run_deck(directory, name, "mismatch.sp", {
-            **common, "header": seeded, "temp": f"{run.temp_c:g}",
-            "sense_voltage": f"{here['sense_voltage']:.9g}",
-            "latch_device": latch, "latch_current": "5u",
-        }, "mismatch.txt")
+        values = {**common, "header": seeded, "temp": f"{run.temp_c:g}",
+                  "sense_voltage": f"{here['sense_voltage']:.9g}", "latch_device": latch, "latch_current": "5u",
+                  "operating_point": "* plain operating point"}
+        try:
+            sample = run_deck(directory, name, "mismatch.sp", values, "mismatch.txt")
+        except OperatingPointError as error:
+            # Some samples at -40 C lose the plain operating point in gmin stepping. They are run
+            # again from a powered-up transient, which takes about half as long again as a plain run.
+            print(f"seed {seed}: {error}; run again with optran", flush=True)
+            (directory / name / "run.log").replace(directory / name / "run_plain.log")
+            sample = run_deck(directory, name, "mismatch.sp", {**values, "operating_point": SETTLED_START},
+                              "mismatch.txt")
         samples.append(dict(zip(MISMATCH_NAMES, require(sample, MISMATCH_NAMES, f"mismatch run, seed {seed}"))))
     parameters.seeds = list(seeds)
     if samples:
@@ -314,30 +343,38 @@ def extract(run, temperatures=(), seeds=MISMATCH_SEEDS):
 
 
 MISMATCH_NAMES = ("output_32", "follower_offset", "collector_offset", "preamp_output", "latch_pair_offset",
-                  "output_31", "preamp_gain")
+                  "output_31", "preamp_gain", "constant_step")
 
 
 def apply_mismatch(parameters, samples, step):
-    """Sigmas of the replica offset, its parts, the DAC unit and the comparator from the samples.
+    """Sigmas of the replica offset, its parts, the DAC unit, the constant trim's unit and the comparator.
 
-    The MSB step is compared with the nominal LSB at the outputs (step), so the DAC's scale error
-    counts in with the unit errors.
+    The MSB steps are compared with the nominal LSBs at the outputs (step, and the constant LSB),
+    so each trim's scale error counts in with its unit errors.
     """
+    constant_step = parameters.constant_lsb[parameters.temp_c]
     comparator = []
     steps = []
+    constant_steps = []
+    followers = []
     for sample in samples:
         gain = sample["preamp_gain"]
         if abs(gain) < 1:
             raise SimulationError(f"preamp gain {gain:.3g} below one in a mismatch sample")
         comparator.append((-sample["preamp_output"] + sample["latch_pair_offset"]) / gain)
         steps.append((sample["output_32"] - sample["output_31"] - step) / step)
+        constant_steps.append((sample["constant_step"] - constant_step) / constant_step)
+        # At ccode 1000 with tie low, sense_n carries one unit and the half unit more than sense_p,
+        # three quarters of a constant LSB
+        followers.append(sample["follower_offset"] + 0.75 * constant_step)
     parameters.replica_offset_sigma = _rms([sample["output_32"] for sample in samples])
     parameters.collector_offset_sigma = parameters.follower_gain * _rms(
         [sample["collector_offset"] for sample in samples])
-    parameters.follower_offset_sigma = _rms([sample["follower_offset"] for sample in samples])
+    parameters.follower_offset_sigma = _rms(followers)
     parameters.comparator_offset_sigma = _rms(comparator)
-    # The MSB step sums the errors of 63 units, each of relative sigma dac_unit_sigma
+    # An MSB step sums the errors of every unit (63 in the DAC, 15 in the constant trim)
     parameters.dac_unit_sigma = _rms(steps) / math.sqrt(DAC_CODES)
+    parameters.constant_unit_sigma = _rms(constant_steps) / math.sqrt(CONSTANT_CODES)
 
 
 def junction_fraction(rise_ratio, amplitude, thermal):

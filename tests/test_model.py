@@ -15,8 +15,9 @@ def parameters(**changes):
         collector_current=20e-6, ideality=1.0,
         collector_load={-40.0: 12.3e3, 27.0: 12.5e3, 85.0: 12.7e3},
         follower_gain=0.8, base_swing_per_root_watt=4.0, junction_fraction=1.0,
-        dac_unit_current=91e-9, replica_offset_sigma=5e-3, collector_offset_sigma=4.5e-3,
-        follower_offset_sigma=0.5e-3, dac_unit_sigma=0.01, comparator_offset_sigma=0.25e-3,
+        dac_unit_current=91e-9, constant_lsb={-40.0: 0.75e-3, 27.0: 0.77e-3, 85.0: 0.8e-3},
+        replica_offset_sigma=5e-3, collector_offset_sigma=4.5e-3, follower_offset_sigma=0.5e-3,
+        dac_unit_sigma=0.01, constant_unit_sigma=0.02, comparator_offset_sigma=0.25e-3,
         preamp_gain=7.0, decision_noise_rms=0.1e-3, seeds=[1, 2])
     values.update(changes)
     return Parameters(**values)
@@ -112,19 +113,126 @@ def test_search_pins_at_the_ends():
 
 
 def test_offset_draws_without_errors_stay_within_half_an_lsb():
-    detector = parameters(follower_offset_sigma=0.0, dac_unit_sigma=0.0, comparator_offset_sigma=0.0,
-                          decision_noise_rms=0.0)
+    detector = parameters(follower_offset_sigma=0.0, dac_unit_sigma=0.0, constant_unit_sigma=0.0,
+                          comparator_offset_sigma=0.0, decision_noise_rms=0.0)
     residuals = model.offset_draws(detector, 200)
     assert np.max(np.abs(residuals)) <= model.lsb(detector) / 2 * (1 + 1e-9)
 
 
-def test_follower_offset_drifts_after_a_temperature_move():
-    detector = parameters(collector_offset_sigma=0.0, dac_unit_sigma=0.0, comparator_offset_sigma=0.0,
-                          decision_noise_rms=0.0, follower_offset_sigma=1e-3)
-    still = model.offset_draws(detector, 100, cal_temp=-40)
-    moved = model.offset_draws(detector, 100, cal_temp=-40, read_temp=85)
+# Constant trim and the two-phase search
+
+def test_constant_shift_is_one_unit_per_side_per_step():
+    unit_shift = 71e-9 / 190e-6
+    bit_weights = model.weights(2 * unit_shift, bits=model.CONSTANT_BITS)
+    for ccode in range(16):
+        shift = (2 * ccode - 15) * unit_shift
+        assert model.constant_shift(ccode, bit_weights, unit_shift) == pytest.approx(shift + unit_shift / 2)
+        assert model.constant_shift(ccode, bit_weights, unit_shift, tied=True) == pytest.approx(shift - unit_shift / 2)
+
+
+def constant_weights(step=0.77e-3):
+    return model.weights(step, bits=model.CONSTANT_BITS)
+
+
+@pytest.mark.parametrize("offset_lsb, ccode, left_lsb", [
+    (0.0, 7, -0.25), (0.3, 7, 0.05), (2.2, 5, -0.05), (-2.2, 9, -0.45), (-0.6, 8, 0.15),
+    (-1.1, 8, -0.35), (7.2, 0, -0.05), (-7.2, 14, -0.45)])
+def test_first_phase_rounds_with_its_half_unit(offset_lsb, ccode, left_lsb):
+    step = 0.77e-3
+    found = model.constant_search(offset_lsb * step, constant_weights(step), step / 2)
+    assert found == ccode
+    left = offset_lsb * step + model.constant_shift(found, constant_weights(step), step / 2)
+    assert left == pytest.approx(left_lsb * step)
+
+
+def test_first_phase_without_the_half_unit_truncates():
+    step = 0.77e-3
+    assert model.constant_search(0.3 * step, constant_weights(step), 0.0) == 7
+    assert model.constant_search(-0.3 * step, constant_weights(step), 0.0) == 7
+    assert model.constant_search(-0.6 * step, constant_weights(step), 0.0) == 8
+
+
+def test_first_phase_pins_at_the_ends():
+    step = 0.77e-3
+    assert model.constant_search(8 * step, constant_weights(step), step / 2) == 0
+    assert model.constant_search(-8 * step, constant_weights(step), step / 2) == 15
+    assert model.constant_search(7.5 * step, constant_weights(step), step / 2) == 0
+    assert model.constant_search(-7.6 * step, constant_weights(step), step / 2) == 15
+
+
+def test_first_phase_sees_the_comparator_offset():
+    step = 0.77e-3
+    assert model.constant_search(0.0, constant_weights(step), step / 2, comparator_offset=1.2 * step) == 6
+    assert model.constant_search(0.0, constant_weights(step), step / 2, comparator_offset=-1.2 * step) == 8
+
+
+def test_twice_the_constant_lsb_is_caught():
+    step = 0.77e-3
+    follower = 2.2 * step
+    assert model.constant_search(follower, constant_weights(step), step / 2) == 5
+    assert model.constant_search(follower, constant_weights(2 * step), step) == 6
+    detector = parameters(constant_lsb={27.0: step})
+    assert model.constant_lsb(detector) == pytest.approx(step)
+    assert model.parameter_figures(detector)["constant_lsb_mv"] == pytest.approx(0.77)
+
+
+@pytest.mark.parametrize("collector, follower, ccode, code, left", [
+    (5.3e-3, 1.0e-3, 6, 26, -0.45e-3),
+    (-5.3e-3, -1.0e-3, 9, 37, -0.25e-3),
+    (0.0, -1.9e-3, 10, 32, -0.25e-3)])
+def test_second_phase_takes_what_the_first_left(collector, follower, ccode, code, left):
+    step = 1e-3
+    bit_weights = model.weights(step)
+    found = model.calibrate(collector, follower, bit_weights, step / 2, constant_weights(0.6e-3), 0.3e-3)
+    assert found == (ccode, code)
+    shift = model.constant_shift(ccode, constant_weights(0.6e-3), 0.3e-3)
+    assert model.residual(collector + follower + shift, code, bit_weights) == pytest.approx(left)
+
+
+@pytest.mark.parametrize("collector, follower, comparator", [
+    (5.3e-3, 1.0e-3, 0.2e-3), (-4.1e-3, -1.7e-3, -0.3e-3), (2.0e-3, 3.1e-3, 0.1e-3)])
+def test_residues_scale_with_the_move(collector, follower, comparator):
+    step = 1e-3
+    bit_weights = model.weights(step)
+    ccode, code = model.calibrate(collector, follower, bit_weights, step / 2, constant_weights(0.6e-3), 0.3e-3,
+                                  comparator)
+    shift = model.constant_shift(ccode, constant_weights(0.6e-3), 0.3e-3)
+    first = follower + shift + comparator
+    second = collector + follower + shift + model.dac_output(code, bit_weights) + comparator
+    scale = 358.15 / 233.15
+    moved = model.moved_offset(collector, model.dac_output(code, bit_weights), follower, shift, scale, 1.0)
+    assert moved == pytest.approx(scale * second - (scale - 1) * first - comparator)
+
+
+def test_offset_draws_follow_the_residues_after_a_move():
+    # no spread, so every channel has ccode 0111 and a quarter of a constant LSB left by the first phase
+    detector = parameters(collector_offset_sigma=0.0, follower_offset_sigma=0.0, dac_unit_sigma=0.0,
+                          constant_unit_sigma=0.0, comparator_offset_sigma=0.0, decision_noise_rms=0.0,
+                          constant_lsb={-40.0: 1.6e-3, 27.0: 1.7e-3, 85.0: 1.8e-3})
+    residuals, ccodes = model.offset_draws(detector, 5, cal_temp=-40, read_temp=85, with_codes=True)
+    assert list(ccodes) == [7] * 5
+    step = model.lsb(detector, -40)
+    bit_weights = model.weights(step)
+    first = -1.6e-3 / 4
+    code = model.search(first, bit_weights, step / 2)
+    second = first + model.dac_output(code, bit_weights)
+    scale = model.lsb(detector, 85) / step
+    expected = scale * second - (scale - 1) * first + (1.8 / 1.6 - 1) * first
+    assert residuals == pytest.approx(np.full(5, expected))
+
+
+def test_constant_trim_holds_the_follower_offset_over_a_move():
+    detector = parameters(collector_offset_sigma=0.0, dac_unit_sigma=0.0, constant_unit_sigma=0.0,
+                          comparator_offset_sigma=0.0, decision_noise_rms=0.0, follower_offset_sigma=1.3e-3,
+                          constant_lsb={27.0: 0.77e-3})
+    still = model.offset_draws(detector, 300, cal_temp=-40)
+    moved = model.offset_draws(detector, 300, cal_temp=-40, read_temp=85)
+    former = model.offset_draws(detector, 300, cal_temp=-40, read_temp=85, constant_trim=False)
+    scale = model.lsb(detector, 85) / model.lsb(detector, -40)
+    bound = scale * model.lsb(detector, -40) / 2 + (scale - 1) * 0.77e-3 / 2
     assert np.max(np.abs(still)) <= model.lsb(detector, -40) / 2 * (1 + 1e-9)
-    assert np.max(np.abs(moved)) > np.max(np.abs(still))
+    assert np.max(np.abs(moved)) <= bound * (1 + 1e-9)
+    assert np.max(np.abs(former)) > 1.5 * bound
 
 
 # Reading the block runs
@@ -162,6 +270,62 @@ def test_missing_results_fail(tmp_path):
         blocks.read_results(path)
     with pytest.raises(SimulationError):
         blocks.require({"a": 1.0}, ["a", "b"], "test")
+
+
+@pytest.mark.parametrize("change", [
+    {"constant_lsb": {}}, {"constant_lsb": {"27": -0.7e-3}}, {"constant_lsb": {"27": "0.7m"}},
+    {"constant_lsb": {"warm": 0.7e-3}}, {"constant_lsb": [0.7e-3]}, {"constant_unit_sigma": -0.01},
+    {"follower_offset_sigma": "1.3m"}])
+def test_garbled_constant_trim_parameters_fail(tmp_path, change):
+    path = tmp_path / "parameters.json"
+    parameters().save(path)
+    data = json.loads(path.read_text())
+    data.update(change)
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError):
+        Parameters.load(path)
+
+
+def test_missing_constant_lsb_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    parameters().save(path)
+    data = json.loads(path.read_text())
+    del data["constant_lsb"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError):
+        Parameters.load(path)
+
+
+def mismatch_sample(follower, constant_step):
+    return {"output_32": 1e-3, "follower_offset": follower, "collector_offset": 1e-3, "preamp_output": 0.0,
+            "latch_pair_offset": 0.0, "output_31": 0.0, "preamp_gain": 7.0, "constant_step": constant_step}
+
+
+def test_mismatch_takes_the_reset_ccode_out_of_the_follower_part():
+    detector = parameters(constant_lsb={27.0: 0.8e-3})
+    samples = [mismatch_sample(1.3e-3 - 0.6e-3, 0.8e-3 * 1.06), mismatch_sample(-1.3e-3 - 0.6e-3, 0.8e-3 * 0.94)]
+    blocks.apply_mismatch(detector, samples, 1e-3)
+    assert detector.follower_offset_sigma == pytest.approx(1.3e-3)
+    assert detector.constant_unit_sigma == pytest.approx(0.06 / math.sqrt(15))
+    figures = model.parameter_figures(detector)
+    assert figures["follower_offset_sigma_mv"] == pytest.approx(1.3)
+    assert figures["constant_lsb_mv"] == pytest.approx(0.8)
+
+
+def test_mismatch_sample_without_the_constant_step_fails():
+    sample = mismatch_sample(0.0, 0.8e-3)
+    del sample["constant_step"]
+    with pytest.raises(SimulationError):
+        blocks.require(sample, blocks.MISMATCH_NAMES, "test")
+
+
+def test_reference_cell_comes_from_the_netlist_or_its_file(tmp_path):
+    assert blocks.reference_include(".subckt fujin_ztc vdd vss vbn vbz\n.ends\n").startswith("*")
+    cell = tmp_path / "fujin_ztc.spice"
+    with pytest.raises(SimulationError):
+        blocks.reference_include(SCHEMATIC, cell)
+    cell.write_text(".subckt fujin_ztc vdd vss vbn vbz\n.ends\n")
+    assert blocks.reference_include(SCHEMATIC, cell) == f".include {cell}"
 
 
 def test_garbled_parameters_fail(tmp_path):
@@ -245,3 +409,25 @@ def test_mismatch_header():
     assert ".lib /kit/cornerHBT.lib hbt_typ_mismatch" in seeded
     assert ".lib /kit/cornerDIO.lib dio_tt\n" in seeded
     assert ".option seed=7 klu" in seeded
+
+
+# Deck errors
+
+@pytest.mark.parametrize("line, failure", [
+    ("Error: Transient op failed, timestep too small", blocks.OperatingPointError),
+    ("Error: no such vector as v(out_p)", SimulationError)])
+def test_deck_errors_are_told_apart(tmp_path, monkeypatch, line, failure):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+
+    def fake_run(command, cwd, stdout, stderr):
+        stdout.write(f"Note: something\n{line}\n")
+
+        class Finished:
+            returncode = 0
+        return Finished()
+
+    monkeypatch.setattr(blocks.subprocess, "run", fake_run)
+    with pytest.raises(failure) as caught:
+        blocks.ngspice(deck)
+    assert isinstance(caught.value, blocks.OperatingPointError) == (failure is blocks.OperatingPointError)

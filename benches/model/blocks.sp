@@ -1,8 +1,9 @@
-* model blocks: fujin_core and fujin_buffer at code 100000 with done high, no RF
-* Operating point, the base swing at 94 GHz and the collector's load, at each temperature. The
-* run folder's script fills in the words in double braces.
+* model blocks: fujin_core and fujin_buffer at code 100000, ccode 1000 with done high, no RF
+* Operating point, the base swing at 94 GHz, the collector's load and the constant trim's LSB, at
+* each temperature. The run folder's script fills in the words in double braces.
 .include {{header}}
 .include {{netlist}}
+{{reference}}
 .include {{benches}}/rf_source.inc
 .include {{benches}}/adc_load.inc
 .include {{benches}}/cmp_bias_load.inc
@@ -20,6 +21,11 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 vdone done 0 {vdd}
 vtrack track 0 0
+vtie tie 0 0
+vccode3 ccode3 0 {vdd}
+vccode2 ccode2 0 0
+vccode1 ccode1 0 0
+vccode0 ccode0 0 0
 
 * RF drive for AC, 1 V behind the source network
 vrf s 0 dc 0 ac 1
@@ -32,7 +38,8 @@ xprobe oc fujin_rf_probe
 itest 0 col_rf dc 0 ac 0
 
 xcore vdd 0 rf_in rf_ref iptat code0 code1 code2 code3 code4 code5 done col_rf col_ref vbn ibias_cmp fujin_core
-xbuf vdd 0 col_rf col_ref vbn done sense_p sense_n out_p out_n fujin_buffer
+xztc vdd 0 vbn vbz fujin_ztc
+xbuf vdd 0 col_rf col_ref vbn vbz done tie ccode0 ccode1 ccode2 ccode3 sense_p sense_n out_p out_n fujin_buffer
 xadc vdd 0 out_p out_n track fujin_adc_load
 
 .options method=trap reltol=1e-4 rshunt=1e12
@@ -54,6 +61,7 @@ foreach celsius {{temps}}
   let vce = v(col_rf)
   let sense = v(sense_p)
   let out32 = v(out_p) - v(out_n)
+  set out32 = "$&out32"
   echo "collector_current $celsius $&ic" >> blocks.txt
   echo "transconductance $celsius $&gm" >> blocks.txt
   echo "base_voltage $celsius $&vbe" >> blocks.txt
@@ -85,6 +93,20 @@ foreach celsius {{temps}}
   alter vcode2 dc=0
   alter vcode3 dc=0
   alter vcode4 dc=0
+
+  * constant trim, ccode 0111 against 1000
+  alter vccode3 dc=0
+  alter vccode2 dc={{vdd}}
+  alter vccode1 dc={{vdd}}
+  alter vccode0 dc={{vdd}}
+  op
+  let out7 = v(out_p) - v(out_n)
+  let constant_step = ($out32) - out7
+  echo "constant_lsb $celsius $&constant_step" >> blocks.txt
+  alter vccode3 dc={{vdd}}
+  alter vccode2 dc=0
+  alter vccode1 dc=0
+  alter vccode0 dc=0
 
   * base swing per volt of source, and the available power per volt squared
   alter vrf acmag=1

@@ -3,6 +3,7 @@
 * low, the preamp on and the latch in reset. No klu.inc here: KLU breaks .noise.
 .include {{header}}
 .include {{netlist}}
+{{reference}}
 .include {{benches}}/detector_setup.inc
 
 vtrack track 0 0
