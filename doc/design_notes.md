@@ -333,9 +333,66 @@ by several percent from -40 to 85 C, and that is carried in the budget below.
 
 | Device | Size | Why |
 |---|---|---|
-| tie switches | PMOS, W 1 um, L 0.13 um | the collectors sit within 0.25 V of vdd, where only a PMOS conducts; no DC current flows into the gate |
+| tie switches | PMOS, W 4 um, L 0.13 um | the collectors sit within 0.25 V of vdd, where only a PMOS conducts; no DC current flows into the gate; 4 um for the comparator's settling at slow |
 | trim unit | NMOS, W 2 um, L 4 um | the vbz diode's unit; weak inversion, saturated from about 0.1 V, and the sense nodes stay above 0.24 V |
 | steering switches | NMOS, W 0.3 um, L 0.13 um | the narrowest with a contact; a few fF on the sense nodes |
+
+**Offset budget after a move.** In the plan's terms, for a calibration at
+-40 C read at 85 C at the typical corner (T_read/T_cal = 1.536), with the
+model's parameters (model records, 3.2 sigma for drawn terms):
+
+| Residue at the outputs | at calibration | factor | after the move |
+|---|---|---|---|
+| code quantisation, half an LSB | 0.38 mV | 1.536 | 0.59 mV |
+| code MSB step error | 0.29 mV | 1.536 | 0.45 mV |
+| decision noise in the code phase | 1.02 mV | 1.536 | 1.57 mV |
+| ccode quantisation, half a ccode LSB | 0.27 mV | 0.536 | 0.15 mV |
+| decision noise in the ccode phase | 1.02 mV | 0.536 | 0.55 mV |
+| drift of the ccode shift (20% of a 5.2 mV shift) | 0 | | 1.04 mV |
+| drift of the reference (1.1% of the same shift) | 0 | | 0.06 mV |
+| comparator offset | 0.73 mV | 1 | 0.73 mV |
+| plain sum | | | 5.14 mV |
+| root sum of squares of the drawn terms, with the quantisation as uniform | | | 0.76 mV rms |
+
+The plain sum is far over 2 mV, as it was at the calibration temperature
+(2.5 to 2.7 mV), because it adds every term at its worst. Drawn together, the
+model puts 98.75 to 99.12% of channels within 2 mV for this move, 100% for
+85 to -40 C and 99.93 to 99.98% for a warm-up from 27 to 85 C, against 90.8
+to 93.5%, 99.66 to 99.88% and 99.78 to 99.85% with the PTAT trim alone (model
+records). Without the ccode drift line the cold-to-hot move would keep about
+99.8%. The transistor runs of the temperature_move row are below.
+
+**Tie switch width.** With 1 um tie switches the comparator bench read a
+settling error of 0.0105 LSB at slow against the row's 0.01 LSB (0.0081 LSB
+with the former buffer, whose follower gate sat on col_ref itself). The switch
+in series with the follower's gate slows the replica side. At 4 um it reads
+0.0078 LSB (comparator bench, slow, schematic, by hand).
+
+**KLU in the comparator bench.** With the tie switches in the buffer, the
+comparator bench's transient fell to steps of about 5 ps once pre_en fell at
+2450 ns and ran for minutes instead of 42 s. The waveforms were smooth. It
+went away without the off tie switch, and without KLU with both switches in,
+so the comparator bench now runs without KLU (tt, by hand, 42 s of CPU). The
+cal and channel benches keep KLU.
+
+**Constant trim LSB over temperature.** The shift of one ccode step does not
+hold as well as weak inversion would give. With a flat unit current (within
+1% over -40 to 85 C) one step moves the outputs by 0.543, 0.598 and 0.654 mV at
+-40, 27 and 85 C at tt, 0.449, 0.496 and 0.553 mV at slow and 0.644, 0.694 and
+0.757 mV at fast (DC runs of fujin_buffer with fujin_ztc, vbn from a PTAT diode
+and the collectors held at their level, by hand, commit 3351f8f). That is 17 to
+23% from -40 to 85 C, where the plan assumed about 9%, so the followers' 1/g_m
+rises with temperature even though their sink current follows T. The model's
+blocks read 24 to 31% with the diode's own unit (model records). A shift of
+3.2 sigma of the follower and comparator offsets (about 5 mV) then moves by
+about 1 mV from -40 to 85 C, the largest single line of the budget below.
+A reference that falls by about a fifth from -40 to 85 C would cancel it. A
+trial with a PTAT share of about an eighth (xp_ref of 8 units, V_BE over 7
+stripes) read the step within 1.2% over temperature at tt (0.594, 0.602, 0.607
+mV) and at fast (0.704, 0.705, 0.713 mV), but -12.4% and +3.1% at slow, where
+the reference's current fell at -40 C (DC runs as above, by hand). It was not
+adopted in this step, because the ztc_drift row holds the current, not the
+step, and the slow corner needs its headroom understood first.
 
 **The temperature-stable reference.** fujin_ztc makes I_ZTC = I_PTAT share +
 V_BE/R. A diode-connected npn13G2 (xq_diode) with about 1 Mohm of rppd
