@@ -310,3 +310,96 @@ inductance and the reference tolerance come with the later steps.
        search is judged with the drawn collectors by the cal bench's offset
        row, which holds.
      - by-hand copies of the comparator bench with the drawn collector loads
+
+Calibrated zero after a temperature move
+----------------------------------------
+
+The built channel's offsets were read again for a move of the chip's
+temperature after the calibration, with the plan for the constant trim. These
+are the findings and the runs that show their fix. The T^2 bias mode keeps
+the constant trim and brings its own move rows with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - The trim is a PTAT current into R_C. It follows the offsets that scale
+       with I_C R_C but not the follower pair (1.20 to 1.36 mV sigma) and the
+       comparator (0.25 to 0.32 mV), so after a move their sum returns times
+       T_read/T_cal - 1 (0.54 from -40 to 85 C) and the search's residue times
+       T_read/T_cal (1.54).
+     - high
+     - A first search phase of four decisions on a constant trim (ccode) with
+       both follower gates tied to col_rf, so the comparator sees only the
+       follower and comparator offsets; 15 units of a temperature-stable
+       current (fujin_ztc) steered between the follower sinks, and a half unit
+       that rounds the result.
+     - row temperature_move (cal bench, calibrated at -40 C and read at 85 C
+       and the reverse, 16 samples at every corner); by-hand cal run of 64
+       samples at every corner (design notes, records for the datasheet)
+   * - B1a
+     - Sample 6 at tt read -1.91 mV at 85 C after a calibration at -40 C, and
+       the model put 4 to 6.6% of channels over 2 mV for that move and 0.3%
+       for a warm-up from 27 to 85 C.
+     - high
+     - As B1. The model's records give the yield of each move with both trims.
+     - model records (20000 draws a corner: -40 to 85 C, 85 to -40 C and 27 to
+       85 C, two-phase and PTAT-only)
+   * - B1b
+     - Under a trim that follows T^2 the factors become 1.36 and 2.36, and the
+       model put 36% of channels over 2 mV cold to hot (12% with a 0.5 mV
+       follower pair).
+     - high
+     - The constant trim keeps the follower and comparator offsets out of the
+       trim that the T^2 current will feed; the search's residue under T^2 is
+       for that mode's own rows.
+     - the T^2 mode's temperature_move rows, with that mode
+   * - P1
+     - A constant trim current into a collector moves both followers alike once
+       their gates are tied to that collector, so a search phase on it has no
+       gain.
+     - high
+     - The trim acts below the tie, on the follower sinks, so it moves one
+       side against the other.
+     - cal bench (ccode spreads over 4 to 11 across the samples); logic bench
+       phase-1 cases
+   * - P2
+     - Six more decisions would put done at 1.52 to 1.62 us; four fit.
+     - high
+     - Four phase-1 decisions. done rises 1.32 us after the release at every
+       corner, 1.3995 us at the worst reset phase; the phase-1 residue is
+       rounded by its half unit and counted in the budget.
+     - done_time row (cal bench); logic bench release-phase cases; offset
+       budget after a move (design notes, constant trim)
+   * - P3
+     - A search that decides on the preamp's sign alone and leaves out noise
+       reads too little residue after a move, because the residue is counted
+       in LSBs.
+     - high
+     - The temperature_move searches run the whole channel with its logic:
+       every trial is decided by the preamp and latch with one strobe, with
+       seeded noise at the densities that the noise_injection row holds to
+       .noise, injected in a window of 30 ns before each strobe.
+     - row temperature_move; noise_injection row
+   * - S1
+     - The first loop of fujin_ztc, with the sense HBT on the resistor node and
+       a Miller capacitor across the PMOS, oscillated.
+     - medium
+     - One high-impedance node (the PMOS gate line) with 2.4 pF as the
+       dominant pole; 68 to 73 degrees of phase margin at every corner.
+     - rows ztc_stability and ztc_startup at every corner
+   * - S2
+     - One step of the constant trim grows 17 to 23% from -40 to 85 C, against
+       the 9% that the budget carried, because the followers' 1/g_m rises
+       with temperature.
+     - medium
+     - Open, listed as ccode_step_drift. It costs about 1% of channels in the
+       model's cold-to-hot move; a reference that falls by a fifth over the
+       range would remove it.
+     - DC runs of fujin_buffer with fujin_ztc, by hand; model records

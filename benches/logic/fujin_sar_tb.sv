@@ -180,20 +180,14 @@ module fujin_sar_tb;
         return 7.25 - (follower_mv + comparator_mv) / constant_lsb_mv;
     endfunction
 
-    function automatic int rounded_constant(input real ideal);
-        real nearest;
-        nearest = $floor(ideal + 0.5);
-        return nearest < 0.0 ? 0 : nearest > 15.0 ? 15 : int'(nearest);
-    endfunction
-
     function automatic real ideal_code(input int constant_code);
         return 32.0 + (replica_mv - constant_input_mv(constant_code, 1'b0)) / lsb_mv;
     endfunction
 
-    function automatic int rounded(input real ideal);
+    function automatic int rounded(input real ideal, input int top);
         real nearest;
         nearest = $floor(ideal + 0.5);
-        return nearest < 0.0 ? 0 : nearest > 63.0 ? 63 : int'(nearest);
+        return nearest < 0.0 ? 0 : nearest > top ? top : int'(nearest);
     endfunction
 
     // The same two searches on the noise that the comparator drew, one decision a bit
@@ -246,14 +240,14 @@ module fujin_sar_tb;
     task automatic place_both(input real constant_ideal, input real ideal);
         comparator_mv = gaussian(comparator_sigma_mv);
         follower_mv = (7.25 - constant_ideal) * constant_lsb_mv - comparator_mv;
-        planned_constant = rounded_constant(ideal_constant());
+        planned_constant = rounded(ideal_constant(), 15);
         replica_mv = (ideal - 32.0) * lsb_mv + constant_input_mv(planned_constant, 1'b0);
     endtask
 
     task automatic place(input real ideal);
         comparator_mv = gaussian(comparator_sigma_mv);
         follower_mv = gaussian(follower_sigma_mv);
-        planned_constant = rounded_constant(ideal_constant());
+        planned_constant = rounded(ideal_constant(), 15);
         replica_mv = (ideal - 32.0) * lsb_mv + constant_input_mv(planned_constant, 1'b0);
     endtask
 
@@ -386,7 +380,7 @@ module fujin_sar_tb;
               $sformatf("%s: code %0d for ideal %f with %f LSB noise", name, final_code, ideal,
                         code_noise));
         noisy_searches += noisy;
-        off_rounded += noisy && final_code != rounded(ideal);
+        off_rounded += noisy && final_code != rounded(ideal, 63);
         if (expected_constant >= 0)
             check(final_constant == expected_constant,
                   $sformatf("%s: ccode %0d, expected %0d", name, final_constant, expected_constant));

@@ -3,22 +3,27 @@
 fujin-sense is a 94 GHz transmit power detector for every channel of a W-band
 backhaul transceiver in IHP SG13G2. A differential npn13G2 square-law detector
 compares an RF half with an identical replica half that sees a terminated
-network and no signal. At start-up, with the transmitter muted, a 6-bit SAR
-search steers a PMOS trim DAC into the replica collector until a comparator at
-the follower outputs sees zero. The code is then frozen, the comparator is
-switched off and NMOS source followers drive the link controller's ADC with a
-differential voltage that rises with RF power.
+network and no signal. At start-up, with the transmitter muted, a SAR search
+first nulls the follower and comparator offsets with a temperature-stable
+constant trim (ccode, four decisions with both follower gates tied to one
+collector), then steers a 6-bit PMOS trim DAC into the replica collector until
+a comparator at the follower outputs sees zero (code, six decisions). The codes
+are then frozen, the comparator is switched off and NMOS source followers drive
+the link controller's ADC with a differential voltage that rises with RF power.
+The zero holds when the temperature moves anywhere in -40 to 85 C after the
+calibration (row temperature_move).
 
 ```
- rf_in --[Cblk]--+-- 16 x npn13G2 (RF) ------ col_rf --+-- follower -- sense_n --[TG]-- out_n --+
-      R_T + C_T  |   R_B from vb_hbt         R_C       |                                        |  ADC: 1 pF
- rf_ref --[Cblk]-+-- 16 x npn13G2 (replica) - col_ref -+-- follower -- sense_p --[TG]-- out_p --+
-                                                ^                        |
- iptat -- fujin_bias -- vb_hbt, DAC and         +-- fujin_dac: code[5:0] into col_ref,         fujin_comparator
-                        buffer biases               32 fixed units and a half unit into col_rf  (preamp, StrongARM,
-                                                                                                NOR latch)
- clk, rst_n, cal_en ----------------------------- fujin_sar (SystemVerilog) <---------------------+
-                                                  -> code[5:0], done, pre_en, strobe
+ rf_in --[Cblk]--+-- 16 x npn13G2 (RF) ------ col_rf --+------------- follower -- sense_n --[TG]-- out_n --+
+      R_T + C_T  |   R_B from vb_hbt         R_C       |  tie                                              |  ADC: 1 pF
+ rf_ref --[Cblk]-+-- 16 x npn13G2 (replica) - col_ref -+--[sw]------- follower -- sense_p --[TG]-- out_p --+
+                                                ^                                  |   ^
+ iptat -- fujin_bias -- vb_hbt, DAC and         +-- fujin_dac: code[5:0] into      |   +-- constant trim: ccode[3:0],
+                        buffer biases               col_ref, 32 fixed units and    |       15 units steered between
+       -- fujin_ztc -- vbz (temperature-stable)     a half unit into col_rf        |       the follower sinks
+                                                                          fujin_comparator
+ clk, rst_n, cal_en ----------------------------- fujin_sar (SystemVerilog) <------+
+                                                  -> code[5:0], ccode[3:0], done, tie, pre_en, strobe
 ```
 
 ## Results

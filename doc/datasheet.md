@@ -12,22 +12,28 @@ with the square of the junction swing, so the collector voltage falls by an
 amount proportional to the input power. An identical replica half sees a
 terminated dummy network and no signal, so the zero-power level is set by
 matching rather than by an assumed bias point. NMOS source followers buffer
-both collectors to the ADC. At start-up, with the transmitter muted, a 6-bit
-SAR search steers a binary PMOS DAC into the replica collector (and a fixed
+both collectors to the ADC. At start-up, with the transmitter muted, the
+search first ties both follower gates to the RF collector and nulls the
+follower and comparator offsets with a 4-bit constant trim, a
+temperature-stable current steered between the follower sinks. A 6-bit
+search then steers a binary PMOS DAC into the replica collector (and a fixed
 half-scale current into the RF collector) until a comparator at the follower
-outputs sees zero. The code is then frozen, the comparator is switched off
-and the register clock is gated.
+outputs sees zero. The codes are then frozen, the comparator is switched off
+and the register clock is gated. The constant trim does not move with
+temperature and the DAC follows the PTAT current like the offsets it trims,
+so the zero holds when the chip's temperature moves after the calibration.
 
 ```
- rf_in --[Cblk]--+-- 16 x npn13G2 (RF) ------ col_rf --+-- follower -- sense_n --[TG]-- out_n --+
-      R_T + C_T  |   R_B from vb_hbt         R_C       |                                        |  ADC: 1 pF
- rf_ref --[Cblk]-+-- 16 x npn13G2 (replica) - col_ref -+-- follower -- sense_p --[TG]-- out_p --+
-                                                ^                        |
- iptat -- fujin_bias -- vb_hbt, DAC and         +-- fujin_dac: code[5:0] into col_ref,         fujin_comparator
-                        buffer biases               32 fixed units and a half unit into col_rf  (preamp, StrongARM,
-                                                                                                NOR latch)
- clk, rst_n, cal_en ----------------------------- fujin_sar (SystemVerilog) <---------------------+
-                                                  -> code[5:0], done, pre_en, strobe
+ rf_in --[Cblk]--+-- 16 x npn13G2 (RF) ------ col_rf --+------------- follower -- sense_n --[TG]-- out_n --+
+      R_T + C_T  |   R_B from vb_hbt         R_C       |  tie                                              |  ADC: 1 pF
+ rf_ref --[Cblk]-+-- 16 x npn13G2 (replica) - col_ref -+--[sw]------- follower -- sense_p --[TG]-- out_p --+
+                                                ^                                  |   ^
+ iptat -- fujin_bias -- vb_hbt, DAC and         +-- fujin_dac: code[5:0] into      |   +-- constant trim: ccode[3:0],
+                        buffer biases               col_ref, 32 fixed units and    |       15 units steered between
+       -- fujin_ztc -- vbz (temperature-stable)     a half unit into col_rf        |       the follower sinks
+                                                                          fujin_comparator
+ clk, rst_n, cal_en ----------------------------- fujin_sar (SystemVerilog) <------+
+                                                  -> code[5:0], ccode[3:0], done, tie, pre_en, strobe
 ```
 
 ## Pins
@@ -42,8 +48,9 @@ and the register clock is gated.
 | rst_n | input | active-low reset; its rising edge starts a calibration |
 | cal_en | input | calibration enable, held high from the rise of rst_n until done; low at that rise or falling during the search, it ends the search at the reset code 100000 |
 | out_p, out_n | output | differential output into the ADC's 1 pF; out_p - out_n rises with power |
-| done | output | high once the code is frozen, the outputs are connected and the comparator is off; the code never changes while done is high |
-| code[5:0] | output | trim code found by the search, or 100000 if the search was ended by cal_en |
+| done | output | high once the codes are frozen, the outputs are connected and the comparator is off; neither code changes while done is high |
+| code[5:0] | output | PTAT trim code found by the search, or 100000 if the search was ended by cal_en |
+| ccode[3:0] | output | constant trim code found by the search's first four decisions, or 1000 if the search was ended by cal_en; 0 or 15 means the constant trim ran out of range |
 
 ## Operating conditions
 
