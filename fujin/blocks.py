@@ -204,13 +204,15 @@ def ngspice(deck):
                                     stderr=subprocess.STDOUT).returncode
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
-    if status != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {status}, see {log}")
     errors = [line for line in log.read_text(errors="replace").splitlines()
               if line.lower().startswith(("error", "fatal"))]
+    # ngspice exits with 1 after a failed operating point too, and that one is run again
+    if errors and "op failed" in errors[0].lower():
+        raise OperatingPointError(f"{deck}: {errors[0].strip()}, see {log}")
+    if status != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {status}, see {log}")
     if errors:
-        failure = OperatingPointError if "op failed" in errors[0].lower() else SimulationError
-        raise failure(f"{deck}: {errors[0].strip()}, see {log}")
+        raise SimulationError(f"{deck}: {errors[0].strip()}, see {log}")
 
 
 def read_results(path, columns=2):

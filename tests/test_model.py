@@ -413,10 +413,12 @@ def test_mismatch_header():
 
 # Deck errors
 
-@pytest.mark.parametrize("line, failure", [
-    ("Error: Transient op failed, timestep too small", blocks.OperatingPointError),
-    ("Error: no such vector as v(out_p)", SimulationError)])
-def test_deck_errors_are_told_apart(tmp_path, monkeypatch, line, failure):
+@pytest.mark.parametrize("line, status, failure", [
+    ("Error: Transient op failed, timestep too small", 0, blocks.OperatingPointError),
+    ("Error: Transient op failed, timestep too small", 1, blocks.OperatingPointError),
+    ("Error: no such vector as v(out_p)", 0, SimulationError),
+    ("Note: nothing wrong said", 1, SimulationError)])
+def test_deck_errors_are_told_apart(tmp_path, monkeypatch, line, status, failure):
     deck = tmp_path / "deck.sp"
     deck.write_text("* deck\n.end\n")
 
@@ -424,7 +426,7 @@ def test_deck_errors_are_told_apart(tmp_path, monkeypatch, line, failure):
         stdout.write(f"Note: something\n{line}\n")
 
         class Finished:
-            returncode = 0
+            returncode = status
         return Finished()
 
     monkeypatch.setattr(blocks.subprocess, "run", fake_run)

@@ -94,27 +94,29 @@ inductance, which raises the junction swing of the drawn core about 1.1
 times (design notes, feed inductance).
 
 The calibration runs while cal_en is high. With cal_en low at the reset
-release, or falling during the search, the search is abandoned, the code
-returns to 100000 and done rises one clock edge later, so the outputs are
-connected and the comparator is off, untrimmed (datasheet, calibration).
-done rises at most 1.0 us after the release at any phase of the reset
-against the clock (logic bench).
+release, or falling during either phase of the search, the search is
+abandoned, code returns to 100000 and ccode to 1000, and done rises one clock
+edge later, so the outputs are connected and the comparator is off, untrimmed
+(datasheet, calibration). done rises at most 1.40 us after the release at any
+phase of the reset against the clock (logic bench).
 
-Four planted faults are run by CI, each a patch applied to a copy: the
+Five planted faults are run by CI, each a patch applied to a copy: the
 comparator's output inverter driven from the wrong latch node and a follower
 sink drawn with half its units (both caught by comparator_decisions), done set
 on the same edge as the last code bit in fujin_sar (caught by the logic
-bench), and a cascode row of the core's layout with one unit of the wrong kind
-(caught by lvs).
+bench), the V_BE resistor of fujin_ztc written with half its stripes (caught
+by ztc_drift), and a cascode row of the core's layout with one unit of the
+wrong kind (caught by lvs).
 
 The model's records (responsivity from -40 to -6 dBm and over temperature,
-offset yield over 20000 draws, drift after a temperature move) are in
-doc/model_records.md, made by `make records`. The RF benches read each power
+offset yield over 20000 draws, and the yield after each temperature move with
+the two-phase trim and with the PTAT trim alone) are in doc/model_records.md,
+made by `make records`. The RF benches read each power
 level from a fit of its approach over a short level, and
 doc/level_comparison.md, made by `make levels`, holds them against 48 ns
-levels at every corner. The by-hand records (overdrive, ADC phase,
-temperature move on the transistors, range crossings) are in
-doc/design_notes.md with their runs.
+levels at every corner. The by-hand records (overdrive, ADC phase, the cal
+bench with 64 samples a corner, range crossings) are in doc/design_notes.md
+with their runs.
 
 The CI run took 52.2 minutes of wall time on two cores and 101.5
 CPU-minutes as .ci/run printed it, within the budget of 150 CPU-minutes
@@ -176,11 +178,11 @@ listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block: fujin_detector, fujin_bias and fujin_dac in fujin_core, fujin_buffer, fujin_comparator, fujin_logic (the co-simulation bridge) and fujin_channel (wiring only) |
+| cells/ | one SPICE subcircuit per block: fujin_detector, fujin_bias and fujin_dac in fujin_core, fujin_ztc (the temperature-stable reference), fujin_buffer (followers, constant trim and output gates), fujin_comparator, fujin_logic (the co-simulation bridge) and fujin_channel (wiring only) |
 | layout/ | the script that draws fujin_core (`make layout` writes build/layout/fujin_core.gds) and the one that makes its picture, doc/fujin_core.png |
 | rtl/ | fujin_sar.sv, the calibration logic |
 | benches/ | ngspice decks named as the signoff rows need, with their shared includes; benches/logic holds the logic's testbenches, benches/model the model's block decks, and benches/records.toml the by-hand records |
-| fujin/ | measurement code that the decks call after a run, the channel's model (model.py, blocks.py, records.py) and the logic bench's runner |
+| fujin/ | measurement code that the decks call after a run, the cal bench with its temperature move (calibration.py), the channel's model (model.py, blocks.py, records.py) and the logic bench's runner |
 | tests/ | pytest cases for the measurement code, the model, the logic bench's runner, the flow's report reading, the co-simulation and the folding of the extraction; tests/faults/ holds the planted faults |
 | signoff/ | the signoff configurations (fujin.toml for the whole design, core.toml for the drawn core), the locked limits and the pending list |
 | flow/ | the OpenROAD flow configuration of fujin_sar and its script (`make flow`) |

@@ -65,9 +65,11 @@ so the zero holds when the chip's temperature moves after the calibration.
 | calibration | transmitter muted from the rise of rst_n until done |
 | input power | -22 to -12 dBm in the square-law range; an overdrive to -6 dBm for 100 ns recovers within 78 ns (overdrive bench, by hand, tt, extracted core) |
 
-The 2 us hold lets the DAC reference settle. It drives about 15 pF of DAC
-unit gates from a 10 uA diode and comes within 0.3 mV of its final value
-about 0.8 us after a power-up (slow, extracted core, by hand). A calibration with the RF on
+The 2 us hold lets the references settle. The DAC reference drives about
+15 pF of DAC unit gates from a 10 uA diode and comes within 0.3 mV of its
+final value about 0.8 us after a power-up (slow, extracted core, by hand).
+The constant trim's reference, fujin_ztc, reaches 1% of its current 0.88 to
+1.93 us after a 100 ns supply ramp (ztc bench, schematic). A calibration with the RF on
 drives the code to one end of its range, so the transmitter must be muted.
 
 ## Characteristics
@@ -172,31 +174,29 @@ driving the synchronisers and the clock tree.
 
 ## Calibration
 
-After the reset release, the search takes six decisions of one clock period
-each, and done rises 0.92 us after rst_n at every corner. That is for a
-release 20 ns before a clock edge, and a release just after an edge gives
-up to 1.0 us (logic bench). The search rounds to the nearest code: the
-half unit feeds the RF collector until done and is then removed, so the
-residue after calibration is at most half an LSB plus the DAC's step
-errors and the comparator's offset and noise. One LSB at the outputs is
-0.99 mV at tt, 0.83 mV at slow and 1.09 mV at fast (model bench, the same CI
-run).
+After the reset release the search takes ten decisions of one clock period
+each. The first four set the constant trim ccode while tie holds the sense_p
+follower's gate on the RF collector, so the comparator sees only the follower
+and comparator offsets. The other six set the DAC code with the gates untied.
+done rises 1.32 us after rst_n at every corner for a release 20 ns before a
+clock edge, and at most 1.40 us for a release just after an edge (logic
+bench). Both phases round to the nearest code with a half unit that is moved
+or removed afterwards, so the residue after calibration is about half an LSB
+plus the DAC's step errors and the comparator's offset and noise. One LSB of
+code at the outputs is 0.99 mV at tt, 0.83 mV at slow and 1.09 mV at fast, and
+one ccode step 0.60, 0.44 and 0.76 mV (model records).
 
 cal_en must stay high from the release until done for a calibration. If it
-is low at the release, done rises after four clock edges with the code at
-100000 (0.32 us in the cal bench by hand at tt, schematic), and a fall during
-the search ends it the same way. The channel is then in its normal state
-after done, with the outputs connected and the comparator off, but untrimmed.
+is low at the release, or falls during either phase, the search is abandoned,
+code returns to 100000 and ccode to 1000, and done rises one clock edge later.
+The channel is then in its normal state after done, with the outputs
+connected and the comparator off, but untrimmed.
 
-The trim holds at the temperature where it was found. Calibrated at -40 C and
-read at 85 C, the 16 seeds at the typical process showed up to 1.91 mV (rms
-0.69 mV), and the reverse move up to 1.10 mV (rms 0.39 mV) (design notes,
-records for the datasheet). The model puts 4 to 5% of channels over 2 mV for
-the cold-to-hot move. A new calibration is therefore needed after a large
-temperature change.
+**Temperature after calibration.** @@MOVE@@
 
 The ADC's sampling phase does not disturb the search: with the track start
-moved across a whole clock period, every sample ended at the same code.
+moved across a whole clock period, every sample ended at the same code
+(former search of six decisions, by hand).
 
 ## Overdrive
 

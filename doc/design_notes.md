@@ -1060,8 +1060,36 @@ the search. The final code is the same at every phase: 31 without mismatch,
 between 0.55 and 0.91 mV. It moves a little with the phase, because for the
 75 ns start the ADC already holds during that window.
 
-**Calibration after a temperature move.** The cal bench ran at the typical
-process and supply at -40 C and at 85 C on seeds 1 to 16
+**Calibration after a temperature move, with the constant trim.** The cal
+bench now reads the move itself (row temperature_move). A by-hand run of 64
+mismatch samples at every corner (`signoff sim signoff/fujin.toml cal
+--samples 64`, commit bfd7304, extracted core, the other blocks as schematics)
+read:
+
+| Corner | samples read | offset after calibration, largest | calibrated at -40 C, read at 85 C: largest, rms | calibrated at 85 C, read at -40 C: largest, rms | ccode |
+|---|---|---|---|---|---|
+| tt | 63 of 64 | 1.25 mV | 1.94 mV, 0.84 mV | 1.28 mV, 0.51 mV | 4 to 11 |
+| slow | 64 | 1.14 mV | 2.13 mV, 0.76 mV | 1.26 mV, 0.52 mV | 3 to 12 |
+| fast | 64 | 1.28 mV | 2.77 mV, 0.74 mV | 1.06 mV, 0.45 mV | 4 to 10 |
+
+Seeds 1 to 16, which CI runs, stay within 1.61 mV. Two of the 191 samples
+read over 2 mV after the cold-to-hot move: slow sample 59 (2.13 mV, ccode 4,
+near the end of its range, where the step's drift weighs most) and fast
+sample 46 (2.77 mV, ccode 8, whose search at -40 C ended two codes above the
+one at 85 C for a raw offset of 15 mV). That is about the 1% that the model
+gives for this move, and it is listed (temperature_move_samples). Sample 43
+at tt lost its cal run: at 916 ns the self-heating node of an HBT of the core
+(extracted) turned NaN and the step fell to 2.5e-21 s, the fault that the
+review of step 4 saw at fast (C5). The reference's own HBTs had done the same
+in one search at ss and 85 C, which the 5-terminal model with its thermal
+node on vss cured (section Constant trim), but the core's HBTs come from the
+drawn layout's extraction. The held read of a sample at its calibration
+temperature gave the cal run's offset back within 0.03 mV (slow sample 2,
+-0.639 mV against -0.611 mV at the ADC's track end), so every run of a sample
+has the same mismatch draws.
+
+**Calibration after a temperature move, with the former PTAT trim alone.**
+The cal bench ran at the typical process and supply at -40 C and at 85 C on seeds 1 to 16
 (`signoff sim benches/records.toml cal --corner tt --at temp=-40 --samples 16`,
 and the same at 85 C). benches/temperature_move.py then held each sample's
 code in the other temperature's deck of the same seed, with the logic's
