@@ -154,8 +154,10 @@ drawn yet, so they have no area here.
 Supply power after calibration at tt, by block, from one by-hand run of the
 cal bench's nominal deck with an ammeter in each block's supply (folded
 extraction, with the former DAC, whose reference ran 5 uA). The DAC
-reference now runs 10 uA, which adds about 6 uW to fujin_core, and the power
-row reads 117.65 uW (cal, CI run above):
+reference now runs 10 uA, which adds about 6 uW to fujin_core. fujin_ztc
+draws 3.6 uA at tt (4.3 uW, ztc bench by hand), and the constant trim's 15.5
+units add about 1.5 uA to the followers. The power row reads @@POWER@@ uW (cal,
+CI run above):
 
 | Block | Power |
 |---|---|
@@ -163,7 +165,8 @@ row reads 117.65 uW (cal, CI run above):
 | fujin_buffer (followers and pin gates) | 42.9 uW |
 | fujin_comparator (off after done) | 0.02 uW |
 | logic interface cells (kit buffers) | 0.11 uW |
-| total, the power row | 111.7 uW |
+| fujin_ztc (temperature-stable reference) | 4.3 uW |
+| total of the former channel, by hand | 111.7 uW |
 | fujin_sar, routed, clock gated after done | 7.9 uW at slow, 12.0 uW at fast (the flow bench's power report, the same CI run) |
 | PTAT reference, from the transceiver | 5 uA at 27 C |
 
@@ -192,7 +195,22 @@ code returns to 100000 and ccode to 1000, and done rises one clock edge later.
 The channel is then in its normal state after done, with the outputs
 connected and the comparator off, but untrimmed.
 
-**Temperature after calibration.** @@MOVE@@
+**Temperature after calibration.** The constant trim does not move with temperature and
+the DAC's trim follows the PTAT current like the collector offsets it
+cancels, so a calibration holds when the chip's temperature moves anywhere in
+-40 to 85 C afterwards. Calibrated at -40 C and read at 85 C, and the
+reverse, the 16 fixed-seed samples a corner stay within @@TM16@@ (row
+temperature_move, cal bench, the CI run above). A by-hand run of 64 samples a
+corner read up to 1.94 mV at tt, 2.13 mV at slow and 2.77 mV at fast after the
+cold-to-hot move, and up to 1.28 mV after the hot-to-cold one: 2 of 191
+samples went over 2 mV (design notes, records for the datasheet). The model
+puts 98.8 to 99.2% of channels within 2 mV after a move from -40 to 85 C,
+100% after one from 85 to -40 C and 99.93 to 99.98% after a warm-up from 27 to
+85 C, against 90.9 to 93.6%, 99.67 to 99.89% and 99.78 to 99.86% with the
+PTAT trim alone (model records). The largest part of what is left is the
+drift of the constant trim's step with the followers' g_m. A calibration in a
+warm unit holds best, since every sample stayed within 1.28 mV after the
+hot-to-cold move.
 
 The ADC's sampling phase does not disturb the search: with the track start
 moved across a whole clock period, every sample ended at the same code

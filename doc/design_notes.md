@@ -345,20 +345,20 @@ model's parameters (model records, 3.2 sigma for drawn terms):
 |---|---|---|---|
 | code quantisation, half an LSB | 0.38 mV | 1.536 | 0.59 mV |
 | code MSB step error | 0.29 mV | 1.536 | 0.45 mV |
-| decision noise in the code phase | 1.02 mV | 1.536 | 1.57 mV |
+| decision noise in the code phase | 1.01 mV | 1.536 | 1.55 mV |
 | ccode quantisation, half a ccode LSB | 0.27 mV | 0.536 | 0.15 mV |
-| decision noise in the ccode phase | 1.02 mV | 0.536 | 0.55 mV |
+| decision noise in the ccode phase | 1.01 mV | 0.536 | 0.54 mV |
 | drift of the ccode shift (20% of a 5.2 mV shift) | 0 | | 1.04 mV |
 | drift of the reference (1.1% of the same shift) | 0 | | 0.06 mV |
 | comparator offset | 0.73 mV | 1 | 0.73 mV |
-| plain sum | | | 5.14 mV |
+| plain sum | | | 5.11 mV |
 | root sum of squares of the drawn terms, with the quantisation as uniform | | | 0.76 mV rms |
 
 The plain sum is far over 2 mV, as it was at the calibration temperature
 (2.5 to 2.7 mV), because it adds every term at its worst. Drawn together, the
-model puts 98.75 to 99.12% of channels within 2 mV for this move, 100% for
-85 to -40 C and 99.93 to 99.98% for a warm-up from 27 to 85 C, against 90.8
-to 93.5%, 99.66 to 99.88% and 99.78 to 99.85% with the PTAT trim alone (model
+model puts 98.77 to 99.15% of channels within 2 mV for this move, 100% for
+85 to -40 C and 99.93 to 99.98% for a warm-up from 27 to 85 C, against 90.9
+to 93.6%, 99.67 to 99.89% and 99.78 to 99.86% with the PTAT trim alone (model
 records). Without the ccode drift line the cold-to-hot move would keep about
 99.8%. The transistor runs of the temperature_move row are below.
 
@@ -1091,7 +1091,7 @@ has the same mismatch draws.
 **Calibration after a temperature move, with the former PTAT trim alone.**
 The cal bench ran at the typical process and supply at -40 C and at 85 C on seeds 1 to 16
 (`signoff sim benches/records.toml cal --corner tt --at temp=-40 --samples 16`,
-and the same at 85 C). benches/temperature_move.py then held each sample's
+and the same at 85 C, commit 0a310e7). A script of that time then held each sample's
 code in the other temperature's deck of the same seed, with the logic's
 outputs replaced by fixed levels and done high, and read the output at the
 ADC's track end. Read at the temperature it was calibrated at, a held code
@@ -1166,27 +1166,31 @@ on done is safe. done means that the code is frozen, the outputs are
 connected and the comparator is off. The code is a calibration result only if
 cal_en stayed high from the reset release until done.
 
-The latest done comes with cal_en high, on the tenth rising edge after the
-release, because the latest abandon is on edge 9 and its done is on edge 10
-as well. The delay then depends only on the release phase:
+With the constant trim the search takes ten decisions, four on ccode while
+tie is high and six on code, so done comes on the fourteenth rising edge
+after the release. The latest abandon is on edge 13, and its done is on edge
+14 as well. The delay then depends only on the release phase:
 
 | Release | done after the release |
 |---|---|
-| 20 ns before a rising edge, as in the whole-channel benches | 920 ns |
-| 0.5 ns after a rising edge | 999.5 ns |
+| 20 ns before a rising edge, as in the whole-channel benches | 1320 ns |
+| 0.5 ns after a rising edge | 1399.5 ns |
 
 A release inside the synchroniser's setup window just before an edge may be
-seen one edge later, which gives the same 1.0 us.
+seen one edge later, which gives the same 1.4 us.
 
-The logic bench has a case for a fall before every rising edge from 0 to 10,
-and it releases the reset at 14 phases of the clock with cal_en high, low and
-falling before edge 7. Each case checks the done edge, the code, pre_en and
-strobe low after done, the strobe count, the code held while cal_en toggles,
-and done within 1.5 us of the release. Its latest done is 999.5 ns, for the
-release 0.5 ns after a rising edge (logic bench, typical figures). The reset
-test runs three channels from power-up (cal_en high, low, and falling before
-edge 4) and finds no unknown output, and the co-simulation tests run cal_en
-low through the release and falling before edge 5.
+The logic bench has a case for a fall before every rising edge from 0 to 14,
+so in both phases, and it releases the reset at 14 phases of the clock with
+cal_en high, low, falling in the ccode phase and falling in the code phase.
+Each case checks the done edge, both codes, tie high at exactly the first four
+strobes, pre_en and strobe low after done, the strobe count, the codes held
+while cal_en toggles, and done within 1.5 us of the release. Its latest done
+is 1399.5 ns, for the release 0.5 ns after a rising edge (logic bench, typical
+figures). The reset test runs four channels from power-up (cal_en high, low,
+falling in phase 1 and in phase 2) and finds no unknown output, and the
+co-simulation tests run cal_en low through the release and falling in each
+phase. The figures of the earlier search of six decisions were 920 ns and
+999.5 ns.
 
 The cal bench at tt was also run by hand with cal_en held at 0 (schematic,
 samples off). done rose 0.320 us after the release with the code at 100000,
