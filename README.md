@@ -43,6 +43,34 @@ schematic". Offsets are the largest magnitude over 16 fixed-seed mismatch
 samples, with seeded noise injected at the collectors and the preamp outputs
 until done. Limits are the specification's.
 
+The constant trim changed the buffer, the logic and the cal bench, so the
+calibration rows were run again. The CI run of commit 851bf72 (fresh clone,
+../shared beside it, HOME empty, two cores) had read these rows when this was
+written, with the extracted core and the other blocks as schematics:
+
+| Row | Bench | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| responsivity, -22 dBm | resp | at least 800 V/W | 1272 | 1802 | 937 |
+| square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.19 | 0.32 | 0.14 |
+| offset after calibration, with noise | cal, 16 samples | at most 2 mV | 0.71 | 0.92 | 1.25 |
+| offset after a move from -40 to 85 C or from 85 to -40 C (temperature_move) | cal, 16 samples | at most 2 mV | 1.28 | 1.61 | 1.33 |
+| offset before trim, codes 100000 and 1000, half unit taken out | cal, 16 samples | printed | 19.2 | 15.4 | 21.5 |
+| done after reset release | cal | at most 1.5 us | 1.320 | 1.321 | 1.320 |
+| supply power after calibration | cal | at most 150 uW at tt | 123.61 | | |
+| time left before the first strobe once the tail has settled | cal | at least 0 ns | 106.0 | 85.5 | 119.8 |
+
+The reference fujin_ztc has rows of its own (ztc bench, schematic, signoff
+sim by hand at commit 504805b): its unit current moves by at most 0.20%,
+1.11% and 1.15% at -40 and 85 C against 27 C (tt, slow, fast; row ztc_drift,
+at most 2%), its loop shows no overshoot after a 20 nA step (ztc_stability,
+at most 5%), and it starts within 1270, 1925 and 880 ns of a 100 ns supply
+ramp (ztc_startup, at most 5000 ns). The other rows below come from the CI run
+of commit 9e77c51, before the constant trim. The CI run of 851bf72 runs them
+too, and by hand the whole channel read 1284.7 V/W at tt, resp 1271.9, 1802.2
+and 936.8 V/W, and the comparator rows 0 wrong decisions, 30.5 ns of hold
+margin, 0.0078 LSB of settling error and 0.88% of overshoot at their worst
+corners on the new buffer (signoff sim, commits bfd7304 and 6b405a8).
+
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | responsivity, -22 dBm | resp | at least 800 V/W | 1271 | 1799 | 937 |
@@ -118,9 +146,16 @@ levels at every corner. The by-hand records (overdrive, ADC phase, the cal
 bench with 64 samples a corner, range crossings) are in doc/design_notes.md
 with their runs.
 
-The CI run took 52.2 minutes of wall time on two cores and 101.5
+The CI run of 9e77c51 took 52.2 minutes of wall time on two cores and 101.5
 CPU-minutes as .ci/run printed it, within the budget of 150 CPU-minutes
-(design notes, run time, with the CPU by bench). Rows and figures that are
+(design notes, run time, with the CPU by bench). The CI run of 851bf72 had
+not finished after 89 minutes on two cores when this was written: pytest had
+passed (239), SIGNOFF PASS core, and signoff/fujin.toml had finished resp, law
+and cal and was in the channel bench. The same resp and law decks took 1.9
+and 1.7 times their CPU of the run of 9e77c51, so the machine ran slower
+throughout, and the cal bench with the temperature move took 88.5
+core-minutes. Its CPU and wall time against the budget are listed as open
+(signoff/pending, ci_time). Rows and figures that are
 not met yet are listed, with their best figure and the reason, in
 `signoff/pending`.
 

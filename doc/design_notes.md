@@ -1425,5 +1425,24 @@ points of the noise. The lines of the ledger become:
 | cal with the temperature move, 16 samples and the plain run at every corner | about 57 CPU-minutes (19.6 before) | 51 cal runs of 2 us at about 28 s, 68 searches at about 27 s, 51 reads of two operating points at about 3 s |
 
 That fits the two planned lines together (19.6 + 8 + 30 = 57.6 CPU-minutes),
-and the whole CI comes to about 143 CPU-minutes. The two-core run of this
-step gives the measured figure.
+and the whole CI comes to about 143 CPU-minutes.
+
+**The two-core run of this step.** The CI run of 851bf72 in a fresh clone
+(HOME empty, `taskset -c 0,1 bash .ci/run`) had not finished after 89 minutes,
+when this was written. As the time from each run's deck to its last output,
+one run a core:
+
+| Bench | Runs | 851bf72, two cores | 9e77c51, two cores |
+|---|---|---|---|
+| cal, with the temperature move | 51 | 88.5 | 19.6 (without it) |
+| law | 3 | 37.2 | 21.8 |
+| resp | 3 | 6.2 | 3.3 |
+| dac (core.toml) | 3 | 0.5 | 0.3 |
+
+resp and law did not change, yet took 1.9 and 1.7 times as long, so the
+machine ran slower than in the run of 9e77c51 (the model records ran on four
+other cores for the first eight minutes, and nothing after that). Scaled by
+that factor, the cal bench took about 49 of the earlier run's CPU-minutes,
+within its 57.6 planned, but the measured figures are what count and the run
+is listed as open (ci_time). A cal sample at tt now runs the cal deck and two
+searches of the whole channel, about 2 core-minutes here.
