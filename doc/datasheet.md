@@ -80,18 +80,22 @@ fujin_core is simulated from its extraction (Magic, capacitance only, with
 the parallel MOS units folded into m), fujin_buffer, fujin_comparator and the
 logic's kit cells from their schematics, and the search logic runs in Icarus
 inside ngspice. Offsets are the largest magnitude over 16 fixed-seed mismatch
-samples a corner. Unless a row names another run, its figures come from the
-CI run of commit 9e77c51, confined to two cores.
+samples a corner. The calibration rows come from the CI run of commit
+851bf72, confined to two cores, which had read them when this was written.
+The other rows come from the CI run of commit 9e77c51, before the constant
+trim; on the new buffer the resp bench read the same responsivity within
+0.3 V/W at every corner (signoff sim, by hand, commit bfd7304).
 
 | Parameter | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| responsivity at -22 dBm | at least 800 V/W | 1271 | 1799 | 937 | extracted core (resp) |
-| square-law deviation, -22 to -12 dBm | at most 1 dB | 0.19 | 0.31 | 0.14 | extracted core (law) |
+| responsivity at -22 dBm | at least 800 V/W | 1272 | 1802 | 937 | extracted core (resp), 851bf72 |
+| square-law deviation, -22 to -12 dBm | at most 1 dB | 0.19 | 0.32 | 0.14 | extracted core (law), 851bf72 |
 | whole channel at -17 dBm, after calibration | at least 800 V/W | 1298 | 1881 | 956 | extracted core, whole channel (channel) |
-| offset after calibration | at most 2 mV | 0.78 | 0.59 | 0.96 | whole channel, 16 samples (cal) |
-| offset before trim, at code 100000 | printed | 18.0 | 14.6 | 20.2 | whole channel, 16 samples (cal) |
-| done after reset release | at most 1.5 us | 0.920 | 0.921 | 0.920 | whole channel (cal) |
-| supply power after calibration | at most 150 uW at tt | 117.65 | | | whole channel (cal) |
+| offset after calibration | at most 2 mV | 0.71 | 0.92 | 1.25 | whole channel, 16 samples (cal), 851bf72 |
+| offset after a move from -40 to 85 C or from 85 to -40 C | at most 2 mV | 1.28 | 1.61 | 1.33 | whole channel, 16 samples (cal), 851bf72 |
+| offset before trim, at codes 100000 and 1000 | printed | 19.2 | 15.4 | 21.5 | whole channel, 16 samples (cal), 851bf72 |
+| done after reset release | at most 1.5 us | 1.320 | 1.321 | 1.320 | whole channel (cal), 851bf72 |
+| supply power after calibration | at most 150 uW at tt | 123.61 | | | whole channel (cal), 851bf72 |
 | model against extracted core, -22 dBm | at most 0.5 dB | 0.094 | 0.089 | 0.110 | model (model bench) |
 | output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | below 100 uV | 55.2 | 52.4 | 55.6 | extracted core (noise) |
 | responsivity spread over -40 to 85 C (stretch) | below 3 dB | 2.18 | 2.19 | 2.19 | extracted core (tempco) |
@@ -156,7 +160,7 @@ cal bench's nominal deck with an ammeter in each block's supply (folded
 extraction, with the former DAC, whose reference ran 5 uA). The DAC
 reference now runs 10 uA, which adds about 6 uW to fujin_core. fujin_ztc
 draws 3.6 uA at tt (4.3 uW, ztc bench by hand), and the constant trim's 15.5
-units add about 1.5 uA to the followers. The power row reads @@POWER@@ uW (cal,
+units add about 1.5 uA to the followers. The power row reads 123.61 uW (cal,
 CI run above):
 
 | Block | Power |
@@ -199,7 +203,7 @@ connected and the comparator off, but untrimmed.
 the DAC's trim follows the PTAT current like the collector offsets it
 cancels, so a calibration holds when the chip's temperature moves anywhere in
 -40 to 85 C afterwards. Calibrated at -40 C and read at 85 C, and the
-reverse, the 16 fixed-seed samples a corner stay within @@TM16@@ (row
+reverse, the 16 fixed-seed samples a corner stay within 1.61 mV (row
 temperature_move, cal bench, the CI run above). A by-hand run of 64 samples a
 corner read up to 1.94 mV at tt, 2.13 mV at slow and 2.77 mV at fast after the
 cold-to-hot move, and up to 1.28 mV after the hot-to-cold one: 2 of 191
