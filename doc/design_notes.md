@@ -386,47 +386,51 @@ rises with temperature even though their sink current follows T. The model's
 blocks read 24 to 31% with the diode's own unit (model records). A shift of
 3.2 sigma of the follower and comparator offsets (about 5 mV) then moves by
 about 1 mV from -40 to 85 C, the largest single line of the budget below.
-A reference that falls by about a fifth from -40 to 85 C would cancel it. A
-trial with a PTAT share of about an eighth (xp_ref of 8 units, V_BE over 7
-stripes) read the step within 1.2% over temperature at tt (0.594, 0.602, 0.607
-mV) and at fast (0.704, 0.705, 0.713 mV), but -12.4% and +3.1% at slow, where
-the reference's current fell at -40 C (DC runs as above, by hand). It was not
-adopted in this step, because the ztc_drift row holds the current, not the
-step, and the slow corner needs its headroom understood first.
+A reference that falls by about a fifth from -40 to 85 C cancels it, and
+fujin_ztc now makes one (below). The step then reads 0.603, 0.607 and 0.605 mV
+at tt, 0.493, 0.500 and 0.507 mV at slow and 0.722, 0.713 and 0.712 mV at fast,
+within 1.41% of its 27 C value (ztc bench, schematic, by hand, commit 07d575f).
+An earlier trial with a PTAT share of about an eighth read -12.4% at slow and
+-40 C, but that came from a transient operating point that had not settled in
+2 us. Settled, it missed by 0.5 to 0.9% at slow and had only 20 to 37 degrees
+of phase margin (doc/attempts/ccode_step_drift_1.md to _3.md).
 
 **The temperature-stable reference.** fujin_ztc makes I_ZTC = I_PTAT share +
-V_BE/R. A diode-connected npn13G2 (xq_diode) with about 1 Mohm of rppd
-(10 stripes of 190 um at 0.5 um) sits on node base. A matched npn13G2
-(xq_sense) copies the diode's current, and that current, mirrored 1:3, is held
-against one PTAT unit from vbn, which sets the gate line ctl of xp_ctl. xp_ctl
-feeds base with the diode's PTAT current (about 0.38 uA) plus V_BE/R (about
-0.62 uA), and xp_out copies it into the 14-unit diode on vbz. The area ratio
-of the two HBTs sets the PTAT share. The first loop, with the sense HBT on the
-resistor node and a Miller capacitor across the PMOS, had two
-high-impedance nodes and oscillated at every corner we tried. In this one only
-ctl is a high-impedance node, base sits at about 1/g_m (67 kohm), and a
-2.4 pF cap_cmim from ctl to vdd is the dominant pole: the broken loop shows 68
-to 73 degrees of phase margin at 1.6 to 2.9 MHz at every corner and
-temperature (AC run in a scratch deck, by hand). With iptat present the loop
-has no state without current, because the PTAT unit pulls ctl down.
+V_BE/R. A diode-connected npn13G2 (xq_diode) with 490 kohm of rppd (6 stripes
+of 160 um at 0.5 um) sits on node base. A matched npn13G2 with three emitters
+(xq_sense) carries three times the diode's current, and that current, mirrored
+1:3, is held against one PTAT unit from vbn, which sets the gate line ctl of
+xp_ctl. xp_ctl feeds base with the diode's PTAT current (about 0.12 uA) plus
+V_BE/R (about 1.25 uA), and xp_out copies it into the 18-unit diode on vbz.
+The emitter ratio sets the PTAT share near a tenth, so the unit current falls
+by about a fifth from -40 to 85 C. The first loop, with the sense HBT on the
+resistor node and a Miller capacitor across the PMOS, had two high-impedance
+nodes and oscillated at every corner we tried. In this one only ctl is a
+high-impedance node and a 4.1 pF cap_cmim from ctl to vdd is the dominant
+pole. The diode's small current raises the impedance at base and with it the
+loop gain, so xp_ctl and xp_out have 76 kohm source resistors that halve their
+g_m. They are 8 um wide and keep 0.25 V of V_SD against a saturation voltage
+of 0.13 V at slow and -40 C. The broken loop shows 66 to 74 degrees of phase
+margin at 1.2 to 2.1 MHz at every corner and temperature (AC run in a scratch
+deck, by hand, commit 07d575f). With iptat present the loop has no state
+without current, because the PTAT unit pulls ctl down.
 
-The ztc bench (signoff sim, schematic, by hand before the rows were added)
-read:
+The ztc bench (signoff sim, schematic, by hand, commit 07d575f) read:
 
-| Corner | unit current drift at -40 and 85 C | overshoot after a 20 nA step | start-up after a 100 ns supply ramp | unit current at 0.5 V |
-|---|---|---|---|---|
-| tt | 0.20% | 0.0% | 1270 ns | 92.3 nA |
-| slow | 1.11% | 0.0% | 1925 ns | 84.3 nA |
-| fast | 1.14% | 0.0% | 880 ns | 101.5 nA |
+| Corner | ccode step drift at -40 and 85 C | unit current drift at -40 and 85 C | overshoot after a 20 nA step | start-up after a 100 ns supply ramp | unit current at 0.5 V |
+|---|---|---|---|---|---|
+| tt | 0.75% | 10.5% | 0.02% | 2150 ns | 93.9 nA |
+| slow | 1.41% | 9.7% | 0.01% | 3625 ns | 85.0 nA |
+| fast | 1.19% | 11.4% | 0.03% | 1385 ns | 104.7 nA |
 
-The drift left is the curvature of V_BE, about +1.1% at both ends at fast.
 vbz sits low (0.10 V at fast), so a unit with its drain at 0.5 V runs about
-a fifth above the diode's unit. The reference draws 3.1 to 4.1 uA. The PTAT
+a fifth above the diode's unit. The reference draws 3.9 to 4.7 uA. The PTAT
 share follows the area ratio of two HBT instances, which the kit mismatches
-by 10% each, about 1% of drift at one sigma; the mismatch runs of the cal
-bench carry it. The start-up is the longest of the references, 1.9 us at
-slow, inside the 2 us that the datasheet asks rst_n to stay low after a
-power-up.
+by 10% each, and the mismatch runs of the cal bench carry it. The start-up is
+the longest of the references, 3.6 us at slow, because ctl slews the larger
+loop capacitor with one PTAT unit. That is longer than the 2 us that the
+datasheet asks rst_n to stay low after a power-up, and than the 2 us of
+settling that the cal bench gives its operating point.
 
 ## Comparator
 
