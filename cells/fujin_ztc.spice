@@ -22,7 +22,7 @@ xr_vbe base vss vss rppd w=0.5u l=160u b=5 ; 490 kohm, V_BE / R of 1.25 uA again
 * degenerated. Their resistors cut g_m by half and leave xp_ctl 0.25 V of V_SD at slow and -40 C.
 xr_ctl vdd src_ctl vdd rppd w=0.5u l=150u b=0 ; 76 kohm, 0.1 V at 1.4 uA
 xp_ctl base ctl src_ctl vdd sg13_lv_pmos w=8u l=4u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; wide for a low saturation voltage, about 0.13 V at slow and -40 C
-xc_loop ctl vdd cap_cmim w=52u l=52u ; 4.1 pF, the dominant pole; phase margin 66 to 74 degrees at every corner
+xc_loop ctl vss cap_cmim w=52u l=52u ; 4.1 pF, the dominant pole; to vss so that ctl starts low and the loop starts within 0.5 us
 xr_out vdd src_out vdd rppd w=0.5u l=150u b=0
 xp_out vbz ctl src_out vdd sg13_lv_pmos w=8u l=4u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; same as xp_ctl, l 4u against its higher V_SD
 xn_out vbz vbz vss vss sg13_lv_nmos w=2u l=4u ng=1 m=18 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 18 units keep the buffer's trim unit near 92 nA at 27 C

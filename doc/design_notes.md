@@ -393,7 +393,7 @@ within 1.41% of its 27 C value (ztc bench, schematic, by hand, commit 07d575f).
 An earlier trial with a PTAT share of about an eighth read -12.4% at slow and
 -40 C, but that came from a transient operating point that had not settled in
 2 us. Settled, it missed by 0.5 to 0.9% at slow and had only 20 to 37 degrees
-of phase margin (doc/attempts/ccode_step_drift_1.md to _3.md).
+of phase margin (attempt records of ccode_step_drift).
 
 **The temperature-stable reference.** fujin_ztc makes I_ZTC = I_PTAT share +
 V_BE/R. A diode-connected npn13G2 (xq_diode) with 490 kohm of rppd (6 stripes
@@ -406,7 +406,7 @@ The emitter ratio sets the PTAT share near a tenth, so the unit current falls
 by about a fifth from -40 to 85 C. The first loop, with the sense HBT on the
 resistor node and a Miller capacitor across the PMOS, had two high-impedance
 nodes and oscillated at every corner we tried. In this one only ctl is a
-high-impedance node and a 4.1 pF cap_cmim from ctl to vdd is the dominant
+high-impedance node and a 4.1 pF cap_cmim from ctl to vss is the dominant
 pole. The diode's small current raises the impedance at base and with it the
 loop gain, so xp_ctl and xp_out have 76 kohm source resistors that halve their
 g_m. They are 8 um wide and keep 0.25 V of V_SD against a saturation voltage
@@ -415,22 +415,32 @@ margin at 1.2 to 2.1 MHz at every corner and temperature (AC run in a scratch
 deck, by hand, commit 07d575f). With iptat present the loop has no state
 without current, because the PTAT unit pulls ctl down.
 
-The ztc bench (signoff sim, schematic, by hand, commit 07d575f) read:
+The ztc bench read (signoff sim, schematic, by hand, commit 07d575f, and the
+start-up column again with the loop capacitor to vss as built):
 
 | Corner | ccode step drift at -40 and 85 C | unit current drift at -40 and 85 C | overshoot after a 20 nA step | start-up after a 100 ns supply ramp | unit current at 0.5 V |
 |---|---|---|---|---|---|
-| tt | 0.75% | 10.5% | 0.02% | 2150 ns | 93.9 nA |
-| slow | 1.41% | 9.7% | 0.01% | 3625 ns | 85.0 nA |
-| fast | 1.19% | 11.4% | 0.03% | 1385 ns | 104.7 nA |
+| tt | 0.75% | 10.5% | 0.02% | 460 ns | 93.9 nA |
+| slow | 1.41% | 9.7% | 0.01% | 480 ns | 85.0 nA |
+| fast | 1.19% | 11.4% | 0.03% | 435 ns | 104.7 nA |
 
 vbz sits low (0.10 V at fast), so a unit with its drain at 0.5 V runs about
 a fifth above the diode's unit. The reference draws 3.9 to 4.7 uA. The PTAT
 share follows the area ratio of two HBT instances, which the kit mismatches
-by 10% each, and the mismatch runs of the cal bench carry it. The start-up is
-the longest of the references, 3.6 us at slow, because ctl slews the larger
-loop capacitor with one PTAT unit. That is longer than the 2 us that the
-datasheet asks rst_n to stay low after a power-up, and than the 2 us of
-settling that the cal bench gives its operating point.
+by 10% each, and the mismatch runs of the cal bench carry it.
+
+**Start-up of the reference.** With the loop capacitor from ctl to vdd, ctl
+rose with the supply and the one PTAT unit had to slew 4.1 pF down before any
+current flowed: 2150, 3625 and 1385 ns at tt, slow and fast, longer at slow
+than the 2 us that the datasheet asks rst_n to stay low after a power-up (ztc
+bench, by hand, commit 07d575f). The capacitor now goes to vss. ctl then starts
+near ground, xp_ctl starts fully on with its current held by the 76 kohm
+source resistor, and the loop pulls ctl up to its level in 435 to 480 ns at
+every corner. The broken loop's AC run reads the same phase margin as before. The
+price is that supply ripple above the loop's bandwidth reaches xp_ctl's gate
+to source voltage, which the capacitor to vdd had held. The IP's supply is a
+quiet analog rail, and the trim current matters only at the decisions and in
+the held DC zero.
 
 ## Comparator
 

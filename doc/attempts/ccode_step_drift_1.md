@@ -1,4 +1,4 @@
-# ztc_drift, attempt 1: a PTAT share of about an eighth
+# ccode_step_drift, attempt 1: a PTAT share of about an eighth
 
 Row: ztc_drift, one ccode step at the buffer outputs within 2% of its 27 C
 value at -40 and 85 C, at every corner.

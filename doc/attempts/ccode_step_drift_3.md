@@ -1,4 +1,4 @@
-# ztc_drift, attempt 3: degenerated loop PMOS and a 4.1 pF loop capacitor
+# ccode_step_drift, attempt 3: degenerated loop PMOS and a 4.1 pF loop capacitor
 
 Row: ztc_drift, one ccode step at the buffer outputs within 2% of its 27 C
 value at -40 and 85 C, at every corner.
@@ -32,3 +32,8 @@ Result: met. The step holds within 1.41% at every corner and temperature. The
 larger capacitor slows the start-up at slow from 1925 ns to 3625 ns, inside
 the row's 5000 ns. The cell draws 0.4 to 0.8 uA more than before (3.1 to
 4.1 uA over the corners and temperatures).
+
+As built, xc_loop goes from ctl to vss instead of vdd, so the loop starts
+with ctl low: start-up 460, 480 and 435 ns at tt, slow and fast, with the
+step, overshoot and phase margin unchanged (ztc bench and the AC scratch deck,
+by hand, the commit after 07d575f).
