@@ -14,7 +14,6 @@ from fujin.model import (BOLTZMANN, CHARGE, CONSTANT_CODES, DAC_CODES, KELVIN, R
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECKS = BENCHES / "model"
-REFERENCE_CELL = ROOT / "cells" / "fujin_ztc.spice"
 
 MISMATCH_SEEDS = tuple(range(1, 17))
 RECORD_TEMPERATURES = (-40.0, 27.0, 85.0)
@@ -163,14 +162,15 @@ def mismatch_header(header_text, seed):
     return text
 
 
-def reference_include(netlist_text, cell=None):
-    """The deck line that brings in fujin_ztc where the run's netlist lacks it."""
-    cell = REFERENCE_CELL if cell is None else cell
-    if "fujin_ztc" in _subcircuits(netlist_text):
-        return "* fujin_ztc from the run's netlist"
-    if not Path(cell).is_file():
-        raise SimulationError(f"{cell}: file not found, and the netlist has no fujin_ztc")
-    return f".include {cell}"
+def reference_include(netlist_text):
+    """The deck line for fujin_ztc, which must come with the run's netlist.
+
+    A schematic copy pulled in beside an extracted netlist would mix the two views, so a netlist
+    without the reference fails.
+    """
+    if "fujin_ztc" not in _subcircuits(netlist_text):
+        raise SimulationError("the run's netlist has no fujin_ztc; list it among the bench's cells")
+    return "* fujin_ztc from the run's netlist"
 
 
 # Running decks

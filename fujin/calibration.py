@@ -12,11 +12,12 @@ so the same mismatch draws.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from fujin import blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -148,7 +149,8 @@ def search_control(temp_c, vdd):
         f"option temp={temp_c:g}",
         f"save v(rst_n) v(done) {saves}",
         "optran 0 0 0 10n 2u 0",
-        f"tran 1n {SEARCH_STOP} 0 2n",
+        # Only the codes are read here, so the step may grow to 10 ns; 2 ns cost 6% more time points.
+        f"tran 1n {SEARCH_STOP} 0 10n",
         "meas tran t_release when v(rst_n)=0.6 rise=1",
         "meas tran t_done when v(done)=0.6 rise=1",
         "let t_read = t_done + 5e-9",
@@ -183,23 +185,23 @@ def read_control(reads, vdd):
 # Running and reading
 
 def ngspice(folder, text):
+    """Run one deck in its folder with the logic's module beside it; return the log."""
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "fujin_sar.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(LOGIC_MODULE)
-    (folder / "run.sp").write_text(text)
-    log = folder / "run.log"
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    if status != 0:
-        raise CalibrationError(f"ngspice exited with {status} in {folder}")
-    bad = re.search(r"^(Error\b|.*timestep too small).*$", text, re.M | re.I)
-    if bad:
-        raise CalibrationError(f"{folder}: {bad.group(0).strip()}")
-    return text
+    deck = folder / "run.sp"
+    deck.write_text(text)
+    try:
+        blocks.ngspice(deck)
+    except blocks.SimulationError as error:
+        raise CalibrationError(str(error)) from None
+    log = (folder / "run.log").read_text(errors="replace")
+    stalled = re.search(r"^.*timestep too small.*$", log, re.M | re.I)
+    if stalled:
+        raise CalibrationError(f"{folder}: {stalled.group(0).strip()}")
+    return log
 
 
 def figure(text, name, where):

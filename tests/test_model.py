@@ -319,13 +319,10 @@ def test_mismatch_sample_without_the_constant_step_fails():
         blocks.require(sample, blocks.MISMATCH_NAMES, "test")
 
 
-def test_reference_cell_comes_from_the_netlist_or_its_file(tmp_path):
+def test_reference_cell_comes_from_the_netlist_alone():
     assert blocks.reference_include(".subckt fujin_ztc vdd vss vbn vbz\n.ends\n").startswith("*")
-    cell = tmp_path / "fujin_ztc.spice"
     with pytest.raises(SimulationError):
-        blocks.reference_include(SCHEMATIC, cell)
-    cell.write_text(".subckt fujin_ztc vdd vss vbn vbz\n.ends\n")
-    assert blocks.reference_include(SCHEMATIC, cell) == f".include {cell}"
+        blocks.reference_include(SCHEMATIC)
 
 
 def test_garbled_parameters_fail(tmp_path):
