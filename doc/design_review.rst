@@ -391,15 +391,19 @@ the constant trim and brings its own move rows with it.
      - The first loop of fujin_ztc, with the sense HBT on the resistor node and
        a Miller capacitor across the PMOS, oscillated.
      - medium
-     - One high-impedance node (the PMOS gate line) with 2.4 pF as the
-       dominant pole; 68 to 73 degrees of phase margin at every corner.
-     - rows ztc_stability and ztc_startup at every corner
+     - One high-impedance node (the PMOS gate line) with its capacitor as the
+       dominant pole; 66 to 74 degrees of phase margin at every corner and
+       temperature with the 4.1 pF of the cell as built.
+     - rows ztc_stability and ztc_startup at every corner; AC run of the
+       broken loop, by hand
    * - S2
      - One step of the constant trim grows 17 to 23% from -40 to 85 C, against
        the 9% that the budget carried, because the followers' 1/g_m rises
        with temperature.
      - medium
-     - Open, listed as ccode_step_drift. It costs about 1% of channels in the
-       model's cold-to-hot move; a reference that falls by a fifth over the
-       range would remove it.
-     - DC runs of fujin_buffer with fujin_ztc, by hand; model records
+     - fujin_ztc's unit current now falls by about a fifth from -40 to 85 C
+       (a PTAT share near a tenth, set by a 1:3 emitter ratio), so the step
+       holds within 0.75, 1.41 and 1.19% at tt, slow and fast. The loop's
+       PMOS are degenerated for the higher loop gain.
+     - row ztc_drift, which now reads the step at the buffer outputs (ztc
+       bench, every corner); attempt records of ccode_step_drift

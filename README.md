@@ -60,11 +60,12 @@ written, with the extracted core and the other blocks as schematics:
 | time left before the first strobe once the tail has settled | cal | at least 0 ns | 106.0 | 85.5 | 119.8 |
 
 The reference fujin_ztc has rows of its own (ztc bench, schematic, signoff
-sim by hand at commit 504805b): its unit current moves by at most 0.20%,
-1.11% and 1.15% at -40 and 85 C against 27 C (tt, slow, fast; row ztc_drift,
-at most 2%), its loop shows no overshoot after a 20 nA step (ztc_stability,
-at most 5%), and it starts within 1270, 1925 and 880 ns of a 100 ns supply
-ramp (ztc_startup, at most 5000 ns). The other rows below come from the CI run
+sim by hand at commit cb0cc09). Its unit current falls by about a fifth from
+-40 to 85 C, so one ccode step at the buffer outputs moves by at most 0.75%,
+1.41% and 1.19% at -40 and 85 C against 27 C (tt, slow, fast; row ztc_drift,
+at most 2%). Its loop overshoots by at most 0.03% after a 20 nA step
+(ztc_stability, at most 5%), and it starts within 460, 480 and 435 ns of a
+100 ns supply ramp (ztc_startup, at most 5000 ns). The other rows below come from the CI run
 of commit 9e77c51, before the constant trim. The CI run of 851bf72 runs them
 too, and by hand the whole channel read 1284.7 V/W at tt, resp 1271.9, 1802.2
 and 936.8 V/W, and the comparator rows 0 wrong decisions, 30.5 ns of hold
@@ -132,7 +133,7 @@ Five planted faults are run by CI, each a patch applied to a copy: the
 comparator's output inverter driven from the wrong latch node and a follower
 sink drawn with half its units (both caught by comparator_decisions), done set
 on the same edge as the last code bit in fujin_sar (caught by the logic
-bench), the V_BE resistor of fujin_ztc written with half its stripes (caught
+bench), the V_BE resistor of fujin_ztc written with twice its stripes (caught
 by ztc_drift), and a cascode row of the core's layout with one unit of the
 wrong kind (caught by lvs).
 

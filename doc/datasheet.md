@@ -68,8 +68,9 @@ so the zero holds when the chip's temperature moves after the calibration.
 The 2 us hold lets the references settle. The DAC reference drives about
 15 pF of DAC unit gates from a 10 uA diode and comes within 0.3 mV of its
 final value about 0.8 us after a power-up (slow, extracted core, by hand).
-The constant trim's reference, fujin_ztc, reaches 1% of its current 0.88 to
-1.93 us after a 100 ns supply ramp (ztc bench, schematic). A calibration with the RF on
+The constant trim's reference, fujin_ztc, reaches 1% of its current 435 to
+480 ns after a 100 ns supply ramp (ztc bench, schematic, by hand, commit
+cb0cc09). A calibration with the RF on
 drives the code to one end of its range, so the transmitter must be muted.
 
 ## Characteristics
@@ -159,7 +160,7 @@ Supply power after calibration at tt, by block, from one by-hand run of the
 cal bench's nominal deck with an ammeter in each block's supply (folded
 extraction, with the former DAC, whose reference ran 5 uA). The DAC
 reference now runs 10 uA, which adds about 6 uW to fujin_core. fujin_ztc
-draws 3.6 uA at tt (4.3 uW, ztc bench by hand), and the constant trim's 15.5
+draws 4.2 uA at tt (5.0 uW, a DC run of the cell by hand, commit 07d575f), and the constant trim's 15.5
 units add about 1.5 uA to the followers. The power row reads 123.61 uW (cal,
 CI run above):
 
@@ -169,7 +170,7 @@ CI run above):
 | fujin_buffer (followers and pin gates) | 42.9 uW |
 | fujin_comparator (off after done) | 0.02 uW |
 | logic interface cells (kit buffers) | 0.11 uW |
-| fujin_ztc (temperature-stable reference) | 4.3 uW |
+| fujin_ztc (temperature-stable reference) | 5.0 uW |
 | total of the former channel, by hand | 111.7 uW |
 | fujin_sar, routed, clock gated after done | 7.9 uW at slow, 12.0 uW at fast (the flow bench's power report, the same CI run) |
 | PTAT reference, from the transceiver | 5 uA at 27 C |
