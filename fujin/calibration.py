@@ -149,8 +149,9 @@ def search_control(temp_c, vdd):
         f"option temp={temp_c:g}",
         f"save v(rst_n) v(done) {saves}",
         "optran 0 0 0 10n 2u 0",
-        # Only the codes are read here, so the step may grow to 10 ns; 2 ns cost 6% more time points.
-        f"tran 1n {SEARCH_STOP} 0 10n",
+        # Steps of up to 10 ns saved 6% of the time points, but the logic's co-simulation then saw
+        # time go back after a rejected step (slow sample 8 at 85 C), so the steps stay at 2 ns.
+        f"tran 1n {SEARCH_STOP} 0 2n",
         "meas tran t_release when v(rst_n)=0.6 rise=1",
         "meas tran t_done when v(done)=0.6 rise=1",
         "let t_read = t_done + 5e-9",
