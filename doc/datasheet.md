@@ -192,7 +192,7 @@ bench). Both phases round to the nearest code with a half unit that is moved
 or removed afterwards, so the residue after calibration is about half an LSB
 plus the DAC's step errors and the comparator's offset and noise. One LSB of
 code at the outputs is 0.99 mV at tt, 0.83 mV at slow and 1.09 mV at fast, and
-one ccode step 0.60, 0.44 and 0.76 mV (model records).
+one ccode step 0.61, 0.49 and 0.71 mV (model records).
 
 cal_en must stay high from the release until done for a calibration. If it
 is low at the release, or falls during either phase, the search is abandoned,

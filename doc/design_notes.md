@@ -346,21 +346,30 @@ model's parameters (model records, 3.2 sigma for drawn terms):
 | code quantisation, half an LSB | 0.38 mV | 1.536 | 0.59 mV |
 | code MSB step error | 0.29 mV | 1.536 | 0.45 mV |
 | decision noise in the code phase | 1.01 mV | 1.536 | 1.55 mV |
-| ccode quantisation, half a ccode LSB | 0.27 mV | 0.536 | 0.15 mV |
+| ccode quantisation, half a ccode LSB | 0.30 mV | 0.536 | 0.16 mV |
 | decision noise in the ccode phase | 1.01 mV | 0.536 | 0.54 mV |
-| drift of the ccode shift (20% of a 5.2 mV shift) | 0 | | 1.04 mV |
-| drift of the reference (1.1% of the same shift) | 0 | | 0.06 mV |
-| comparator offset | 0.73 mV | 1 | 0.73 mV |
-| plain sum | | | 5.11 mV |
-| root sum of squares of the drawn terms, with the quantisation as uniform | | | 0.76 mV rms |
+| drift of the ccode shift (4.9% of a 5.2 mV shift) | 0 | | 0.25 mV |
+| comparator offset | 0.62 mV | 1 | 0.62 mV |
+| plain sum | | | 4.16 mV |
+| root sum of squares of the drawn terms, with the quantisation as uniform | | | 0.67 mV rms |
+
+The drift line takes the model's own reading of the ccode LSB, 85 C over
+-40 C (1.049 at tt, 1.037 to 1.082 over the corners), which its block deck
+reads with the diode's own unit and which is larger than the ztc bench's
+1.41% at its worst. Before the reference fell with temperature that line was
+1.04 mV (20% of the shift) with 0.06 mV more for the reference's own drift.
 
 The plain sum is far over 2 mV, as it was at the calibration temperature
-(2.5 to 2.7 mV), because it adds every term at its worst. Drawn together, the
-model puts 98.77 to 99.15% of channels within 2 mV for this move, 100% for
-85 to -40 C and 99.93 to 99.98% for a warm-up from 27 to 85 C, against 90.9
-to 93.6%, 99.67 to 99.89% and 99.78 to 99.86% with the PTAT trim alone (model
-records). Without the ccode drift line the cold-to-hot move would keep about
-99.8%. The transistor runs of the temperature_move row are below.
+(2.3 to 2.6 mV), because it adds every term at its worst. Drawn together, the
+model puts 99.85 to 99.91% of channels within 2 mV for this move, 100% for
+85 to -40 C and 99.98 to 99.99% for a warm-up from 27 to 85 C, against 95.8
+to 97.2%, 99.98 to 99.99% and 99.92 to 99.97% with the PTAT trim alone (model
+records, commit d1c899e). With the step that drifted by a fifth, the same
+model kept 98.77 to 99.15% for the cold-to-hot move (model records of commit
+d703079). The model's netlist draws other mismatch since the reference gained
+devices, so its follower and comparator sigmas read 1.11 to 1.28 mV and 0.186
+to 0.204 mV against 1.46 to 1.69 mV and 0.226 to 0.233 mV before, over 16
+seeds a corner. The transistor runs of the temperature_move row are below.
 
 **Tie switch width.** With 1 um tie switches the comparator bench read a
 settling error of 0.0105 LSB at slow against the row's 0.01 LSB (0.0081 LSB
@@ -1151,6 +1160,15 @@ the run folder, and the direct test run does the same.
 **Slow co-simulation.** A 2 us run with a 50 ps print step took 60 s; with a
 1 ns print step it takes 5 s, since the bridge events still place time points
 at every edge.
+
+**Time reversal with long steps.** With the cal bench's searches allowed
+steps of up to 10 ns, the search of slow sample 8 at 85 C printed "time
+reversal (5.50152e-07->5.501064159e-07) in Icarus Shim VPI!" at the rise of
+tie: ngspice rejected a long step after the co-simulation had already been
+advanced to its end. The run read the same codes as with 2 ns, but an error
+line fails the run, and rightly, since the logic may have seen a wrong input.
+The searches keep steps of at most 2 ns, which ran the same deck cleanly (by
+hand, commit d1c899e with the step changed).
 
 **Reset length.** fujin_sar needs rst_n low over at least three rising clock
 edges, two for the reset synchroniser and one for the register. The reset

@@ -10,11 +10,13 @@ had not finished after 101 minutes. Three changes were tried by hand:
 | Change | Run | CPU | Result |
 |---|---|---|---|
 | reltol 1e-3 in the RF benches (they use 1e-4) | resp at tt, ngspice on signoff's deck, by hand, commit 7a69799 | 140 s to 92 s | 1329.0 against 1271.9 V/W, 4.5% high, rejected |
-| the searches of the move with steps of up to 10 ns in place of 2 ns | one search at tt and -40 C | 4816 to 4513 time points, about 6% | same codes, kept |
+| the searches of the move with steps of up to 10 ns in place of 2 ns | one search at tt and -40 C, then the 64-sample cal run | 4816 to 4513 time points, about 6% | same codes, but slow sample 8's search at 85 C printed a time reversal from the logic's co-simulation, which fails the run; back to 2 ns, which runs it cleanly to the same codes |
 | the clock held low until 250 ns, before the reset release at 330 ns | the same search | 4513 to 4361 time points, about 3% | same codes, not adopted for so little |
 
 Holding the clock until 350 ns left the logic's synchronous reset without an
-edge, and done never rose.
+edge, and done never rose. Even the 250 ns start gives rst_n one rising edge
+where fujin_sar needs three (design notes, reset length), so neither belongs
+in a bench.
 
 The machine itself reads slower than at the CI run of 9e77c51: that
 commit's own resp bench at tt took 115 s of CPU with nothing else running
