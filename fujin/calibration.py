@@ -48,6 +48,12 @@ WINDOW = (-29.5e-9, 4.5e-9)
 NOISE_NODES = (("rf", "xdut.col_rf", "col_density"), ("ref", "xdut.col_ref", "col_density"),
                ("pa", "xdut.xcmp.pa", "pre_density"), ("pb", "xdut.xcmp.pb", "pre_density"))
 
+# A powered-up start whose settling failed is run once more with shorter steps. At fast, sample 13's
+# search at -40 C lost the 10 ns start to an HBT's self-heating node turning NaN, and 5 ns ran it.
+POWER_UP = "optran 0 0 0 10n 2u 0"
+POWER_UP_AGAIN = "optran 0 0 0 5n 2u 0"
+
+
 LOGIC_INSTANCES = re.compile(r"^\s*(ain|asar|aout)\s", re.I)
 
 
@@ -148,7 +154,7 @@ def search_control(temp_c, vdd):
         "set num_threads=1",
         f"option temp={temp_c:g}",
         f"save v(rst_n) v(done) {saves}",
-        "optran 0 0 0 10n 2u 0",
+        POWER_UP,
         # Steps of up to 10 ns saved 6% of the time points, but the logic's co-simulation then saw
         # time go back after a rejected step (slow sample 8 at 85 C), so the steps stay at 2 ns.
         f"tran 1n {SEARCH_STOP} 0 2n",
@@ -178,7 +184,7 @@ def read_control(reads, vdd):
     for name, temp_c, code, ccode in reads:
         lines += [f"* {name}"]
         lines += code_levels("code", CODE_BITS, code, vdd) + code_levels("ccode", CCODE_BITS, ccode, vdd)
-        lines += [f"option temp={temp_c:g}", "optran 0 0 0 10n 2u 0", "op",
+        lines += [f"option temp={temp_c:g}", POWER_UP, "op",
                   f"let {name} = (v(out_p) - v(out_n))*1e3", f'echo "{name}_mv = $&{name}"']
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -195,7 +201,15 @@ def ngspice(folder, text):
     deck = folder / "run.sp"
     deck.write_text(text)
     try:
-        blocks.ngspice(deck)
+        try:
+            blocks.ngspice(deck)
+        except blocks.OperatingPointError as error:
+            if POWER_UP not in text:
+                raise
+            print(f"cal: {error}; run again with 5 ns steps at power-up", file=sys.stderr, flush=True)
+            (folder / "run.log").replace(folder / "run_first.log")
+            deck.write_text(text.replace(POWER_UP, POWER_UP_AGAIN))
+            blocks.ngspice(deck)
     except blocks.SimulationError as error:
         raise CalibrationError(str(error)) from None
     log = (folder / "run.log").read_text(errors="replace")

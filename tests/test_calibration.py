@@ -100,3 +100,31 @@ def test_outside_signoff_the_command_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert cal.main([]) == 1
     assert "not inside a signoff command bench" in capsys.readouterr().err
+
+
+def test_failed_power_up_runs_once_more_with_shorter_steps(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_ngspice(deck):
+        decks.append(deck.read_text())
+        (deck.parent / "run.log").write_text("log\n")
+        if len(decks) == 1:
+            raise cal.blocks.OperatingPointError("Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(cal.blocks, "ngspice", fake_ngspice)
+    monkeypatch.setattr(cal, "LOGIC_MODULE", tmp_path / "fujin_sar.vvp")
+    cal.ngspice(tmp_path / "run", f"* deck\n{cal.POWER_UP}\n")
+    assert cal.POWER_UP in decks[0]
+    assert cal.POWER_UP_AGAIN in decks[1] and cal.POWER_UP not in decks[1]
+    assert (tmp_path / "run" / "run_first.log").is_file()
+
+
+def test_power_up_that_fails_twice_fails(monkeypatch, tmp_path):
+    def fake_ngspice(deck):
+        (deck.parent / "run.log").write_text("log\n")
+        raise cal.blocks.OperatingPointError("Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(cal.blocks, "ngspice", fake_ngspice)
+    monkeypatch.setattr(cal, "LOGIC_MODULE", tmp_path / "fujin_sar.vvp")
+    with pytest.raises(cal.CalibrationError):
+        cal.ngspice(tmp_path / "run", f"* deck\n{cal.POWER_UP}\n")

@@ -1170,6 +1170,15 @@ line fails the run, and rightly, since the logic may have seen a wrong input.
 The searches keep steps of at most 2 ns, which ran the same deck cleanly (by
 hand, commit d1c899e with the step changed).
 
+**Power-up start at -40 C.** With the new reference, fast sample 13's search
+at -40 C lost its powered-up start: an HBT's self-heating node turned NaN
+inside optran's 10 ns steps and the transient operating point failed, the
+fault review C5 saw. The same deck ran with 5 ns steps and with a plain
+operating point, both to code 23 and ccode 6 (by hand, commit 605252c). The cal
+bench now runs a deck whose power-up start failed once more with 5 ns steps,
+keeping the first log, and fails if that fails too. Every other deck keeps its
+10 ns start, so runs that passed before read the same.
+
 **Reset length.** fujin_sar needs rst_n low over at least three rising clock
 edges, two for the reset synchroniser and one for the register. The reset
 test (benches/logic/fujin_sar_reset_tb.sv) holds exactly three and finds
