@@ -200,22 +200,22 @@ code returns to 100000 and ccode to 1000, and done rises one clock edge later.
 The channel is then in its normal state after done, with the outputs
 connected and the comparator off, but untrimmed.
 
-**Temperature after calibration.** The constant trim does not move with temperature and
-the DAC's trim follows the PTAT current like the collector offsets it
-cancels, so a calibration holds when the chip's temperature moves anywhere in
--40 to 85 C afterwards. Calibrated at -40 C and read at 85 C, and the
-reverse, the 16 fixed-seed samples a corner stay within 1.61 mV (row
-temperature_move, cal bench, the CI run above). A by-hand run of 64 samples a
-corner read up to 1.94 mV at tt, 2.13 mV at slow and 2.77 mV at fast after the
-cold-to-hot move, and up to 1.28 mV after the hot-to-cold one: 2 of 191
-samples went over 2 mV (design notes, records for the datasheet). The model
-puts 98.8 to 99.2% of channels within 2 mV after a move from -40 to 85 C,
-100% after one from 85 to -40 C and 99.93 to 99.98% after a warm-up from 27 to
-85 C, against 90.9 to 93.6%, 99.67 to 99.89% and 99.78 to 99.86% with the
-PTAT trim alone (model records). The largest part of what is left is the
-drift of the constant trim's step with the followers' g_m. A calibration in a
-warm unit holds best, since every sample stayed within 1.28 mV after the
-hot-to-cold move.
+**Temperature after calibration.** The constant trim's step holds within
+1.41% over -40 to 85 C, because its reference falls as the followers' g_m
+does, and the DAC's trim follows the PTAT current like the collector offsets
+it cancels, so a calibration holds when the chip's temperature moves anywhere
+in -40 to 85 C afterwards. Calibrated at -40 C and read at 85 C, and the
+reverse, the 16 fixed-seed samples a corner stay within 2 mV (row
+temperature_move, cal bench, the CI run of a91e8f4). A by-hand run of 64 samples a
+corner read up to 2.44 mV at tt, 1.82 mV at slow and 1.83 mV at fast after the
+cold-to-hot move, and up to 1.78 mV after the hot-to-cold one: 1 of 189
+samples went over 2 mV, one whose collector offset has a part that stays
+constant with temperature (design notes, records for the datasheet). The
+model puts 99.85 to 99.91% of channels within 2 mV after a move from -40 to
+85 C, 100% after one from 85 to -40 C and 99.98 to 99.99% after a warm-up
+from 27 to 85 C, against 95.8 to 97.2%, 99.98 to 99.99% and 99.92 to 99.97%
+with the PTAT trim alone (model records). A calibration in a warm unit holds
+best.
 
 The ADC's sampling phase does not disturb the search: with the track start
 moved across a whole clock period, every sample ended at the same code

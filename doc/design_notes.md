@@ -1084,32 +1084,51 @@ between 0.55 and 0.91 mV. It moves a little with the phase, because for the
 75 ns start the ADC already holds during that window.
 
 **Calibration after a temperature move, with the constant trim.** The cal
-bench now reads the move itself (row temperature_move). A by-hand run of 64
-mismatch samples at every corner (`signoff sim signoff/fujin.toml cal
---samples 64`, commit bfd7304, extracted core, the other blocks as schematics)
-read:
+bench reads the move itself (row temperature_move). A by-hand run of 64
+mismatch samples at every corner with the falling reference (`signoff sim
+signoff/fujin.toml cal --samples 64`, commits d1c899e to a91e8f4, extracted
+core, the other blocks as schematics) read:
 
 | Corner | samples read | offset after calibration, largest | calibrated at -40 C, read at 85 C: largest, rms | calibrated at 85 C, read at -40 C: largest, rms | ccode |
 |---|---|---|---|---|---|
-| tt | 63 of 64 | 1.25 mV | 1.94 mV, 0.84 mV | 1.28 mV, 0.51 mV | 4 to 11 |
-| slow | 64 | 1.14 mV | 2.13 mV, 0.76 mV | 1.26 mV, 0.52 mV | 3 to 12 |
-| fast | 64 | 1.28 mV | 2.77 mV, 0.74 mV | 1.06 mV, 0.45 mV | 4 to 10 |
+| tt | 64 of 64 | 1.32 mV | 2.44 mV, 0.72 mV | 1.78 mV, 0.54 mV | 4 to 10 |
+| slow | 62 of 64 | 1.12 mV | 1.82 mV, 0.83 mV | 1.65 mV, 0.59 mV | 3 to 10 |
+| fast | 63 of 64 | 1.31 mV | 1.83 mV, 0.69 mV | 1.23 mV, 0.52 mV | 4 to 10 |
 
-Seeds 1 to 16, which CI runs, stay within 1.61 mV. Two of the 191 samples
-read over 2 mV after the cold-to-hot move: slow sample 59 (2.13 mV, ccode 4,
-near the end of its range, where the step's drift weighs most) and fast
-sample 46 (2.77 mV, ccode 8, whose search at -40 C ended two codes above the
-one at 85 C for a raw offset of 15 mV). That is about the 1% that the model
-gives for this move, and it is listed (temperature_move_samples). Sample 43
-at tt lost its cal run: at 916 ns the self-heating node of an HBT of the core
-(extracted) turned NaN and the step fell to 2.5e-21 s, the fault that the
-review of step 4 saw at fast (C5). The reference's own HBTs had done the same
-in one search at ss and 85 C, which the 5-terminal model with its thermal
-node on vss cured (section Constant trim), but the core's HBTs come from the
-drawn layout's extraction. The held read of a sample at its calibration
-temperature gave the cal run's offset back within 0.03 mV (slow sample 2,
--0.639 mV against -0.611 mV at the ADC's track end), so every run of a sample
-has the same mismatch draws.
+The run went on while the bench was mended, so its samples differ in how
+they ran. The tt samples and the first 53 at slow searched with steps of up
+to 10 ns (commit d1c899e). Two of those slow searches, samples 8 and 35,
+failed on the co-simulation's time reversal (section Logic and
+co-simulation), and both were run again with 2 ns steps, sample 8 in a
+signoff sim of samples 1 to 8 and sample 35 by hand through the same command.
+The tt samples 1 to 16 were run again with 2 ns steps too, and read the same
+1.78 mV at their worst. At fast, samples 13 and 31 lost their powered-up start
+at -40 C and were run again by hand with the retry of 5 ns steps (commit
+a91e8f4). Three samples stay lost: slow 27 and 31 and fast 60 stopped with
+"timestep too small" once the self-heating node of the core's HBT x334 (the
+replica half's, on col_ref) turned NaN, 13 to 18 ns after a strobe (listed
+as hbt_self_heating_nan). Slow sample 31's cal deck ran cleanly with reltol
+1e-4 (by hand), which the bench does not do yet.
+
+One sample of 189 read over 2 mV, tt sample 58 at 2.44 mV after the
+cold-to-hot move. Its raw offset is 14.6 mV, and its searches ended at code
+16 at -40 C and 18 at 85 C. A collector offset that followed T would have
+kept the same code, so this one has a part that stays constant with
+temperature, about 5 LSB of the 16 at -40 C by those two codes. The PTAT
+trim nulls that part at the calibration temperature and returns 0.536 of it
+at 85 C, and the constant trim can't see it, because the gates are tied
+during its phase and it sees only the follower and comparator offsets. Fast
+sample 46 of the earlier run (2.77 mV) had the same signature, codes two
+apart and a raw offset of 15 mV. It is listed as temperature_move_samples.
+
+With the reference that held its current flat (commit bfd7304, the same
+command) the run read 1.94, 2.13 and 2.77 mV at their worst after the
+cold-to-hot move and 1.28 mV after the other, with rms values of 0.84, 0.76
+and 0.74 mV cold to hot, and two samples of 191 over 2 mV. Its tt sample 43
+stopped at the same HBT x334, at 916 ns. The held read of a sample at its
+calibration temperature gave the cal run's offset back within 0.03 mV (slow
+sample 2, -0.639 mV against -0.611 mV at the ADC's track end), so every run
+of a sample has the same mismatch draws.
 
 **Calibration after a temperature move, with the former PTAT trim alone.**
 The cal bench ran at the typical process and supply at -40 C and at 85 C on seeds 1 to 16
