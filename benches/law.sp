@@ -12,9 +12,10 @@ vtrack track 0 0
 .param law_step=0.5p
 .csparam law_step={law_step}
 * RF levels after the 2 ns reference, fitted by the measure before they settle. The top two
-* approach with a third, slower term, which takes a longer window to fit (20 and 24 ns since the
-* 4 um DAC units loaded the collectors).
-.param level=12n level4=20n level5=24n
+* approach with a third, slower term, which takes a longer window to fit: 20 ns for the fourth
+* since the 4 um DAC units loaded the collectors, 32 ns for the fifth since the falling reference
+* (24 ns moved its fit by 390 uV between 80% and the whole window at slow).
+.param level=12n level4=20n level5=32n
 .csparam level={level}
 .csparam level4={level4}
 .csparam level5={level5}

@@ -29,67 +29,52 @@ calibration (row temperature_move).
 ## Results
 
 The datasheet (doc/datasheet.md) gives the characteristics, curves, area and
-power. The figures below come from one full `.ci/run` (pytest, then
-`signoff run` of signoff/core.toml and signoff/fujin.toml) in a fresh clone of
-commit 9e77c51, with ../shared beside it and HOME empty, confined to two
-cores, at the three locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V,
--40 C, wcs passives and HBT) and fast (ff, 1.32 V, 85 C, bcs).
+power. The figures below come from `signoff run signoff/fujin.toml -j 6` of
+commit a91e8f4 in a fresh clone with ../shared beside it, on six cores of
+the machine, at the three locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, wcs passives and HBT) and fast (ff, 1.32 V, 85 C, bcs). The two-core
+CI run of the same commit ran beside it (below). In that run the law bench's
+top level failed its fit check at slow, so the square-law row was not
+measured there, and the level is now 32 ns long (commit after a91e8f4). The
+square-law figures in the table come from `signoff sim signoff/fujin.toml
+law --at level5=32e-9` by hand on the same commit.
 
 fujin_core is simulated from its extraction (Magic, capacitance only, with
-its MOS units folded back into m by layout/fold_units.py). fujin_buffer,
-fujin_comparator and the logic's kit cells are simulated from their
-schematics, and signoff's table marks the rows of signoff/fujin.toml "on the
-schematic". Offsets are the largest magnitude over 16 fixed-seed mismatch
-samples, with seeded noise injected at the collectors and the preamp outputs
-until done. Limits are the specification's.
-
-The constant trim changed the buffer, the logic and the cal bench, so the
-calibration rows were run again. The CI run of commit 851bf72 (fresh clone,
-../shared beside it, HOME empty, two cores) had read these rows when this was
-written, with the extracted core and the other blocks as schematics:
+its MOS units folded back into m by layout/fold_units.py). fujin_ztc,
+fujin_buffer, fujin_comparator and the logic's kit cells are simulated from
+their schematics, and signoff's table marks the rows of signoff/fujin.toml
+"on the schematic". Offsets are the largest magnitude over 16 fixed-seed
+mismatch samples, with seeded noise injected at the collectors and the preamp
+outputs before each decision. Limits are the specification's.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | responsivity, -22 dBm | resp | at least 800 V/W | 1272 | 1802 | 937 |
-| square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.19 | 0.32 | 0.14 |
-| offset after calibration, with noise | cal, 16 samples | at most 2 mV | 0.71 | 0.92 | 1.25 |
-| offset after a move from -40 to 85 C or from 85 to -40 C (temperature_move) | cal, 16 samples | at most 2 mV | 1.28 | 1.61 | 1.33 |
-| offset before trim, codes 100000 and 1000, half unit taken out | cal, 16 samples | printed | 19.2 | 15.4 | 21.5 |
+| square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.191 | 0.329 | 0.139 |
+| offset after calibration, with noise | cal, 16 samples | at most 2 mV | 0.98 | 0.87 | 1.10 |
+| offset after a move from -40 to 85 C or from 85 to -40 C (temperature_move) | cal, 16 samples | at most 2 mV | 1.78 | 1.65 | 1.23 |
+| offset before trim, codes 100000 and 1000, half unit taken out | cal, 16 samples | printed | 20.5 | 16.6 | 22.8 |
 | done after reset release | cal | at most 1.5 us | 1.320 | 1.321 | 1.320 |
-| supply power after calibration | cal | at most 150 uW at tt | 123.61 | | |
-| time left before the first strobe once the tail has settled | cal | at least 0 ns | 106.0 | 85.5 | 119.8 |
-
-The reference fujin_ztc has rows of its own (ztc bench, schematic, signoff
-sim by hand at commit cb0cc09). Its unit current falls by about a fifth from
--40 to 85 C, so one ccode step at the buffer outputs moves by at most 0.75%,
-1.41% and 1.19% at -40 and 85 C against 27 C (tt, slow, fast; row ztc_drift,
-at most 2%). Its loop overshoots by at most 0.03% after a 20 nA step
-(ztc_stability, at most 5%), and it starts within 460, 480 and 435 ns of a
-100 ns supply ramp (ztc_startup, at most 5000 ns). The other rows below come from the CI run
-of commit 9e77c51, before the constant trim. The CI run of 851bf72 runs them
-too, and by hand the whole channel read 1284.7 V/W at tt, resp 1271.9, 1802.2
-and 936.8 V/W, and the comparator rows 0 wrong decisions, 30.5 ns of hold
-margin, 0.0078 LSB of settling error and 0.88% of overshoot at their worst
-corners on the new buffer (signoff sim, commits bfd7304 and 6b405a8).
-
-| Row | Bench | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| responsivity, -22 dBm | resp | at least 800 V/W | 1271 | 1799 | 937 |
-| square-law deviation, -22 to -12 dBm | law | at most 1 dB | 0.19 | 0.31 | 0.14 |
-| offset after calibration, with noise | cal, 16 samples | at most 2 mV | 0.78 | 0.59 | 0.96 |
-| offset before trim, code 100000, half unit taken out | cal, 16 samples | printed | 18.0 | 14.6 | 20.2 |
-| done after reset release | cal | at most 1.5 us | 0.920 | 0.921 | 0.920 |
-| supply power after calibration | cal | at most 150 uW at tt | 117.65 | | |
-| whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1298 | 1881 | 956 |
-| model against the extracted core, -22 dBm | model | at most 0.5 dB | 0.094 | 0.089 | 0.110 |
-| output noise, 1 kHz to 1 MHz (stretch, .noise estimate) | noise | below 100 uV | 55.2 | 52.4 | 55.6 |
-| responsivity over -40 to 85 C (stretch, 10 log10) | tempco | below 3 dB | 2.18 | 2.19 | 2.19 |
+| supply power after calibration | cal | at most 150 uW at tt | 124.38 | | |
+| whole channel, -17 dBm (channel_typical, channel) | channel | at least 800 V/W | 1284 | 1837 | 949 |
+| model against the extracted core, -22 dBm | model | at most 0.5 dB | 0.090 | 0.083 | 0.110 |
+| output noise, 1 kHz to 1 MHz (stretch, .noise estimate) | noise | below 100 uV | 55.3 | 52.6 | 55.7 |
+| responsivity over -40 to 85 C (stretch, 10 log10) | tempco | below 3 dB | 2.21 | 2.20 | 2.20 |
 | failed checks of the logic bench | logic | 0 | 0 | | |
 | unknown outputs after reset | logic | 0 | 0 | | |
-| setup and hold slack, slow and fast, 5% derate | flow | at least 0 ns | 0.36, 0.10 | | |
+| setup and hold slack, slow and fast, 5% derate | flow | at least 0 ns | 0.37, 0.13 | | |
 | routing and design-rule violations | flow | 0 | 0 | | |
 
-signoff/core.toml judges the drawn core alone: drc, lvs and pex pass, and
+The reference fujin_ztc has rows of its own (ztc bench, the same run). Its
+unit current falls by about a fifth from -40 to 85 C, so one ccode step at the
+buffer outputs moves by at most 0.75%, 1.41% and 1.19% at -40 and 85 C
+against 27 C (tt, slow, fast; row ztc_drift, at most 2%). Its loop overshoots
+by at most 0.03% after a 20 nA step (ztc_stability, at most 5%), and it
+starts within 460, 480 and 435 ns of a 100 ns supply ramp (ztc_startup, at
+most 5000 ns).
+
+signoff/core.toml judges the drawn core alone (the two-core CI run of
+a91e8f4): drc, lvs and pex pass, and
 the trim DAC's MSB step from code 011111 to 100000 (dac bench, extracted,
 done high, no RF) is 1.0003, 0.9997 and 0.9981 LSB at tt, slow and fast
 against 0.95 to 1.05 LSB. Every DAC unit sees the same drain voltage at every code, and the
@@ -104,12 +89,12 @@ review's cases (the same run):
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | wrong decisions | comparator | 0 | 0 | 0 | 0 |
-| hold margin around the rising clock edge | comparator | at least 5 ns | 32.6 | 30.5 | 31.9 |
-| preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.0035 | 0.0081 | 0.0040 |
-| preamp overshoot after a 1 mV step | comparator | at most 2% | 0.88 | 0.84 | 0.91 |
-| time left before the first strobe once the tail has settled | cal | at least 0 ns | 106.8 | 86.0 | 120.4 |
-| injected noise over .noise density, 100 kHz to 100 MHz | noise_injection | at least 1 | 1.337 | 1.371 | 1.334 |
-| noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.01 | 0.92 | 1.03 |
+| hold margin around the rising clock edge | comparator | at least 5 ns | 32.5 | 30.5 | 31.7 |
+| preamp error at the strobe after a 32 LSB step | comparator | at most 0.01 LSB | 0.0014 | 0.0078 | 0.0075 |
+| preamp overshoot after a 1 mV step | comparator | at most 2% | 0.84 | 0.74 | 0.88 |
+| time left before the first strobe once the tail has settled | cal | at least 0 ns | 106.0 | 85.5 | 119.8 |
+| injected noise over .noise density, 100 kHz to 100 MHz | noise_injection | at least 1 | 1.156 | 1.184 | 1.156 |
+| noise at the decisions, 3.2 sigma at the input | decision_noise | at most 0.41 mV | 1.01 | 0.93 | 1.03 |
 
 The decision noise row is missed at every corner after three attempts, which
 the row itself records (out_of_reach) and signoff/pending lists. The offset
@@ -149,16 +134,18 @@ with their runs.
 
 The CI run of 9e77c51 took 52.2 minutes of wall time on two cores and 101.5
 CPU-minutes as .ci/run printed it, within the budget of 150 CPU-minutes
-(design notes, run time, with the CPU by bench). The CI run of 851bf72 had
-not finished after 89 minutes on two cores when this was written: pytest had
-passed (239), SIGNOFF PASS core, and signoff/fujin.toml had finished resp, law
-and cal and was in the channel bench. The same resp and law decks took 1.9
-and 1.7 times their CPU of the run of 9e77c51, so the machine ran slower
-throughout, and the cal bench with the temperature move took 88.5
-core-minutes. Its CPU and wall time against the budget are listed as open
-(signoff/pending, ci_time). Rows and figures that are
-not met yet are listed, with their best figure and the reason, in
-`signoff/pending`.
+(design notes, run time, with the CPU by bench). The two-core CI run of
+a91e8f4 (fresh clone, ../shared beside it, HOME empty, `taskset -c 0,1`)
+passed pytest (241) and signoff/core.toml (SIGNOFF PASS core) and ran
+signoff/fujin.toml, but it shared the machine with a 64-sample cal run for
+its first half hour and with the six-core run above after that, and it read
+the same failed fit of the law bench at slow, so it ended with SIGNOFF FAIL
+fujin (exit 2) after 174.8 minutes of wall time and 338.4 CPU-minutes, more
+than twice the budget; its channel, cal, law and resp benches took 77, 155,
+52 and 13 core-minutes. That is listed as open (signoff/pending, ci_time,
+with three recorded attempts).
+Rows and figures that are not met yet are listed, with their best figure and
+the reason, in `signoff/pending`.
 
 `signoff run signoff/fujin.toml --release` was run once, in a fresh clone of
 commit a8c7c8f after `make deps logic extraction`. Its verdict was SIGNOFF

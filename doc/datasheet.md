@@ -81,35 +81,35 @@ fujin_core is simulated from its extraction (Magic, capacitance only, with
 the parallel MOS units folded into m), fujin_buffer, fujin_comparator and the
 logic's kit cells from their schematics, and the search logic runs in Icarus
 inside ngspice. Offsets are the largest magnitude over 16 fixed-seed mismatch
-samples a corner. The calibration rows come from the CI run of commit
-851bf72, confined to two cores, which had read them when this was written.
-The other rows come from the CI run of commit 9e77c51, before the constant
-trim; on the new buffer the resp bench read the same responsivity within
-0.3 V/W at every corner (signoff sim, by hand, commit bfd7304).
+samples a corner. The rows come from `signoff run signoff/fujin.toml -j 6`
+of commit a91e8f4 in a fresh clone on six cores, and the square-law row from
+`signoff sim signoff/fujin.toml law --at level5=32e-9` by hand on the same
+commit, with the 32 ns top level that the law bench now has (design notes,
+benches and measurement).
 
 | Parameter | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| responsivity at -22 dBm | at least 800 V/W | 1272 | 1802 | 937 | extracted core (resp), 851bf72 |
-| square-law deviation, -22 to -12 dBm | at most 1 dB | 0.19 | 0.32 | 0.14 | extracted core (law), 851bf72 |
-| whole channel at -17 dBm, after calibration | at least 800 V/W | 1298 | 1881 | 956 | extracted core, whole channel (channel) |
-| offset after calibration | at most 2 mV | 0.71 | 0.92 | 1.25 | whole channel, 16 samples (cal), 851bf72 |
-| offset after a move from -40 to 85 C or from 85 to -40 C | at most 2 mV | 1.28 | 1.61 | 1.33 | whole channel, 16 samples (cal), 851bf72 |
-| offset before trim, at codes 100000 and 1000 | printed | 19.2 | 15.4 | 21.5 | whole channel, 16 samples (cal), 851bf72 |
-| done after reset release | at most 1.5 us | 1.320 | 1.321 | 1.320 | whole channel (cal), 851bf72 |
-| supply power after calibration | at most 150 uW at tt | 123.61 | | | whole channel (cal), 851bf72 |
-| model against extracted core, -22 dBm | at most 0.5 dB | 0.094 | 0.089 | 0.110 | model (model bench) |
-| output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | below 100 uV | 55.2 | 52.4 | 55.6 | extracted core (noise) |
-| responsivity spread over -40 to 85 C (stretch) | below 3 dB | 2.18 | 2.19 | 2.19 | extracted core (tempco) |
+| responsivity at -22 dBm | at least 800 V/W | 1272 | 1802 | 937 | extracted core (resp) |
+| square-law deviation, -22 to -12 dBm | at most 1 dB | 0.191 | 0.329 | 0.139 | extracted core (law, 32 ns top level, by hand) |
+| whole channel at -17 dBm, after calibration | at least 800 V/W | 1284 | 1837 | 949 | extracted core, whole channel (channel) |
+| offset after calibration | at most 2 mV | 0.98 | 0.87 | 1.10 | whole channel, 16 samples (cal) |
+| offset after a move from -40 to 85 C or from 85 to -40 C | at most 2 mV | 1.78 | 1.65 | 1.23 | whole channel, 16 samples (cal) |
+| offset before trim, at codes 100000 and 1000 | printed | 20.5 | 16.6 | 22.8 | whole channel, 16 samples (cal) |
+| done after reset release | at most 1.5 us | 1.320 | 1.321 | 1.320 | whole channel (cal) |
+| supply power after calibration | at most 150 uW at tt | 124.38 | | | whole channel (cal) |
+| model against extracted core, -22 dBm | at most 0.5 dB | 0.090 | 0.083 | 0.110 | model (model bench) |
+| output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | below 100 uV | 55.3 | 52.6 | 55.7 | extracted core (noise) |
+| responsivity spread over -40 to 85 C (stretch) | below 3 dB | 2.21 | 2.20 | 2.20 | extracted core (tempco) |
 | DAC step from code 011111 to 100000 | 0.95 to 1.05 LSB | 1.0003 | 0.9997 | 0.9981 | extracted core (dac, signoff/core.toml) |
 | logic bench failures | 0 | 0 | | | Icarus, on the model's figures at tt |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
-| setup and hold slack of the routed logic | at least 0 ns | 0.36, 0.10 | | | OpenROAD flow, slow and fast corners, 5% derate |
+| setup and hold slack of the routed logic | at least 0 ns | 0.37, 0.13 | | | OpenROAD flow, slow and fast corners, 5% derate |
 | routing and design-rule violations | 0 | 0 | | | OpenROAD flow with the kit's fill |
 
 The whole-channel responsivity is a little above the core's, mostly because
 the channel bench measures at -17 dBm, where the square law has begun to expand.
 The model's figures and the flow's come from the model and flow benches of
-the same CI run.
+the same run.
 
 The noise at each comparator decision is 0.31 mV rms at tt (3.2 sigma 1.01
 mV, decision_noise bench, an estimate from .noise), over the 0.41 mV that the
@@ -161,8 +161,8 @@ cal bench's nominal deck with an ammeter in each block's supply (folded
 extraction, with the former DAC, whose reference ran 5 uA). The DAC
 reference now runs 10 uA, which adds about 6 uW to fujin_core. fujin_ztc
 draws 4.2 uA at tt (5.0 uW, a DC run of the cell by hand, commit 07d575f), and the constant trim's 15.5
-units add about 1.5 uA to the followers. The power row reads 123.61 uW (cal,
-CI run above):
+units add about 1.5 uA to the followers. The power row reads 124.38 uW (cal,
+`signoff run` of commit a91e8f4 on six cores):
 
 | Block | Power |
 |---|---|
@@ -205,8 +205,8 @@ connected and the comparator off, but untrimmed.
 does, and the DAC's trim follows the PTAT current like the collector offsets
 it cancels, so a calibration holds when the chip's temperature moves anywhere
 in -40 to 85 C afterwards. Calibrated at -40 C and read at 85 C, and the
-reverse, the 16 fixed-seed samples a corner stay within 2 mV (row
-temperature_move, cal bench, the CI run of a91e8f4). A by-hand run of 64 samples a
+reverse, the 16 fixed-seed samples a corner stay within 1.78 mV (row
+temperature_move, cal bench, `signoff run` of commit a91e8f4 on six cores). A by-hand run of 64 samples a
 corner read up to 2.44 mV at tt, 1.82 mV at slow and 1.83 mV at fast after the
 cold-to-hot move, and up to 1.78 mV after the hot-to-cold one: 1 of 189
 samples went over 2 mV, one whose collector offset has a part that stays

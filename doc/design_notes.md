@@ -917,6 +917,18 @@ the deviation 0.025 dB low at slow, because the fit of the -12 dBm level over
 and 24 ns, and every figure of doc/level_comparison.md is within 0.0099 dB of
 its 48 ns run.
 
+**The top level at slow with the falling reference.** On commit a91e8f4 the
+law bench's -12 dBm level at slow failed the 80% check: the final value moved
+by 390 uV between the fits over the first 80% and the whole 24 ns window,
+against the 375 uV that 0.3% of its change allows. The approach still rose
+by 0.22 mV in the last nanosecond of the level (law, slow, the six-core run
+and the two-core CI run of a91e8f4 read the same). The top level is now
+32 ns. With it the deviation reads 0.191, 0.329 and 0.139 dB at tt, slow
+and fast and every fit check passes (`signoff sim signoff/fujin.toml law
+--at level5=32e-9`, by hand, commit a91e8f4; 0.326 dB with 28 ns at slow). We
+have not yet found which part of the new reference slows the approach, and
+`make levels` was not run again on it (level_comparison).
+
 The checks only see what the window shows. A term much slower than the fit
 window looks like part of the constant: on a synthetic approach with a tenth
 of the step on a 10 ns term and a 9 ns level, the fit reads 2.0% low (0.09 dB)
@@ -1499,10 +1511,32 @@ one run a core:
 | resp | 3 | 6.2 | 3.3 |
 | dac (core.toml) | 3 | 0.5 | 0.3 |
 
-resp and law did not change, yet took 1.9 and 1.7 times as long, so the
-machine ran slower than in the run of 9e77c51 (the model records ran on four
+The resp and law decks did not change, yet took 1.9 and 1.7 times as long.
+Most of that is the machine, which ran slower than in the run of 9e77c51, and
+about 27% is the reference, the trim units and their drivers that every deck
+with the buffer now carries (resp at tt took 115 s of CPU on the deck of
+9e77c51 and 146 s on that of 7a69799, each alone on the machine, by hand) (the model records ran on four
 other cores for the first eight minutes, and nothing after that). Scaled by
 that factor, the cal bench took about 49 of the earlier run's CPU-minutes,
 within its 57.6 planned, but the measured figures are what count and the run
 is listed as open (ci_time). A cal sample at tt now runs the cal deck and two
 searches of the whole channel, about 2 core-minutes here.
+
+**The two-core run of a91e8f4.** The next clean-clone CI run (HOME empty,
+`taskset -c 0,1 bash .ci/run`) shared the machine, first with the 64-sample
+cal run on the other six cores and then with a `signoff run -j 6` of the same
+commit, so its times read high. Per bench, as above:
+
+| Bench | Runs | a91e8f4, two cores, machine shared | 851bf72, two cores |
+|---|---|---|---|
+| cal, with the temperature move | 51 | 155.2 | 88.5 |
+| law | 3 | 52.2 | 37.2 |
+| resp | 3 | 13.2 | 6.2 |
+
+It passed pytest (241 tests in 3.4 minutes) and signoff/core.toml, and it read
+the same failed fit of the law bench at slow as the six-core run (section
+Benches and measurement), so it could not pass: it ended with SIGNOFF FAIL
+fujin after 174.8 minutes of wall time and printed 338.4 CPU-minutes, with
+channel 77, model 14, tempco 11 and the other benches under 3 core-minutes
+each. The ledger's planned lines are exceeded by every RF bench, not only by
+cal, and ci_time records three attempts.
