@@ -1540,3 +1540,9 @@ fujin after 174.8 minutes of wall time and printed 338.4 CPU-minutes, with
 channel 77, model 14, tempco 11 and the other benches under 3 core-minutes
 each. The ledger's planned lines are exceeded by every RF bench, not only by
 cal, and ci_time records three attempts.
+
+**Ledger line for the law bench's 32 ns top level.** The law run grows from
+84 to 92 ns of RF after its 2 ns reference, about a tenth more: about 5
+core-minutes over three corners at the 52 core-minutes of the run above. The
+28 ns level also passed the fit check at slow (0.326 dB), but it was run at
+slow alone, so the bench takes the level that was run at every corner.
