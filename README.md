@@ -143,7 +143,11 @@ the same failed fit of the law bench at slow, so it ended with SIGNOFF FAIL
 fujin (exit 2) after 174.8 minutes of wall time and 338.4 CPU-minutes, more
 than twice the budget; its channel, cal, law and resp benches took 77, 155,
 52 and 13 core-minutes. That is listed as open (signoff/pending, ci_time,
-with three recorded attempts).
+with three recorded attempts). The clean-clone CI run of 3c44f23, with the
+law bench's 32 ns top level, on all eight cores of this machine with nothing
+beside it (HOME empty, not confined to two cores), passed: pytest 241, SIGNOFF
+PASS core, SIGNOFF OPEN fujin on decision_noise alone, exit 0 after 56
+minutes, 322.9 CPU-minutes printed.
 Rows and figures that are not met yet are listed, with their best figure and
 the reason, in `signoff/pending`.
 

@@ -1541,6 +1541,15 @@ channel 77, model 14, tempco 11 and the other benches under 3 core-minutes
 each. The ledger's planned lines are exceeded by every RF bench, not only by
 cal, and ci_time records three attempts.
 
+**The eight-core run of 3c44f23.** The clean-clone CI run of 3c44f23 (HOME
+empty, not confined, nothing else on the machine) passed with SIGNOFF OPEN
+fujin on decision_noise alone, exit 0 after 56 minutes, and printed 322.9
+CPU-minutes. By bench, as above, in core-minutes: cal 119, channel 80, law
+54, model 20, tempco 17, resp 10, comparator 3, flow and logic 2 each, the
+noise benches and ztc under 1. So the CPU is not the shared machine: the
+budget of 150 is missed by about 2.2 times, with cal and the RF benches each
+over their ledger lines.
+
 **Ledger line for the law bench's 32 ns top level.** The law run grows from
 84 to 92 ns of RF after its 2 ns reference, about a tenth more: about 5
 core-minutes over three corners at the 52 core-minutes of the run above. The
