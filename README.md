@@ -29,15 +29,13 @@ calibration (row temperature_move).
 ## Results
 
 The datasheet (doc/datasheet.md) gives the characteristics, curves, area and
-power. The figures below come from `signoff run signoff/fujin.toml -j 6` of
-commit a91e8f4 in a fresh clone with ../shared beside it, on six cores of
-the machine, at the three locked corners: tt (1.2 V, 27 C), slow (ss, 1.08 V,
--40 C, wcs passives and HBT) and fast (ff, 1.32 V, 85 C, bcs). The two-core
-CI run of the same commit ran beside it (below). In that run the law bench's
-top level failed its fit check at slow, so the square-law row was not
-measured there, and the level is now 32 ns long (commit after a91e8f4). The
-square-law figures in the table come from `signoff sim signoff/fujin.toml
-law --at level5=32e-9` by hand on the same commit.
+power. The figures below come from the clean-clone CI run of commit 3c44f23
+(`.ci/run`, ../shared beside it, HOME empty, on the eight cores of this
+machine, not confined to two), at the three locked corners: tt (1.2 V, 27 C),
+slow (ss, 1.08 V, -40 C, wcs passives and HBT) and fast (ff, 1.32 V, 85 C,
+bcs). Its values.csv matches that of `signoff run signoff/fujin.toml -j 6`
+of commit a91e8f4 in every row both read; that run could not measure the
+square-law row at slow, whose top level is now 32 ns.
 
 fujin_core is simulated from its extraction (Magic, capacitance only, with
 its MOS units folded back into m by layout/fold_units.py). fujin_ztc,
@@ -73,8 +71,7 @@ by at most 0.03% after a 20 nA step (ztc_stability, at most 5%), and it
 starts within 460, 480 and 435 ns of a 100 ns supply ramp (ztc_startup, at
 most 5000 ns).
 
-signoff/core.toml judges the drawn core alone (the two-core CI run of
-a91e8f4): drc, lvs and pex pass, and
+signoff/core.toml judges the drawn core alone (the CI run of 3c44f23): drc, lvs and pex pass, and
 the trim DAC's MSB step from code 011111 to 100000 (dac bench, extracted,
 done high, no RF) is 1.0003, 0.9997 and 0.9981 LSB at tt, slow and fast
 against 0.95 to 1.05 LSB. Every DAC unit sees the same drain voltage at every code, and the

@@ -81,16 +81,16 @@ fujin_core is simulated from its extraction (Magic, capacitance only, with
 the parallel MOS units folded into m), fujin_buffer, fujin_comparator and the
 logic's kit cells from their schematics, and the search logic runs in Icarus
 inside ngspice. Offsets are the largest magnitude over 16 fixed-seed mismatch
-samples a corner. The rows come from `signoff run signoff/fujin.toml -j 6`
-of commit a91e8f4 in a fresh clone on six cores, and the square-law row from
-`signoff sim signoff/fujin.toml law --at level5=32e-9` by hand on the same
-commit, with the 32 ns top level that the law bench now has (design notes,
-benches and measurement).
+samples a corner. The rows come from the clean-clone CI run of commit
+3c44f23 (HOME empty, eight cores, not confined to two); its values.csv
+matches that of `signoff run signoff/fujin.toml -j 6` of commit a91e8f4 in
+every row that both read, and adds the square-law row, which that run could
+not measure at slow (design notes, benches and measurement).
 
 | Parameter | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | responsivity at -22 dBm | at least 800 V/W | 1272 | 1802 | 937 | extracted core (resp) |
-| square-law deviation, -22 to -12 dBm | at most 1 dB | 0.191 | 0.329 | 0.139 | extracted core (law, 32 ns top level, by hand) |
+| square-law deviation, -22 to -12 dBm | at most 1 dB | 0.191 | 0.329 | 0.139 | extracted core (law) |
 | whole channel at -17 dBm, after calibration | at least 800 V/W | 1284 | 1837 | 949 | extracted core, whole channel (channel) |
 | offset after calibration | at most 2 mV | 0.98 | 0.87 | 1.10 | whole channel, 16 samples (cal) |
 | offset after a move from -40 to 85 C or from 85 to -40 C | at most 2 mV | 1.78 | 1.65 | 1.23 | whole channel, 16 samples (cal) |
@@ -162,7 +162,7 @@ extraction, with the former DAC, whose reference ran 5 uA). The DAC
 reference now runs 10 uA, which adds about 6 uW to fujin_core. fujin_ztc
 draws 4.2 uA at tt (5.0 uW, a DC run of the cell by hand, commit 07d575f), and the constant trim's 15.5
 units add about 1.5 uA to the followers. The power row reads 124.38 uW (cal,
-`signoff run` of commit a91e8f4 on six cores):
+CI run of commit 3c44f23):
 
 | Block | Power |
 |---|---|
@@ -206,7 +206,7 @@ does, and the DAC's trim follows the PTAT current like the collector offsets
 it cancels, so a calibration holds when the chip's temperature moves anywhere
 in -40 to 85 C afterwards. Calibrated at -40 C and read at 85 C, and the
 reverse, the 16 fixed-seed samples a corner stay within 1.78 mV (row
-temperature_move, cal bench, `signoff run` of commit a91e8f4 on six cores). A by-hand run of 64 samples a
+temperature_move, cal bench, CI run of commit 3c44f23). A by-hand run of 64 samples a
 corner read up to 2.44 mV at tt, 1.82 mV at slow and 1.83 mV at fast after the
 cold-to-hot move, and up to 1.78 mV after the hot-to-cold one: 1 of 189
 samples went over 2 mV, one whose collector offset has a part that stays
